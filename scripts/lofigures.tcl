@@ -1,0 +1,224 @@
+# post step of the lo, mismatch, startup and tuning benches: reads the
+# waveforms that the deck wrote in its run folder and prints "name = value"
+
+source [file join [file dirname [info script]] lomeas.tcl]
+
+namespace eval lofigures {
+    variable level 0.8
+    variable lead_window 10e-9
+    variable vtunes {0 0.2 0.4 0.6 0.8 1.0 1.2}
+    variable kvco_from 0.2
+    variable kvco_to 1.0
+}
+
+proc lofigures::load_phases {path} {
+    set table [lomeas::read_table $path]
+    set times [lomeas::column $table time]
+    set i_diff [lomeas::column $table i_diff]
+    set q_diff [lomeas::column $table q_diff]
+    return [list $table $times $i_diff $q_diff]
+}
+
+proc lofigures::phase_figures {times i_diff q_diff from to} {
+    set i_rising [lomeas::within [lomeas::rising $times $i_diff] $from $to]
+    set q_rising [lomeas::within [lomeas::rising $times $q_diff] $from $to]
+    set lag [lomeas::lag_degrees $i_rising $q_rising]
+    return [dict create \
+        f_ghz [expr {[lomeas::frequency $i_rising] / 1e9}] \
+        lead_deg $lag \
+        quad_error_deg [lomeas::quadrature_error $lag] \
+        i_rising $i_rising]
+}
+
+# lo and mismatch: the file holds only the settled window
+proc lofigures::lo {path vdd} {
+    lassign [load_phases $path] table times i_diff q_diff
+    set figures [phase_figures $times $i_diff $q_diff [lindex $times 0] [lindex $times end]]
+    set outputs {}
+    foreach name {lo_ip lo_in lo_qp lo_qn} {
+        lappend outputs [lomeas::column $table $name]
+    }
+    set swing [lomeas::smallest_swing $times $outputs [dict get $figures i_rising]]
+    dict set figures swing_pct [expr {100.0 * $swing / $vdd}]
+    dict unset figures i_rising
+    return $figures
+}
+
+# startup: time from the start pin's rise until both tanks hold 0.8 V pk-pk,
+# and the lag at the loads over the last lead_window of the run
+proc lofigures::startup {path vdd} {
+    variable level
+    variable lead_window
+    lassign [load_phases $path] table times i_diff q_diff
+    set start_rising [lomeas::rising $times \
+        [lomeas::difference [lomeas::column $table start] [lrepeat [llength $times] [expr {$vdd / 2.0}]]]]
+    if {[llength $start_rising] != 1} {
+        error "the start pin rises [llength $start_rising] times, once expected"
+    }
+    set enable [lindex $start_rising 0]
+
+    set settled {}
+    foreach name {tank_i tank_q} {
+        lappend settled [lomeas::settle_time $times [lomeas::column $table $name] $level]
+    }
+    set t_swing [expr {([lomeas::latest $settled] - $enable) * 1e9}]
+
+    set to [lindex $times end]
+    set phases [phase_figures $times $i_diff $q_diff [expr {$to - $lead_window}] $to]
+    return [dict create t_swing_ns $t_swing lead_deg [dict get $phases lead_deg]]
+}
+
+proc lofigures::point_frequency {path} {
+    lassign [load_phases $path] table times i_diff
+    set i_rising [lomeas::rising $times $i_diff]
+    set half [expr {[llength $i_rising] / 2}]
+    set f_all [lomeas::frequency $i_rising]
+    set f_early [expr {($half) / ([lindex $i_rising $half] - [lindex $i_rising 0])}]
+    set f_late [expr {([llength $i_rising] - 1 - $half) / ([lindex $i_rising end] - [lindex $i_rising $half])}]
+    return [list $f_all [expr {1e6 * abs($f_late - $f_early) / $f_all}]]
+}
+
+proc lofigures::kvco_ratio {curve} {
+    variable kvco_from
+    variable kvco_to
+    set slopes {}
+    set previous ""
+    foreach {vtune frequency} $curve {
+        if {$vtune < $kvco_from - 1e-9 || $vtune > $kvco_to + 1e-9} {
+            continue
+        }
+        if {$previous ne ""} {
+            lassign $previous v0 f0
+            set slope [expr {($f0 - $frequency) / ($vtune - $v0)}]
+            if {$slope <= 0.0} {
+                error [format "frequency does not fall from vtune %.2f to %.2f V" $v0 $vtune]
+            }
+            lappend slopes $slope
+        }
+        set previous [list $vtune $frequency]
+    }
+    if {[llength $slopes] < 2} {
+        error "fewer than two Kvco steps"
+    }
+    return [expr {[tcl::mathfunc::max {*}$slopes] / [tcl::mathfunc::min {*}$slopes]}]
+}
+
+# tuning: one file a point (band 1 low range, band 0 high range), each from
+# its own operating point, and one point reached by a held vtune step
+proc lofigures::tuning {folder} {
+    variable vtunes
+    set settle 0.0
+    set curves [dict create]
+    foreach band {0 1} {
+        set curve {}
+        foreach vtune $vtunes {
+            lassign [point_frequency [file join $folder [format "tuning_b%d_v%.1f.dat" $band $vtune]]] \
+                frequency drift
+            lappend curve $vtune $frequency
+            set settle [expr {max($settle, $drift)}]
+        }
+        dict set curves $band $curve
+    }
+
+    set low [dict values [dict get $curves 1]]
+    set high [dict values [dict get $curves 0]]
+    set all [concat $low $high]
+    set ratio [expr {max([kvco_ratio [dict get $curves 0]], [kvco_ratio [dict get $curves 1]])}]
+
+    lassign [point_frequency [file join $folder tuning_held.dat]] held
+    set fresh [dict get [dict get $curves 1] 0.6]
+    return [dict create \
+        f_min_ghz [expr {[tcl::mathfunc::min {*}$all] / 1e9}] \
+        f_max_ghz [expr {[tcl::mathfunc::max {*}$all] / 1e9}] \
+        overlap_mhz [expr {([tcl::mathfunc::max {*}$low] - [tcl::mathfunc::min {*}$high]) / 1e6}] \
+        kvco_ratio $ratio \
+        settle_ppm $settle \
+        held_error_pct [expr {100.0 * abs($held - $fresh) / $fresh}]]
+}
+
+# Leeson estimate of one core, tank and active noise through the noise
+# factor, plus FM noise of the two varactor gates of that core; the two
+# locked cores average it down by 3 dB
+proc lofigures::leeson {f0 amplitude r_parallel q noise_factor offset s_gate kvco temperature} {
+    foreach {name value} [list f0 $f0 amplitude $amplitude r_parallel $r_parallel q $q \
+            noise_factor $noise_factor offset $offset temperature $temperature] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "$name must be a positive number, not '$value'"
+        }
+    }
+    if {$noise_factor < 1.0} {
+        error "noise factor $noise_factor is below 1"
+    }
+    set boltzmann 1.380649e-23
+    set signal_power [expr {$amplitude * $amplitude / (2.0 * $r_parallel)}]
+    set tank [expr {2.0 * $noise_factor * $boltzmann * $temperature / $signal_power \
+        * pow($f0 / (2.0 * $q * $offset), 2)}]
+    set frequency_noise [expr {$kvco * $kvco * $s_gate / 2.0}]
+    set modulation [expr {$frequency_noise / (2.0 * $offset * $offset)}]
+    return [expr {10.0 * log10(($tank + $modulation) / 2.0)}]
+}
+
+# noise: the deck writes "name value" lines of its raw figures
+proc lofigures::noise {path} {
+    if {![file readable $path]} {
+        error "no noise figures in $path"
+    }
+    set channel [open $path r]
+    set raw [dict create]
+    foreach line [split [string trim [read $channel]] "\n"] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            close $channel
+            error "unreadable line in $path: '$line'"
+        }
+        dict set raw {*}$line
+    }
+    close $channel
+    foreach name {f0 f0_up vtune_up amplitude s_total s_tank s_gate s_gate_expected temperature} {
+        if {![dict exists $raw $name]} {
+            error "$path has no $name"
+        }
+    }
+    dict with raw {}
+    set ratio [expr {$s_gate / $s_gate_expected}]
+    if {$ratio < 0.5} {
+        error [format "the varactor bias resistors give %.3g of their 4kTR, so .noise misses them" $ratio]
+    }
+    set kvco [expr {abs($f0 - $f0_up) / $vtune_up}]
+    set factor [expr {$s_total / $s_tank}]
+    set q 10.0
+    set r_parallel [expr {$q * 2.0 * acos(-1.0) * $f0 * 4e-9}]
+    return [dict create \
+        pn_1mhz_dbc [leeson $f0 $amplitude $r_parallel $q $factor 1e6 $s_gate $kvco $temperature] \
+        noise_factor $factor kvco_mhz_per_v [expr {$kvco / 1e6}] gate_noise_ratio $ratio]
+}
+
+proc lofigures::main {argv} {
+    global env
+    if {[llength $argv] != 1} {
+        error "usage: lofigures.tcl lo|startup|tuning|noise"
+    }
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+    set vdd $env(SIGNOFF_VDD)
+    switch -- [lindex $argv 0] {
+        lo {set figures [lo [file join $folder lo.dat] $vdd]}
+        startup {set figures [startup [file join $folder startup.dat] $vdd]}
+        tuning {set figures [tuning $folder]}
+        noise {set figures [noise [file join $folder noise.txt]]}
+        default {error "unknown bench [lindex $argv 0]"}
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {lofigures::main $argv} message]} {
+        puts stderr "lofigures: $message"
+        exit 1
+    }
+}

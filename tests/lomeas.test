@@ -1,0 +1,224 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts lofigures.tcl]
+
+set scratch [makeDirectory lomeas_scratch]
+set pi [expr {acos(-1.0)}]
+
+# quadrature pair sampled every 5 ps; q_shift in degrees (positive: Q lags);
+# jitter is a list of phase offsets of Q, one a cycle, changed at the I troughs
+# so that no step lands on a crossing
+proc write_pair {path frequency q_shift {q_ratio 1.0} {cycles 30} {jitter {0}}} {
+    global pi
+    set channel [open $path w]
+    puts $channel "time i_diff q_diff lo_ip lo_in lo_qp lo_qn"
+    set step 5e-12
+    set count [expr {int($cycles / $frequency / $step)}]
+    for {set k 0} {$k < $count} {incr k} {
+        set time [expr {$k * $step}]
+        set cycle [expr {int(floor($frequency * $time + 0.25))}]
+        set offset [lindex $jitter [expr {$cycle % [llength $jitter]}]]
+        set i [expr {sin(2 * $pi * $frequency * $time)}]
+        set q [expr {sin(2 * $pi * $q_ratio * $frequency * $time - ($q_shift + $offset) * $pi / 180.0)}]
+        puts $channel [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6f" $time $i $q \
+            [expr {0.6 + 0.6 * $i}] [expr {0.6 - 0.6 * $i}] [expr {0.6 + 0.6 * $q}] [expr {0.6 - 0.6 * $q}]]
+    }
+    close $channel
+}
+
+proc lo_figure {name args} {
+    global scratch
+    set path [file join $scratch pair.dat]
+    write_pair $path {*}$args
+    return [dict get [lofigures::lo $path 1.2] $name]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test lag-90 {Q lagging I by 90 degrees reads 90} -body {
+    near [lo_figure lead_deg 2.45e9 90] 90 0.5
+} -result 1
+
+test lead-270 {Q leading I by 90 degrees reads 270} -body {
+    near [lo_figure lead_deg 2.45e9 -90] 270 0.5
+} -result 1
+
+test lag-30 {an unequal lag reads as itself, not its mirror} -body {
+    near [lo_figure lead_deg 2.45e9 30] 30 0.5
+} -result 1
+
+test in-phase-jitter {jitter of 5 degrees around in phase reads within 5 degrees of 0, not near 180} -body {
+    set lag [lo_figure lead_deg 2.45e9 0 1.0 30 {5 -5 3 -4 -2 4}]
+    expr {min($lag, 360.0 - $lag) < 5.0}
+} -result 1
+
+test inverted-q {Q inverted turns a lag of 90 into 270, so a swapped edge shows} -body {
+    near [lo_figure lead_deg 2.45e9 270] 270 0.5
+} -result 1
+
+test quad-error {a lag of 95 degrees is 5 degrees of quadrature error} -body {
+    near [lo_figure quad_error_deg 2.45e9 95] 5 0.5
+} -result 1
+
+test quad-error-lead {a lag of 265 degrees is 175 degrees from quadrature} -body {
+    near [lo_figure quad_error_deg 2.45e9 265] 175 0.5
+} -result 1
+
+test frequency {frequency of a 2.45 GHz pair} -body {
+    near [lo_figure f_ghz 2.45e9 90] 2.45 0.001
+} -result 1
+
+test frequency-half {a 1.225 GHz pair does not read 2.45 GHz} -body {
+    near [lo_figure f_ghz 1.225e9 90 1.0 30] 1.225 0.001
+} -result 1
+
+test factor-two {Q at twice the I frequency is refused} -body {
+    lo_figure lead_deg 2.45e9 90 2.0
+} -returnCodes error -match glob -result {I and Q run at different frequencies*}
+
+test too-few-cycles {fewer than 20 cycles is refused} -body {
+    lo_figure lead_deg 2.45e9 90 1.0 12
+} -returnCodes error -match glob -result {only * periods*}
+
+test swing-full {rail-to-rail pair swings 100% of 1.2 V} -body {
+    near [lo_figure swing_pct 2.45e9 90] 100 0.5
+} -result 1
+
+proc swing_case {first_amplitude second_amplitude} {
+    set times {}
+    set low {}
+    set high {}
+    global pi
+    for {set k 0} {$k < 4000} {incr k} {
+        set time [expr {$k * 5e-12}]
+        lappend times $time
+        set phase [expr {sin(2 * $pi * 2.45e9 * $time)}]
+        lappend low [expr {$first_amplitude * $phase}]
+        lappend high [expr {$second_amplitude * $phase}]
+    }
+    set crossings [lomeas::rising $times $low]
+    lomeas::smallest_swing $times [list $low $high] $crossings
+}
+
+test swing-smallest-first {smallest swing is picked when listed first} -body {
+    near [swing_case 0.3 0.5] 0.6 0.01
+} -result 1
+
+test swing-smallest-last {smallest swing is picked when listed last} -body {
+    near [swing_case 0.5 0.3] 0.6 0.01
+} -result 1
+
+test latest-both-orders {the later of two settle times is taken in either order} -body {
+    list [lomeas::latest {3e-9 7e-9}] [lomeas::latest {7e-9 3e-9}]
+} -result {7e-9 7e-9}
+
+proc ramp_case {rise} {
+    global pi
+    set times {}
+    set values {}
+    for {set k 0} {$k < 16000} {incr k} {
+        set time [expr {$k * 5e-12}]
+        lappend times $time
+        set envelope [expr {min(1.0, $time / $rise)}]
+        lappend values [expr {$envelope * sin(2 * $pi * 2.45e9 * $time)}]
+    }
+    lomeas::settle_time $times $values 0.8
+}
+
+test settle-ramp {a 1 V amplitude ramp over 40 ns holds 0.8 V pk-pk from about 16 ns} -body {
+    near [expr {[ramp_case 40e-9] * 1e9}] 16.3 0.5
+} -result 1
+
+test settle-never {a ramp that ends below 0.8 V pk-pk is refused} -body {
+    ramp_case 200e-9
+} -returnCodes error -match glob -result {the swing never stays above*}
+
+test kvco-ratio {slopes of 100 and 200 MHz/V give a ratio of 2} -body {
+    near [lofigures::kvco_ratio {0 2.6e9 0.2 2.58e9 0.4 2.56e9 0.6 2.52e9 0.8 2.48e9 1.0 2.46e9 1.2 2.45e9}] 2.0 1e-6
+} -result 1
+
+test kvco-ratio-reversed {the same slopes in the other order give the same ratio} -body {
+    near [lofigures::kvco_ratio {0 2.6e9 0.2 2.58e9 0.4 2.54e9 0.6 2.50e9 0.8 2.48e9 1.0 2.46e9 1.2 2.45e9}] 2.0 1e-6
+} -result 1
+
+test kvco-rising {a frequency that rises with vtune is refused} -body {
+    lofigures::kvco_ratio {0 2.5e9 0.2 2.5e9 0.4 2.52e9 0.6 2.5e9 0.8 2.48e9 1.0 2.46e9 1.2 2.45e9}
+} -returnCodes error -match glob -result {frequency does not fall*}
+
+test missing-file {a missing waveform file fails} -body {
+    lofigures::lo [file join $scratch none.dat] 1.2
+} -returnCodes error -match glob -result {no waveform file*}
+
+test garbled-file {a garbled row fails} -body {
+    lofigures::lo [file join $root tests cases garbled_lo.dat] 1.2
+} -returnCodes error -match glob -result {line 5 of * is not a number}
+
+test short-row {a row with a field missing fails} -body {
+    lofigures::lo [file join $root tests cases short_row_lo.dat] 1.2
+} -returnCodes error -match glob -result {line 4 of * has 6 fields, not 7}
+
+test missing-vector {a file without the Q vector fails} -body {
+    set path [file join $scratch no_q.dat]
+    set channel [open $path w]
+    puts $channel "time i_diff\n0 -1\n1e-12 1"
+    close $channel
+    lofigures::lo $path 1.2
+} -returnCodes error -match glob -result {no vector 'q_diff'*}
+
+# 1 V peak on 616 ohm, F 1.5, Q 10, 5 kohm gate noise and 150 MHz/V at 300 K:
+# tank term 2.296e-13, FM term 4.658e-13, two cores -124.59 dBc/Hz
+test leeson-known {Leeson and FM terms of a worked example} -body {
+    near [lofigures::leeson 2.45e9 1.0 616 10 1.5 1e6 [expr {4 * 1.380649e-23 * 300 * 5e3}] 150e6 300] -124.59 0.05
+} -result 1
+
+test leeson-amplitude {twice the amplitude lowers the tank term by 6 dB} -body {
+    set one [lofigures::leeson 2.45e9 1.0 616 10 1.5 1e6 0 150e6 300]
+    set two [lofigures::leeson 2.45e9 2.0 616 10 1.5 1e6 0 150e6 300]
+    near [expr {$one - $two}] 6.02 0.01
+} -result 1
+
+test leeson-offset {twice the offset lowers the estimate by 6 dB} -body {
+    set near_offset [lofigures::leeson 2.45e9 1.0 616 10 1.5 1e6 1e-16 150e6 300]
+    set far_offset [lofigures::leeson 2.45e9 1.0 616 10 1.5 2e6 1e-16 150e6 300]
+    near [expr {$near_offset - $far_offset}] 6.02 0.01
+} -result 1
+
+test leeson-bad-factor {a noise factor below 1 is refused} -body {
+    lofigures::leeson 2.45e9 1.0 616 10 0.5 1e6 0 150e6 300
+} -returnCodes error -match glob -result {noise factor*below 1}
+
+proc write_noise {lines} {
+    global scratch
+    set path [file join $scratch noise.txt]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
+test noise-silent-resistors {gate noise far below 4kTR is refused} -body {
+    lofigures::noise [write_noise {{f0 2.45e9} {f0_up 2.435e9} {vtune_up 0.1} {amplitude 1.0}
+        {s_total 3e-15} {s_tank 2e-15} {s_gate 1e-20} {s_gate_expected 8.28e-17} {temperature 300.15}}]
+} -returnCodes error -match glob -result {*bias resistors give*}
+
+test noise-missing-figure {a noise file without the gate noise is refused} -body {
+    lofigures::noise [write_noise {{f0 2.45e9} {f0_up 2.435e9} {vtune_up 0.1} {amplitude 1.0}
+        {s_total 3e-15} {s_tank 2e-15} {s_gate_expected 8.28e-17} {temperature 300.15}}]
+} -returnCodes error -match glob -result {*has no s_gate}
+
+test noise-garbled {a garbled noise line is refused} -body {
+    lofigures::noise [write_noise {{f0 2.45e9} {f0_up two}}]
+} -returnCodes error -match glob -result {unreadable line*}
+
+test noise-kvco {Kvco comes from the two frequencies and the vtune step} -body {
+    set figures [lofigures::noise [write_noise {{f0 2.45e9} {f0_up 2.435e9} {vtune_up 0.1} {amplitude 1.0}
+        {s_total 3e-15} {s_tank 2e-15} {s_gate 8.28e-17} {s_gate_expected 8.28e-17} {temperature 300.15}}]]
+    list [near [dict get $figures kvco_mhz_per_v] 150 1e-6] [near [dict get $figures noise_factor] 1.5 1e-9]
+} -result {1 1}
+
+removeDirectory lomeas_scratch
+cleanupTests
