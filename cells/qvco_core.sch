@@ -17,33 +17,33 @@ C {iopin.sym} -400 -420 0 0 {name=p10 lab=si}
 C {iopin.sym} -400 -400 0 0 {name=p11 lab=sq}
 C {iopin.sym} -400 -380 0 0 {name=p12 lab=tail}
 T {cross-coupled pairs} -40 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MI1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MI1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l13 lab=ip}
 C {lab_pin.sym} -20 -600 0 0 {name=l14 lab=in}
 C {lab_pin.sym} 20 -570 0 1 {name=l15 lab=si}
 C {lab_pin.sym} 20 -600 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -600 0 0 {name=MI2 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -600 0 0 {name=MI2 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 -630 0 1 {name=l17 lab=in}
 C {lab_pin.sym} 120 -600 0 0 {name=l18 lab=ip}
 C {lab_pin.sym} 160 -570 0 1 {name=l19 lab=si}
 C {lab_pin.sym} 160 -600 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -600 0 0 {name=MQ1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -600 0 0 {name=MQ1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 1 {name=l21 lab=qp}
 C {lab_pin.sym} 280 -600 0 0 {name=l22 lab=qn}
 C {lab_pin.sym} 320 -570 0 1 {name=l23 lab=sq}
 C {lab_pin.sym} 320 -600 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -600 0 0 {name=MQ2 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -600 0 0 {name=MQ2 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -630 0 1 {name=l25 lab=qn}
 C {lab_pin.sym} 420 -600 0 0 {name=l26 lab=qp}
 C {lab_pin.sym} 460 -570 0 1 {name=l27 lab=sq}
 C {lab_pin.sym} 460 -600 0 1 {name=l28 lab=vss}
-T {gm 2 x 0.1 S at 1.25 mA
-loop gain 2.5} 600 -620 0 0 0.2 0.2 {}
+T {60u for loop gain 2.56
+at 2.28 GHz, 1.25 mA each} 600 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -600 0 0 {name=CT model=cap_cmim w=6.00e-6 l=6.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -630 0 0 {name=l29 lab=si}
 C {lab_pin.sym} 900 -570 0 0 {name=l30 lab=sq}
-T {resonates 2 nH
-at 4.9 GHz} 920 -620 0 0 0.2 0.2 {}
+T {kept small: pair source cap
+already tunes the 1.6 nH tail} 920 -620 0 0 0.2 0.2 {}
 T {ip tank} -40 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=CV0ip model=cap_cmim w=31.70e-6 l=31.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=l31 lab=ip}
@@ -53,10 +53,10 @@ C {lab_pin.sym} 60 -160 0 1 {name=l33 lab=vtune}
 C {lab_pin.sym} 20 -130 0 0 {name=l34 lab=ipv0}
 C {lab_pin.sym} 60 -100 0 1 {name=l35 lab=vtune}
 C {lab_pin.sym} 60 -130 0 1 {name=l36 lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 -10 0 0 {name=RV0ip w=0.50e-6 l=12.38e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -10 0 0 {name=RV0ip w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 -40 0 0 {name=l37 lab=ipv0}
-C {lab_pin.sym} 140 20 0 0 {name=l38 lab=vss}
-T {21 units 10u/0.3u
+C {lab_pin.sym} 140 20 0 0 {name=l38 lab=vglow}
+T {cc = 2 x cv max
 rb(cc+cv) 15 ns} 60 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 -250 0 0 {name=CV1ip model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -280 0 0 {name=l39 lab=ip}
@@ -66,26 +66,26 @@ C {lab_pin.sym} 320 -160 0 1 {name=l41 lab=vtune}
 C {lab_pin.sym} 280 -130 0 0 {name=l42 lab=ipv1}
 C {lab_pin.sym} 320 -100 0 1 {name=l43 lab=vtune}
 C {lab_pin.sym} 320 -130 0 1 {name=l44 lab=vtune}
-C {sg13g2_pr/rppd.sym} 400 -10 0 0 {name=RV1ip w=0.50e-6 l=12.38e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -10 0 0 {name=RV1ip w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -40 0 0 {name=l45 lab=ipv1}
-C {lab_pin.sym} 400 20 0 0 {name=l46 lab=vmid}
-T {17 units 10u/0.3u
+C {lab_pin.sym} 400 20 0 0 {name=l46 lab=vghigh}
+T {cc = 2 x cv max
 rb(cc+cv) 12 ns} 320 -290 0 0 0.2 0.2 {}
-T {gates at 0 and 0.6 V
-flattens kvco} 560 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CFip model=cap_cmim w=47.50e-6 l=47.50e-6 m=1 spiceprefix=X}
+T {gates at 0.1 and 0.6 V spread
+the inversion step over vtune} 560 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CFip model=cap_cmim w=46.70e-6 l=46.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -280 0 0 {name=l47 lab=ip}
 C {lab_pin.sym} 800 -220 0 0 {name=l48 lab=ipf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -130 0 0 {name=MFip l=0.5u w=267u ng=89 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -130 0 0 {name=MFip l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -160 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 820 -130 0 0 {name=l50 lab=ipf}
 C {lab_pin.sym} 860 -100 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 860 -130 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/rhigh.sym} 960 -10 0 0 {name=RFip w=0.50e-6 l=15.00e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 960 -10 0 0 {name=RFip w=0.50e-6 l=15.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -40 0 0 {name=l53 lab=ipf}
 C {lab_pin.sym} 960 20 0 0 {name=l54 lab=capbias}
-T {cf = 2 x mos cap
-swing on oxide 1/3 down} 860 -290 0 0 0.2 0.2 {}
+T {cf 2 x mos cap: oxide sees
+2/3 of swing, peak 1.28 V ff_hot} 860 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1150 -250 0 0 {name=CBip model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -280 0 0 {name=l55 lab=ip}
 C {lab_pin.sym} 1150 -220 0 0 {name=l56 lab=ipb}
@@ -94,13 +94,14 @@ C {lab_pin.sym} 1210 -160 0 1 {name=l57 lab=ipb}
 C {lab_pin.sym} 1170 -130 0 0 {name=l58 lab=band}
 C {lab_pin.sym} 1210 -100 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1210 -130 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1310 -130 0 0 {name=RBUip w=0.50e-6 l=33.72e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1310 -130 0 0 {name=RBUip w=0.50e-6 l=33.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1310 -160 0 0 {name=l61 lab=bandb}
 C {lab_pin.sym} 1310 -100 0 0 {name=l62 lab=ipb}
-C {sg13g2_pr/rhigh.sym} 1310 -10 0 0 {name=RBDip w=0.50e-6 l=33.72e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1310 -10 0 0 {name=RBDip w=0.50e-6 l=33.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1310 -40 0 0 {name=l63 lab=ipb}
 C {lab_pin.sym} 1310 20 0 0 {name=l64 lab=vss}
 T {ron 13 ohm} 1210 -160 0 0 0.2 0.2 {}
+T {0.24 pF band step} 1190 -290 0 0 0.2 0.2 {}
 T {off: plate at vdd/2} 1350 -90 0 0 0.2 0.2 {}
 T {in tank} -40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CV0in model=cap_cmim w=31.70e-6 l=31.70e-6 m=1 spiceprefix=X}
@@ -111,9 +112,9 @@ C {lab_pin.sym} 60 490 0 1 {name=l67 lab=vtune}
 C {lab_pin.sym} 20 520 0 0 {name=l68 lab=inv0}
 C {lab_pin.sym} 60 550 0 1 {name=l69 lab=vtune}
 C {lab_pin.sym} 60 520 0 1 {name=l70 lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 640 0 0 {name=RV0in w=0.50e-6 l=12.38e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 640 0 0 {name=RV0in w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 610 0 0 {name=l71 lab=inv0}
-C {lab_pin.sym} 140 670 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 140 670 0 0 {name=l72 lab=vglow}
 C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CV1in model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 370 0 0 {name=l73 lab=in}
 C {lab_pin.sym} 260 430 0 0 {name=l74 lab=inv1}
@@ -122,18 +123,18 @@ C {lab_pin.sym} 320 490 0 1 {name=l75 lab=vtune}
 C {lab_pin.sym} 280 520 0 0 {name=l76 lab=inv1}
 C {lab_pin.sym} 320 550 0 1 {name=l77 lab=vtune}
 C {lab_pin.sym} 320 520 0 1 {name=l78 lab=vtune}
-C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=RV1in w=0.50e-6 l=12.38e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=RV1in w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 610 0 0 {name=l79 lab=inv1}
-C {lab_pin.sym} 400 670 0 0 {name=l80 lab=vmid}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CFin model=cap_cmim w=47.50e-6 l=47.50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 670 0 0 {name=l80 lab=vghigh}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CFin model=cap_cmim w=46.70e-6 l=46.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l81 lab=in}
 C {lab_pin.sym} 800 430 0 0 {name=l82 lab=inf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MFin l=0.5u w=267u ng=89 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MFin l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 490 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 820 520 0 0 {name=l84 lab=inf}
 C {lab_pin.sym} 860 550 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 860 520 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/rhigh.sym} 960 640 0 0 {name=RFin w=0.50e-6 l=15.00e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 960 640 0 0 {name=RFin w=0.50e-6 l=15.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 610 0 0 {name=l87 lab=inf}
 C {lab_pin.sym} 960 670 0 0 {name=l88 lab=capbias}
 C {sg13g2_pr/cap_cmim.sym} 1150 400 0 0 {name=CBin model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
@@ -144,10 +145,10 @@ C {lab_pin.sym} 1210 490 0 1 {name=l91 lab=inb}
 C {lab_pin.sym} 1170 520 0 0 {name=l92 lab=band}
 C {lab_pin.sym} 1210 550 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 1210 520 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1310 520 0 0 {name=RBUin w=0.50e-6 l=33.72e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1310 520 0 0 {name=RBUin w=0.50e-6 l=33.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1310 490 0 0 {name=l95 lab=bandb}
 C {lab_pin.sym} 1310 550 0 0 {name=l96 lab=inb}
-C {sg13g2_pr/rhigh.sym} 1310 640 0 0 {name=RBDin w=0.50e-6 l=33.72e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1310 640 0 0 {name=RBDin w=0.50e-6 l=33.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1310 610 0 0 {name=l97 lab=inb}
 C {lab_pin.sym} 1310 670 0 0 {name=l98 lab=vss}
 T {qp tank} -40 960 0 0 0.2 0.2 {}
@@ -159,9 +160,9 @@ C {lab_pin.sym} 60 1140 0 1 {name=l101 lab=vtune}
 C {lab_pin.sym} 20 1170 0 0 {name=l102 lab=qpv0}
 C {lab_pin.sym} 60 1200 0 1 {name=l103 lab=vtune}
 C {lab_pin.sym} 60 1170 0 1 {name=l104 lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 1290 0 0 {name=RV0qp w=0.50e-6 l=12.38e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 1290 0 0 {name=RV0qp w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 1260 0 0 {name=l105 lab=qpv0}
-C {lab_pin.sym} 140 1320 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 140 1320 0 0 {name=l106 lab=vglow}
 C {sg13g2_pr/cap_cmim.sym} 260 1050 0 0 {name=CV1qp model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1020 0 0 {name=l107 lab=qp}
 C {lab_pin.sym} 260 1080 0 0 {name=l108 lab=qpv1}
@@ -170,18 +171,18 @@ C {lab_pin.sym} 320 1140 0 1 {name=l109 lab=vtune}
 C {lab_pin.sym} 280 1170 0 0 {name=l110 lab=qpv1}
 C {lab_pin.sym} 320 1200 0 1 {name=l111 lab=vtune}
 C {lab_pin.sym} 320 1170 0 1 {name=l112 lab=vtune}
-C {sg13g2_pr/rppd.sym} 400 1290 0 0 {name=RV1qp w=0.50e-6 l=12.38e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1290 0 0 {name=RV1qp w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1260 0 0 {name=l113 lab=qpv1}
-C {lab_pin.sym} 400 1320 0 0 {name=l114 lab=vmid}
-C {sg13g2_pr/cap_cmim.sym} 800 1050 0 0 {name=CFqp model=cap_cmim w=47.50e-6 l=47.50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1320 0 0 {name=l114 lab=vghigh}
+C {sg13g2_pr/cap_cmim.sym} 800 1050 0 0 {name=CFqp model=cap_cmim w=46.70e-6 l=46.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1020 0 0 {name=l115 lab=qp}
 C {lab_pin.sym} 800 1080 0 0 {name=l116 lab=qpf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1170 0 0 {name=MFqp l=0.5u w=267u ng=89 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1170 0 0 {name=MFqp l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1140 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 820 1170 0 0 {name=l118 lab=qpf}
 C {lab_pin.sym} 860 1200 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 860 1170 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/rhigh.sym} 960 1290 0 0 {name=RFqp w=0.50e-6 l=15.00e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 960 1290 0 0 {name=RFqp w=0.50e-6 l=15.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1260 0 0 {name=l121 lab=qpf}
 C {lab_pin.sym} 960 1320 0 0 {name=l122 lab=capbias}
 C {sg13g2_pr/cap_cmim.sym} 1150 1050 0 0 {name=CBqp model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
@@ -192,10 +193,10 @@ C {lab_pin.sym} 1210 1140 0 1 {name=l125 lab=qpb}
 C {lab_pin.sym} 1170 1170 0 0 {name=l126 lab=band}
 C {lab_pin.sym} 1210 1200 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1210 1170 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1310 1170 0 0 {name=RBUqp w=0.50e-6 l=33.72e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1310 1170 0 0 {name=RBUqp w=0.50e-6 l=33.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1310 1140 0 0 {name=l129 lab=bandb}
 C {lab_pin.sym} 1310 1200 0 0 {name=l130 lab=qpb}
-C {sg13g2_pr/rhigh.sym} 1310 1290 0 0 {name=RBDqp w=0.50e-6 l=33.72e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1310 1290 0 0 {name=RBDqp w=0.50e-6 l=33.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1310 1260 0 0 {name=l131 lab=qpb}
 C {lab_pin.sym} 1310 1320 0 0 {name=l132 lab=vss}
 T {qn tank} -40 1610 0 0 0.2 0.2 {}
@@ -207,9 +208,9 @@ C {lab_pin.sym} 60 1790 0 1 {name=l135 lab=vtune}
 C {lab_pin.sym} 20 1820 0 0 {name=l136 lab=qnv0}
 C {lab_pin.sym} 60 1850 0 1 {name=l137 lab=vtune}
 C {lab_pin.sym} 60 1820 0 1 {name=l138 lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 1940 0 0 {name=RV0qn w=0.50e-6 l=12.38e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 1940 0 0 {name=RV0qn w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 1910 0 0 {name=l139 lab=qnv0}
-C {lab_pin.sym} 140 1970 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 140 1970 0 0 {name=l140 lab=vglow}
 C {sg13g2_pr/cap_cmim.sym} 260 1700 0 0 {name=CV1qn model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1670 0 0 {name=l141 lab=qn}
 C {lab_pin.sym} 260 1730 0 0 {name=l142 lab=qnv1}
@@ -218,18 +219,18 @@ C {lab_pin.sym} 320 1790 0 1 {name=l143 lab=vtune}
 C {lab_pin.sym} 280 1820 0 0 {name=l144 lab=qnv1}
 C {lab_pin.sym} 320 1850 0 1 {name=l145 lab=vtune}
 C {lab_pin.sym} 320 1820 0 1 {name=l146 lab=vtune}
-C {sg13g2_pr/rppd.sym} 400 1940 0 0 {name=RV1qn w=0.50e-6 l=12.38e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1940 0 0 {name=RV1qn w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1910 0 0 {name=l147 lab=qnv1}
-C {lab_pin.sym} 400 1970 0 0 {name=l148 lab=vmid}
-C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CFqn model=cap_cmim w=47.50e-6 l=47.50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1970 0 0 {name=l148 lab=vghigh}
+C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CFqn model=cap_cmim w=46.70e-6 l=46.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1670 0 0 {name=l149 lab=qn}
 C {lab_pin.sym} 800 1730 0 0 {name=l150 lab=qnf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1820 0 0 {name=MFqn l=0.5u w=267u ng=89 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1820 0 0 {name=MFqn l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 820 1820 0 0 {name=l152 lab=qnf}
 C {lab_pin.sym} 860 1850 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 860 1820 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/rhigh.sym} 960 1940 0 0 {name=RFqn w=0.50e-6 l=15.00e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 960 1940 0 0 {name=RFqn w=0.50e-6 l=15.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1910 0 0 {name=l155 lab=qnf}
 C {lab_pin.sym} 960 1970 0 0 {name=l156 lab=capbias}
 C {sg13g2_pr/cap_cmim.sym} 1150 1700 0 0 {name=CBqn model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
@@ -240,10 +241,10 @@ C {lab_pin.sym} 1210 1790 0 1 {name=l159 lab=qnb}
 C {lab_pin.sym} 1170 1820 0 0 {name=l160 lab=band}
 C {lab_pin.sym} 1210 1850 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 1210 1820 0 1 {name=l162 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1310 1820 0 0 {name=RBUqn w=0.50e-6 l=33.72e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1310 1820 0 0 {name=RBUqn w=0.50e-6 l=33.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1310 1790 0 0 {name=l163 lab=bandb}
 C {lab_pin.sym} 1310 1850 0 0 {name=l164 lab=qnb}
-C {sg13g2_pr/rhigh.sym} 1310 1940 0 0 {name=RBDqn w=0.50e-6 l=33.72e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1310 1940 0 0 {name=RBDqn w=0.50e-6 l=33.72e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1310 1910 0 0 {name=l165 lab=qnb}
 C {lab_pin.sym} 1310 1970 0 0 {name=l166 lab=vss}
 T {tail mirror} 1660 -690 0 0 0.2 0.2 {}
@@ -252,7 +253,7 @@ C {lab_pin.sym} 1720 -630 0 1 {name=l167 lab=iref}
 C {lab_pin.sym} 1680 -600 0 0 {name=l168 lab=iref}
 C {lab_pin.sym} 1720 -570 0 1 {name=l169 lab=nref}
 C {lab_pin.sym} 1720 -600 0 1 {name=l170 lab=vss}
-C {sg13g2_pr/rsil.sym} 1720 -490 0 0 {name=RREF w=0.50e-6 l=56.97e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1720 -490 0 0 {name=RREF w=0.50e-6 l=56.97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 -520 0 0 {name=l171 lab=nref}
 C {lab_pin.sym} 1720 -460 0 0 {name=l172 lab=vss}
 T {1:50, 100 uA in} 1550 -650 0 0 0.2 0.2 {}
@@ -261,30 +262,15 @@ C {lab_pin.sym} 1920 -630 0 1 {name=l173 lab=tail}
 C {lab_pin.sym} 1880 -600 0 0 {name=l174 lab=iref}
 C {lab_pin.sym} 1920 -570 0 1 {name=l175 lab=ntail}
 C {lab_pin.sym} 1920 -600 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/rsil.sym} 1920 -490 0 0 {name=RTAIL w=10.00e-6 l=21.59e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1920 -490 0 0 {name=RTAIL w=10.00e-6 l=21.59e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -520 0 0 {name=l177 lab=ntail}
 C {lab_pin.sym} 1920 -460 0 0 {name=l178 lab=vss}
-T {5 mA, vdsat for tail 0.3 V
+T {5 mA, saturated at 0.3 V
 80 mV on rsil} 1960 -650 0 0 0.2 0.2 {}
 T {mos cap gate bias} 1660 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -250 0 0 {name=MBL l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -280 0 1 {name=l179 lab=pb}
-C {lab_pin.sym} 1680 -250 0 0 {name=l180 lab=iref}
-C {lab_pin.sym} 1720 -220 0 1 {name=l181 lab=nbl}
-C {lab_pin.sym} 1720 -250 0 1 {name=l182 lab=vss}
-C {sg13g2_pr/rppd.sym} 1720 -140 0 0 {name=RBL w=0.50e-6 l=15.30e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1720 -170 0 0 {name=l183 lab=nbl}
-C {lab_pin.sym} 1720 -110 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -250 0 0 {name=MBP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -280 0 1 {name=l185 lab=vdd}
-C {lab_pin.sym} 1880 -250 0 0 {name=l186 lab=pb}
-C {lab_pin.sym} 1920 -220 0 1 {name=l187 lab=pb}
-C {lab_pin.sym} 1920 -250 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -250 0 0 {name=MBC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2070 -280 0 1 {name=l189 lab=vdd}
-C {lab_pin.sym} 2030 -250 0 0 {name=l190 lab=pb}
-C {lab_pin.sym} 2070 -220 0 1 {name=l191 lab=capbias}
-C {lab_pin.sym} 2070 -250 0 1 {name=l192 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 2070 -250 0 0 {name=RBC w=0.50e-6 l=10.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2070 -280 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 2070 -220 0 0 {name=l191 lab=capbias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -130 0 0 {name=MBN l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -160 0 1 {name=l193 lab=capbias}
 C {lab_pin.sym} 2180 -130 0 0 {name=l194 lab=capbias}
@@ -293,19 +279,50 @@ C {lab_pin.sym} 2220 -130 0 1 {name=l196 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2350 -130 0 0 {name=CDB model=cap_cmim w=18.30e-6 l=18.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2350 -160 0 0 {name=l197 lab=capbias}
 C {lab_pin.sym} 2350 -100 0 0 {name=l198 lab=vss}
-T {10 uA legs} 1550 -300 0 0 0.2 0.2 {}
+T {fed from vdd, settled at rest before iref} 1550 -300 0 0 0.2 0.2 {}
 T {0.9 V at 10 uA} 2240 -180 0 0 0.2 0.2 {}
-T {varactor gate levels} 1660 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1700 150 0 0 {name=RD1 w=0.50e-6 l=20.19e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
+T {varactor gate levels, pmos threshold replicas} 1660 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1700 150 0 0 {name=RD1 w=0.50e-6 l=1.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 120 0 0 {name=l199 lab=vdd}
-C {lab_pin.sym} 1700 180 0 0 {name=l200 lab=vmid}
-C {sg13g2_pr/rhigh.sym} 1700 250 0 0 {name=RD2 w=0.50e-6 l=20.19e-6 model=rhigh body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 220 0 0 {name=l201 lab=vmid}
-C {lab_pin.sym} 1700 280 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1850 250 0 0 {name=CDM model=cap_cmim w=18.30e-6 l=18.30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1850 220 0 0 {name=l203 lab=vmid}
-C {lab_pin.sym} 1850 280 0 0 {name=l204 lab=vss}
-T {vdd/2, 10 uA} 1740 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 180 0 0 {name=l200 lab=vrefh}
+C {sg13g2_pr/rhigh.sym} 1700 250 0 0 {name=RD2 w=0.50e-6 l=8.41e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 220 0 0 {name=l201 lab=vrefh}
+C {lab_pin.sym} 1700 280 0 0 {name=l202 lab=vrefl}
+C {sg13g2_pr/rhigh.sym} 1700 350 0 0 {name=RD3 w=0.50e-6 l=9.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 320 0 0 {name=l213 lab=vrefl}
+C {lab_pin.sym} 1700 380 0 0 {name=l214 lab=vss}
+T {divider 20 uA
+taps 0.9 and 0.45 vdd} 1560 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 150 0 0 {name=MRH l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 120 0 1 {name=l215 lab=vrefh}
+C {lab_pin.sym} 1880 150 0 0 {name=l216 lab=vghigh}
+C {lab_pin.sym} 1920 180 0 1 {name=l217 lab=vghigh}
+C {lab_pin.sym} 1920 150 0 1 {name=l218 lab=vrefh}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 250 0 0 {name=MSH l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 220 0 1 {name=l219 lab=vghigh}
+C {lab_pin.sym} 1880 250 0 0 {name=l220 lab=vrefl}
+C {lab_pin.sym} 1920 280 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 1920 250 0 1 {name=l222 lab=vss}
+T {varactor length, body on source
+vghigh = vrefh - |vgs|, 0.6 V at tt} 1960 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 350 0 0 {name=MRL l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 320 0 1 {name=l223 lab=vrefl}
+C {lab_pin.sym} 1880 350 0 0 {name=l224 lab=vglow}
+C {lab_pin.sym} 1920 380 0 1 {name=l225 lab=vglow}
+C {lab_pin.sym} 1920 350 0 1 {name=l226 lab=vrefl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 450 0 0 {name=MSL l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 420 0 1 {name=l227 lab=vglow}
+C {lab_pin.sym} 1880 450 0 0 {name=l228 lab=vrefl}
+C {lab_pin.sym} 1920 480 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 1920 450 0 1 {name=l230 lab=vss}
+T {vglow = vrefl - |vgs|, near 0.1 V at tt} 1960 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 250 0 0 {name=CDH model=cap_cmim w=18.30e-6 l=18.30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 220 0 0 {name=l231 lab=vghigh}
+C {lab_pin.sym} 2100 280 0 0 {name=l232 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2100 450 0 0 {name=CDL model=cap_cmim w=18.30e-6 l=18.30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 420 0 0 {name=l233 lab=vglow}
+C {lab_pin.sym} 2100 480 0 0 {name=l234 lab=vss}
+T {0.5 pF, quiet gate levels} 2140 330 0 0 0.2 0.2 {}
 T {band inverter} 1660 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 600 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 570 0 1 {name=l205 lab=vdd}
@@ -317,3 +334,14 @@ C {lab_pin.sym} 1720 690 0 1 {name=l209 lab=bandb}
 C {lab_pin.sym} 1680 720 0 0 {name=l210 lab=band}
 C {lab_pin.sym} 1720 750 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 1720 720 0 1 {name=l212 lab=vss}
+T {capacitance per tank node, tt, vtune 0.6 V, small signal at the operating point
+part                       fF      ss_cold  ff_hot
+pair (drain, other gate)   167     1.00     1.01
+varactor, both sections    680     1.00     1.00
+band cap, on / off         240/28  1.10     0.90
+fixed mos cap (mf)         1570    0.96     1.04
+fixed mim coupling (cf)    3280    1.10     0.90
+fixed branch, in series    1060    1.00     0.99
+buffer, starter, wire      70      outside the cell
+total, band on / off       2217/2005  1.01/1.00  0.98/0.99
+mim share about 35 % band on, 28 % band off} -400 2400 0 0 0.2 0.2 {}

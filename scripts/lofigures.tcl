@@ -9,6 +9,10 @@ namespace eval lofigures {
     variable vtunes {0 0.2 0.4 0.6 0.8 1.0 1.2}
     variable kvco_from 0.2
     variable kvco_to 1.0
+
+    # lumped tank inductor of the top level
+    variable tank_inductance 4e-9
+    variable tank_q 10.0
 }
 
 proc lofigures::load_phases {path} {
@@ -159,7 +163,7 @@ proc lofigures::leeson {f0 amplitude r_parallel q noise_factor offset s_gate kvc
 }
 
 # noise: the deck writes "name value" lines of its raw figures
-proc lofigures::noise {path} {
+proc lofigures::noise {path temperature} {
     if {![file readable $path]} {
         error "no noise figures in $path"
     }
@@ -173,22 +177,27 @@ proc lofigures::noise {path} {
         dict set raw {*}$line
     }
     close $channel
-    foreach name {f0 f0_up vtune_up amplitude s_total s_tank s_gate s_gate_expected temperature} {
+    foreach name {f0 f0_up vtune_up amplitude s_total s_tank s_gate z_gate} {
         if {![dict exists $raw $name]} {
             error "$path has no $name"
         }
     }
     dict with raw {}
+
+    # a passive node shows 4kT Re(Z); the bias resistor must at least do that
+    set boltzmann 1.380649e-23
+    set s_gate_expected [expr {4.0 * $boltzmann * $temperature * $z_gate}]
     set ratio [expr {$s_gate / $s_gate_expected}]
     if {$ratio < 0.5} {
         error [format "the varactor bias resistors give %.3g of their 4kTR, so .noise misses them" $ratio]
     }
     set kvco [expr {abs($f0 - $f0_up) / $vtune_up}]
     set factor [expr {$s_total / $s_tank}]
-    set q 10.0
-    set r_parallel [expr {$q * 2.0 * acos(-1.0) * $f0 * 4e-9}]
+    variable tank_q
+    variable tank_inductance
+    set r_parallel [expr {$tank_q * 2.0 * acos(-1.0) * $f0 * $tank_inductance}]
     return [dict create \
-        pn_1mhz_dbc [leeson $f0 $amplitude $r_parallel $q $factor 1e6 $s_gate $kvco $temperature] \
+        pn_1mhz_dbc [leeson $f0 $amplitude $r_parallel $tank_q $factor 1e6 $s_gate $kvco $temperature] \
         noise_factor $factor kvco_mhz_per_v [expr {$kvco / 1e6}] gate_noise_ratio $ratio]
 }
 
@@ -208,7 +217,12 @@ proc lofigures::main {argv} {
         lo {set figures [lo [file join $folder lo.dat] $vdd]}
         startup {set figures [startup [file join $folder startup.dat] $vdd]}
         tuning {set figures [tuning $folder]}
-        noise {set figures [noise [file join $folder noise.txt]]}
+        noise {
+            if {![info exists env(SIGNOFF_TEMP)]} {
+                error "SIGNOFF_TEMP is not set"
+            }
+            set figures [noise [file join $folder noise.txt] [expr {$env(SIGNOFF_TEMP) + 273.15}]]
+        }
         default {error "unknown bench [lindex $argv 0]"}
     }
     dict for {name value} $figures {

@@ -2,12 +2,14 @@
 * a, b: the two common-source nodes; ct: centre tap, fed by the tail mirror
 
 .subckt tail_transformer a b ct
-* halves of 2 nH / (2 x 1.5) with k = 0.5 give 2 nH between a and b
-la a ma 0.667n
-lb mb b 0.667n
+* halves of 1.6 nH / (2 x 1.5) with k = 0.5 give 1.6 nH between a and b
+* 1.6 nH rather than 2 nH: the source capacitance of the 60 um pairs alone
+* pulls a 2 nH tail below the second harmonic of the high band
+la a ma 0.5333n
+lb mb b 0.5333n
 kab la lb 0.5
 
-* 2 pi 4.9 GHz x 2 nH / 10 = 6.16 ohm, split over the halves
-ra ma ct 3.08
-rb ct mb 3.08
+* 2 pi 4.9 GHz x 1.6 nH / 10 = 4.93 ohm, split over the halves
+ra ma ct 2.463
+rb ct mb 2.463
 .ends tail_transformer

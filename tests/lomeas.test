@@ -202,21 +202,21 @@ proc write_noise {lines} {
 
 test noise-silent-resistors {gate noise far below 4kTR is refused} -body {
     lofigures::noise [write_noise {{f0 2.45e9} {f0_up 2.435e9} {vtune_up 0.1} {amplitude 1.0}
-        {s_total 3e-15} {s_tank 2e-15} {s_gate 1e-20} {s_gate_expected 8.28e-17} {temperature 300.15}}]
+        {s_total 3e-15} {s_tank 2e-15} {s_gate 1e-20} {z_gate 5e3}}] 300.0
 } -returnCodes error -match glob -result {*bias resistors give*}
 
 test noise-missing-figure {a noise file without the gate noise is refused} -body {
     lofigures::noise [write_noise {{f0 2.45e9} {f0_up 2.435e9} {vtune_up 0.1} {amplitude 1.0}
-        {s_total 3e-15} {s_tank 2e-15} {s_gate_expected 8.28e-17} {temperature 300.15}}]
+        {s_total 3e-15} {s_tank 2e-15} {z_gate 5e3}}] 300.0
 } -returnCodes error -match glob -result {*has no s_gate}
 
 test noise-garbled {a garbled noise line is refused} -body {
-    lofigures::noise [write_noise {{f0 2.45e9} {f0_up two}}]
+    lofigures::noise [write_noise {{f0 2.45e9} {f0_up two}}] 300.0
 } -returnCodes error -match glob -result {unreadable line*}
 
 test noise-kvco {Kvco comes from the two frequencies and the vtune step} -body {
     set figures [lofigures::noise [write_noise {{f0 2.45e9} {f0_up 2.435e9} {vtune_up 0.1} {amplitude 1.0}
-        {s_total 3e-15} {s_tank 2e-15} {s_gate 8.28e-17} {s_gate_expected 8.28e-17} {temperature 300.15}}]]
+        {s_total 3e-15} {s_tank 2e-15} {s_gate 8.28e-17} {z_gate 5e3}}] 300.0]
     list [near [dict get $figures kvco_mhz_per_v] 150 1e-6] [near [dict get $figures noise_factor] 1.5 1e-9]
 } -result {1 1}
 
