@@ -55,7 +55,7 @@ C {lab_pin.sym} 60 -100 0 1 {name=l35 lab=vtune}
 C {lab_pin.sym} 60 -130 0 1 {name=l36 lab=vtune}
 C {sg13g2_pr/rppd.sym} 140 -10 0 0 {name=RV0ip w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 -40 0 0 {name=l37 lab=ipv0}
-C {lab_pin.sym} 140 20 0 0 {name=l38 lab=vglow}
+C {lab_pin.sym} 140 20 0 0 {name=l38 lab=vss}
 T {cc = 2 x cv max
 rb(cc+cv) 15 ns} 60 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 -250 0 0 {name=CV1ip model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 400 -40 0 0 {name=l45 lab=ipv1}
 C {lab_pin.sym} 400 20 0 0 {name=l46 lab=vghigh}
 T {cc = 2 x cv max
 rb(cc+cv) 12 ns} 320 -290 0 0 0.2 0.2 {}
-T {gates at 0.1 and 0.6 V spread
+T {gates at vss and 0.6 V spread
 the inversion step over vtune} 560 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CFip model=cap_cmim w=46.70e-6 l=46.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -280 0 0 {name=l47 lab=ip}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 60 550 0 1 {name=l69 lab=vtune}
 C {lab_pin.sym} 60 520 0 1 {name=l70 lab=vtune}
 C {sg13g2_pr/rppd.sym} 140 640 0 0 {name=RV0in w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 610 0 0 {name=l71 lab=inv0}
-C {lab_pin.sym} 140 670 0 0 {name=l72 lab=vglow}
+C {lab_pin.sym} 140 670 0 0 {name=l72 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CV1in model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 370 0 0 {name=l73 lab=in}
 C {lab_pin.sym} 260 430 0 0 {name=l74 lab=inv1}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 60 1200 0 1 {name=l103 lab=vtune}
 C {lab_pin.sym} 60 1170 0 1 {name=l104 lab=vtune}
 C {sg13g2_pr/rppd.sym} 140 1290 0 0 {name=RV0qp w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 1260 0 0 {name=l105 lab=qpv0}
-C {lab_pin.sym} 140 1320 0 0 {name=l106 lab=vglow}
+C {lab_pin.sym} 140 1320 0 0 {name=l106 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 260 1050 0 0 {name=CV1qp model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1020 0 0 {name=l107 lab=qp}
 C {lab_pin.sym} 260 1080 0 0 {name=l108 lab=qpv1}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 60 1850 0 1 {name=l137 lab=vtune}
 C {lab_pin.sym} 60 1820 0 1 {name=l138 lab=vtune}
 C {sg13g2_pr/rppd.sym} 140 1940 0 0 {name=RV0qn w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 1910 0 0 {name=l139 lab=qnv0}
-C {lab_pin.sym} 140 1970 0 0 {name=l140 lab=vglow}
+C {lab_pin.sym} 140 1970 0 0 {name=l140 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 260 1700 0 0 {name=CV1qn model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1670 0 0 {name=l141 lab=qn}
 C {lab_pin.sym} 260 1730 0 0 {name=l142 lab=qnv1}
@@ -268,61 +268,52 @@ C {lab_pin.sym} 1920 -460 0 0 {name=l178 lab=vss}
 T {5 mA, saturated at 0.3 V
 80 mV on rsil} 1960 -650 0 0 0.2 0.2 {}
 T {mos cap gate bias} 1660 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2070 -250 0 0 {name=RBC w=0.50e-6 l=10.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2070 -250 0 0 {name=RBC w=0.50e-6 l=10.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2070 -280 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} 2070 -220 0 0 {name=l191 lab=capbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -130 0 0 {name=MBN l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -160 0 1 {name=l193 lab=capbias}
-C {lab_pin.sym} 2180 -130 0 0 {name=l194 lab=capbias}
-C {lab_pin.sym} 2220 -100 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 2220 -130 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2200 -130 0 0 {name=RBN w=0.50e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -160 0 0 {name=l193 lab=capbias}
+C {lab_pin.sym} 2200 -100 0 0 {name=l195 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2350 -130 0 0 {name=CDB model=cap_cmim w=18.30e-6 l=18.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2350 -160 0 0 {name=l197 lab=capbias}
 C {lab_pin.sym} 2350 -100 0 0 {name=l198 lab=vss}
 T {fed from vdd, settled at rest before iref} 1550 -300 0 0 0.2 0.2 {}
-T {0.9 V at 10 uA} 2240 -180 0 0 0.2 0.2 {}
+T {0.74 vdd, 0.88 V at tt, 10 uA
+a ratio of vdd keeps the ff_hot peak
+under 1.32 V and the ss_cold trough
+above threshold} 2240 -180 0 0 0.2 0.2 {}
 T {varactor gate levels, pmos threshold replicas} 1660 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1700 150 0 0 {name=RD1 w=0.50e-6 l=1.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 150 0 0 {name=RD1 w=1.5e-6 l=0.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 120 0 0 {name=l199 lab=vdd}
 C {lab_pin.sym} 1700 180 0 0 {name=l200 lab=vrefh}
-C {sg13g2_pr/rhigh.sym} 1700 250 0 0 {name=RD2 w=0.50e-6 l=8.41e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 250 0 0 {name=RD2 w=1.5e-6 l=9.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 220 0 0 {name=l201 lab=vrefh}
 C {lab_pin.sym} 1700 280 0 0 {name=l202 lab=vrefl}
-C {sg13g2_pr/rhigh.sym} 1700 350 0 0 {name=RD3 w=0.50e-6 l=9.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 350 0 0 {name=RD3 w=1.5e-6 l=8.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 320 0 0 {name=l213 lab=vrefl}
 C {lab_pin.sym} 1700 380 0 0 {name=l214 lab=vss}
-T {divider 20 uA
-taps 0.9 and 0.45 vdd} 1560 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 150 0 0 {name=MRH l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {divider 60 uA
+taps 0.92 and 0.39 vdd} 1560 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 150 0 0 {name=MRH l=0.3u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 120 0 1 {name=l215 lab=vrefh}
 C {lab_pin.sym} 1880 150 0 0 {name=l216 lab=vghigh}
 C {lab_pin.sym} 1920 180 0 1 {name=l217 lab=vghigh}
 C {lab_pin.sym} 1920 150 0 1 {name=l218 lab=vrefh}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 250 0 0 {name=MSH l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 250 0 0 {name=MSH l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 220 0 1 {name=l219 lab=vghigh}
 C {lab_pin.sym} 1880 250 0 0 {name=l220 lab=vrefl}
 C {lab_pin.sym} 1920 280 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 1920 250 0 1 {name=l222 lab=vss}
 T {varactor length, body on source
-vghigh = vrefh - |vgs|, 0.6 V at tt} 1960 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 350 0 0 {name=MRL l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 320 0 1 {name=l223 lab=vrefl}
-C {lab_pin.sym} 1880 350 0 0 {name=l224 lab=vglow}
-C {lab_pin.sym} 1920 380 0 1 {name=l225 lab=vglow}
-C {lab_pin.sym} 1920 350 0 1 {name=l226 lab=vrefl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 450 0 0 {name=MSL l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 420 0 1 {name=l227 lab=vglow}
-C {lab_pin.sym} 1880 450 0 0 {name=l228 lab=vrefl}
-C {lab_pin.sym} 1920 480 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 1920 450 0 1 {name=l230 lab=vss}
-T {vglow = vrefl - |vgs|, near 0.1 V at tt} 1960 350 0 0 0.2 0.2 {}
+vghigh = vrefh - |vgs|, 0.6 V at tt
+20 uA: 1/gm near 2 kohm, so four gates
+recover from a vtune step within ns} 1960 120 0 0 0.2 0.2 {}
+T {low section gates on vss: its step cannot
+sit lower, and a replica there clamps at vss} 1960 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 250 0 0 {name=CDH model=cap_cmim w=18.30e-6 l=18.30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 220 0 0 {name=l231 lab=vghigh}
 C {lab_pin.sym} 2100 280 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2100 450 0 0 {name=CDL model=cap_cmim w=18.30e-6 l=18.30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 420 0 0 {name=l233 lab=vglow}
-C {lab_pin.sym} 2100 480 0 0 {name=l234 lab=vss}
-T {0.5 pF, quiet gate levels} 2140 330 0 0 0.2 0.2 {}
+T {0.5 pF, quiet gate level} 2140 330 0 0 0.2 0.2 {}
 T {band inverter} 1660 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 600 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 570 0 1 {name=l205 lab=vdd}
