@@ -283,7 +283,7 @@ a ratio of vdd keeps the ff_hot peak
 under 1.32 V and the ss_cold trough
 above threshold} 2240 -180 0 0 0.2 0.2 {}
 T {varactor gate levels, pmos threshold replicas} 1660 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1700 150 0 0 {name=RD1 w=1.5e-6 l=0.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 150 0 0 {name=RD1 w=1.5e-6 l=5.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 120 0 0 {name=l199 lab=vdd}
 C {lab_pin.sym} 1700 180 0 0 {name=l200 lab=vrefh}
 C {sg13g2_pr/rhigh.sym} 1700 250 0 0 {name=RD2 w=1.5e-6 l=9.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -292,8 +292,7 @@ C {lab_pin.sym} 1700 280 0 0 {name=l202 lab=vrefl}
 C {sg13g2_pr/rhigh.sym} 1700 350 0 0 {name=RD3 w=1.5e-6 l=8.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 320 0 0 {name=l213 lab=vrefl}
 C {lab_pin.sym} 1700 380 0 0 {name=l214 lab=vss}
-T {divider 60 uA
-taps 0.92 and 0.39 vdd} 1560 200 0 0 0.2 0.2 {}
+T {divider, taps 0.92 and 0.39 vdd} 1560 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 150 0 0 {name=MRH l=0.3u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 120 0 1 {name=l215 lab=vrefh}
 C {lab_pin.sym} 1880 150 0 0 {name=l216 lab=vghigh}
@@ -306,8 +305,7 @@ C {lab_pin.sym} 1920 280 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 1920 250 0 1 {name=l222 lab=vss}
 T {varactor length, body on source
 vghigh = vrefh - |vgs|, 0.6 V at tt
-20 uA: 1/gm near 2 kohm, so four gates
-recover from a vtune step within ns} 1960 120 0 0 0.2 0.2 {}
+20 uA against the charge of four gates} 1960 120 0 0 0.2 0.2 {}
 T {low section gates on vss: its step cannot
 sit lower, and a replica there clamps at vss} 1960 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 250 0 0 {name=CDH model=cap_cmim w=18.30e-6 l=18.30e-6 m=1 spiceprefix=X}
@@ -325,7 +323,7 @@ C {lab_pin.sym} 1720 690 0 1 {name=l209 lab=bandb}
 C {lab_pin.sym} 1680 720 0 0 {name=l210 lab=band}
 C {lab_pin.sym} 1720 750 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 1720 720 0 1 {name=l212 lab=vss}
-T {capacitance per tank node, tt, vtune 0.6 V, small signal at the operating point
+T {capacitance per tank node, tt, vtune 0.6 V, small signal at the operating point, core bench, schematic
 part                       fF      ss_cold  ff_hot
 pair (drain, other gate)   167     1.00     1.01
 varactor, both sections    680     1.00     1.00

@@ -177,8 +177,9 @@ C {lab_pin.sym} 870 790 0 1 {name=l118 lab=ring2n}
 C {lab_pin.sym} 830 760 0 0 {name=l119 lab=start}
 C {lab_pin.sym} 870 760 0 1 {name=l120 lab=vdd}
 T {kick buffers and coupling} 0 380 0 0 0.2 0.2 {}
-T {drives 9.8 fF rail to rail} 1100 480 0 0 0.2 0.2 {}
-T {9.8 fF, 136 mV pk-pk kick at tt, 9.4 fF seen off} 1100 640 0 0 0.2 0.2 {}
+T {drives 19 fF rail to rail} 1100 480 0 0 0.2 0.2 {}
+T {19 fF, 16.5 fF seen off at tt: the 9.8 fF first cut
+lost to a 3 mV wrong-order seed at ss_cold} 1100 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 440 0 0 {name=MPB1 l=0.13u w=1.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 410 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 120 470 0 1 {name=l122 lab=kickip}
@@ -189,7 +190,7 @@ C {lab_pin.sym} 120 510 0 1 {name=l125 lab=kickip}
 C {lab_pin.sym} 120 570 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 80 540 0 0 {name=l127 lab=ring1p}
 C {lab_pin.sym} 120 540 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 220 640 0 0 {name=CK1 model=cap_cmim w=2.50e-6 l=2.50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 640 0 0 {name=CK1 model=cap_cmim w=3.50e-6 l=3.50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 610 0 0 {name=l129 lab=ip}
 C {lab_pin.sym} 220 670 0 0 {name=l130 lab=kickip}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 440 0 0 {name=MPB2 l=0.13u w=1.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -202,7 +203,7 @@ C {lab_pin.sym} 370 510 0 1 {name=l135 lab=kickqp}
 C {lab_pin.sym} 370 570 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 330 540 0 0 {name=l137 lab=ring2n}
 C {lab_pin.sym} 370 540 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 470 640 0 0 {name=CK2 model=cap_cmim w=2.50e-6 l=2.50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 470 640 0 0 {name=CK2 model=cap_cmim w=3.50e-6 l=3.50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 470 610 0 0 {name=l139 lab=qp}
 C {lab_pin.sym} 470 670 0 0 {name=l140 lab=kickqp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 440 0 0 {name=MPB3 l=0.13u w=1.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -215,7 +216,7 @@ C {lab_pin.sym} 620 510 0 1 {name=l145 lab=kickin}
 C {lab_pin.sym} 620 570 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 580 540 0 0 {name=l147 lab=ring1n}
 C {lab_pin.sym} 620 540 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 720 640 0 0 {name=CK3 model=cap_cmim w=2.50e-6 l=2.50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 640 0 0 {name=CK3 model=cap_cmim w=3.50e-6 l=3.50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 610 0 0 {name=l149 lab=in}
 C {lab_pin.sym} 720 670 0 0 {name=l150 lab=kickin}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 440 0 0 {name=MPB4 l=0.13u w=1.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -228,6 +229,6 @@ C {lab_pin.sym} 870 510 0 1 {name=l155 lab=kickqn}
 C {lab_pin.sym} 870 570 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 830 540 0 0 {name=l157 lab=ring2p}
 C {lab_pin.sym} 870 540 0 1 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 970 640 0 0 {name=CK4 model=cap_cmim w=2.50e-6 l=2.50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 970 640 0 0 {name=CK4 model=cap_cmim w=3.50e-6 l=3.50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 970 610 0 0 {name=l159 lab=qn}
 C {lab_pin.sym} 970 670 0 0 {name=l160 lab=kickqn}

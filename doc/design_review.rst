@@ -90,8 +90,11 @@ or run that now covers the finding; a row whose cover is not built yet says so.
        vss see vdd plus the swing, about 1.8 V at ff_hot, across a 1.2 V
        oxide. No row checks oxide voltage.
      - high
-     - See the core schematic: the fixed MOS capacitors are arranged so that
-       their peak oxide voltage stays within the device rating, and the peak
-       is noted beside them.
-     - Stated in the core schematic from a tt run. No bench checks it at
-       ff_hot yet (listed in signoff/pending).
+     - The fixed MOS capacitors are coupled to the tank through MIM
+       capacitors twice their size, and their gates sit at 0.74 vdd from a
+       divider, so the gate sees about two thirds of the tank swing around
+       0.89 V at tt. The peak is noted beside them in the core schematic.
+     - Bench ``oxide`` at every corner (row ``fixed_cap_oxide``, 1.32 V).
+       The same bench shows that the lower varactor section sees up to
+       1.5 V between gate and well at vtune 1.2 V (row ``varactor_oxide``,
+       listed in signoff/pending).

@@ -1,0 +1,87 @@
+# fagilequad
+
+fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores run near 2.45 GHz. Their common-source nodes are joined through a centre-tapped tail transformer tuned to twice the oscillation frequency, so the second harmonics lock in antiphase and the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Quadrature error is untrimmed.
+
+```
+                 vdd                                vdd
+                  |                                  |
+          tank_inductor (I)                  tank_inductor (Q)
+            ip        in                       qp        qn
+   +--------+---------+------------------------+---------+--------+
+   | qvco_core   I pair, varactors,        Q pair, varactors,     |
+   |             band and fixed caps       band and fixed caps    |
+   |                 si ---- tail_transformer ---- sq             |
+   |                       tail <- mirror <- iref                 |
+   |             vtune -> varactor wells    band -> band switches |
+   +--------+---------+------------------------+---------+--------+
+            |         |                        |         |
+   starter (start): kicks ip, qp, in, qn in that order
+   lo_buffer (I): ip, in -> lo_ip, lo_in    lo_buffer (Q): qp, qn -> lo_qp, lo_qn
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Setting up and running
+
+The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice, xschem and the sign-off tool `signoff` must be installed; `signoff` is the project's sign-off and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+```
+bash .ci/run        # installs tcl, make and patch, then runs make check
+make sim            # the lo bench at tt, the main job while designing
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| iref | input | 100 uA reference current into the pin, applied with or after start |
+| vtune | input | 0 to 1.2 V from the loop filter; frequency falls as vtune rises |
+| band | input | 1 connects the band capacitors (low range), 0 opens them (high range) |
+| start | input | 1 runs the starter, 0 stops it and removes its current |
+| lo_ip, lo_in, lo_qp, lo_qn | output | Rail-to-rail LO at 0, 180, 90 and 270 degrees (Q lags I), each into 100 fF |
+
+## Blocks
+
+| Block | Source | Contents |
+|---|---|---|
+| qvco_core | cells/qvco_core.sch | Both cross-coupled pairs (60 um), two AC-coupled pMOS varactor sections per node, MIM band capacitors with NMOS switches, fixed MOS capacitors coupled through MIM, the tail cap_cmim, the 1:50 tail mirror with rsil, and the bias dividers and pMOS threshold replica |
+| starter | cells/starter.sch | Two-stage pseudo-differential ring of tri-state inverters with a crossover and stage latches, coupled to the tanks through 9.8 fF cap_cmim |
+| lo_buffer | cells/lo_buffer.sch | AC-coupled self-biased input inverters, two four-inverter chains with cross-coupled latches on stages 2 and 3 |
+| tank_inductor | spice/tank_inductor.spice | Lumped centre-tapped 4 nH inductor, Q of 10 at 2.45 GHz |
+| tail_transformer | spice/tail_transformer.spice | Lumped centre-tapped 1.6 nH transformer, Q of 10 at 4.9 GHz |
+| fagilequad | spice/fagilequad.spice | Top level with the estimated wire loads of the undrawn core |
+
+The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv devices and the kit's resistors and capacitors are used inside the IP. The two inductors have no kit model and stay lumped outside the core.
+
+## Operation
+
+With vdd present and iref and start low, the cores are unbiased and the circuit rests. The capacitor biases (fixed MOS capacitor gates, varactor gate level, band plate bias) are fed from vdd, so they are settled at rest. Start and iref are raised together and start is held high for at least 60 ns. The starter then seeds the I-leads-Q mode, which persists after start falls because both quadrature modes are stable. iref must never be applied before start, because a biased core starts from noise in either mode within about 10 ns and the starter cannot be relied on to reverse a full-swing mode.
+
+The varactor wells follow vtune. The lower varactor section has its gate on vss through 6.5 kohm, the upper one on a pMOS threshold replica at about 0.6 V at tt. The gate time constant Rb(Cc+Cv) is 15 ns for the lower section and 12 ns for the upper one. band and vtune may change while oscillating, which is how the chirp is made.
+
+## Verification
+
+Benches are plain ngspice decks in benches/ around the top level. Supply, pins and loads come from benches/fixture.spice: vdd through 0.5 ohm, vtune through 1 kohm, band and start through two sg13g2_inv_1 each, iref from a 100 uA source that rises with start, and 100 fF on each output. Waveforms are reduced by scripts/lofigures.tcl, whose known-answer tests run with `make test`.
+
+| Bench | Figures | Conditions |
+|---|---|---|
+| lo | swing_pct, quad_error_deg, power_mw, f_ghz | vtune 0.6 V, both bands, read 88 to 100 ns after start rose at 2 ns and fell at 62 ns |
+| mismatch | quad_error_deg | as lo, ten fixed seeds at tt |
+| startup | t_swing_ns, lead_deg | vtune 0 and 1.2 V, both bands, a 10 mV wrong-order seed on both tanks before start |
+| tuning | f_min_ghz, f_max_ghz, overlap_mhz, kvco_ratio, held_error_pct, settle_ppm | 7 vtune points in each band, each from its own operating point, and one held 0.2 V step |
+| noise | pn_1mhz_dbc (stretch) | .noise at rest with iref on, then a Leeson estimate with the varactor bias resistors' FM noise |
+| oxide | fixed_oxide_v, varactor_oxide_v | vtune 0 and 1.2 V, both bands |
+| starter_alone | ring_ghz, order_ok | starter into stand-in tanks |
+
+Phase is taken between rising zero crossings of differential I and Q at the loads, as the lag of the next Q crossing in each I period, from 0 to 360 degrees, averaged on the circle over at least 20 cycles. lead_deg reads 90 in the I-leads-Q mode and 270 in the other one, and quad_error_deg is its distance from 90 degrees.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate from .noise and a Leeson fit, and is labelled so.
+
+CPU_COST
+
+## Open items
+
+Every row not yet met and every part not yet built is listed in signoff/pending, which `make check` prints after the sign-off run. The design review of the plan and the cases found since are in doc/design_review.rst, and the design failures met on the way are in doc/notes/.
