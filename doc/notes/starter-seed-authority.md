@@ -1,6 +1,6 @@
 # starter: authority against a wrong-order seed at ss_cold
 
-The start-up bench first left both tanks ringing about 10 mV the wrong way round (a 50 uA burst) when start and iref rose. At tt the starter won every start, but at ss_cold it lost in all four points and at ff_hot in three, and the cores settled at 270 degrees. With a 1 mV seed the 9.8 fF starter still lost at ss_cold in the high band.
+The start-up bench first left both tanks ringing about 10 mV the wrong way round (a 50 uA burst) when start and iref rose. At tt the starter won every start, but at ss_cold all four points settled at 270 degrees, and at ff_hot three settled at 270 degrees and one at 39 degrees. With a 1 mV seed the 9.8 fF starter still left one ss_cold point of the high band near in phase (358 degrees).
 
 The ring runs at 1.64 GHz at ss_cold and 3.25 GHz at ff_hot, well off the tanks, so its kick through 9.8 fF builds only 14 to 28 mV pk-pk in a tank there, against 136 mV at tt.
 
