@@ -71,7 +71,7 @@ C {lab_pin.sym} 400 -40 0 0 {name=l45 lab=ipv1}
 C {lab_pin.sym} 400 20 0 0 {name=l46 lab=vghigh}
 T {cc = 2 x cv max
 rb(cc+cv) 12 ns} 320 -290 0 0 0.2 0.2 {}
-T {gates at vss and 0.6 V spread
+T {gates at vss and 0.41 V spread
 the inversion step over vtune} 560 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CFip model=cap_cmim w=46.70e-6 l=46.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -280 0 0 {name=l47 lab=ip}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 1700 280 0 0 {name=l202 lab=vrefl}
 C {sg13g2_pr/rhigh.sym} 1700 350 0 0 {name=RD3 w=1.5e-6 l=8.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 320 0 0 {name=l213 lab=vrefl}
 C {lab_pin.sym} 1700 380 0 0 {name=l214 lab=vss}
-T {divider, taps 0.92 and 0.39 vdd} 1560 200 0 0 0.2 0.2 {}
+T {divider, taps 0.73 and 0.33 vdd} 1560 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 150 0 0 {name=MRH l=0.3u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 120 0 1 {name=l215 lab=vrefh}
 C {lab_pin.sym} 1880 150 0 0 {name=l216 lab=vghigh}
@@ -304,7 +304,9 @@ C {lab_pin.sym} 1880 250 0 0 {name=l220 lab=vrefl}
 C {lab_pin.sym} 1920 280 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 1920 250 0 1 {name=l222 lab=vss}
 T {varactor length, body on source
-vghigh = vrefh - |vgs|, 0.6 V at tt
+vghigh = vrefh - |vgs|, 0.41 V at tt
+its accumulation edge offsets the
+low section inversion step
 20 uA against the charge of four gates} 1960 120 0 0 0.2 0.2 {}
 T {low section gates on vss: its step cannot
 sit lower, and a replica there clamps at vss} 1960 350 0 0 0.2 0.2 {}

@@ -25,9 +25,12 @@ or run that now covers the finding; a row whose cover is not built yet says so.
        crossover and cross-coupled latches, 90 degrees a stage, coupled to
        ip, qp, in and qn in that order through small MIM capacitors. Its ring
        frequency stays above half the tank frequency at every corner.
-     - Bench ``starter_alone`` at tt, ss_cold and ff_hot (ring frequency and
-       output order, rows ``starter_ring`` and ``starter_order``); bench
-       ``startup`` at all twelve points; fault ``starter_reversed``.
+     - Bench ``starter_alone`` at tt, ss_cold and ff_hot (rows
+       ``starter_ring`` and ``starter_order``): the ring ran at 2.52, 1.69
+       and 3.33 GHz and its kicks reached the tanks in the order ip, qp, in,
+       qn at all three, in the sign-off run of commit 4110bb8. Bench
+       ``startup`` at all twelve points, and fault ``starter_reversed``,
+       which that run caught.
    * - 2
      - A vtune step couples through each varactor onto its gate and decays
        with Rb(Cc+Cv). At 20 kohm that is 36 to 200 ns, longer than a

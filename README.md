@@ -21,7 +21,29 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and comes from one sign-off run, `.ci/run` on commit 4110bb8 of 2026-12-22, which ended SIGNOFF FAIL only because signoff/pending still listed chirp_linearity after that row was met. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). The table was generated from the run's spec/values.csv by scripts/results_table.tcl. model_agreement has no bench yet and was not measured.
+
+| Row | Unit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| lo_swing_typical | % | 104.8 to 104.9 | not run | not run | schematic |
+| lo_swing | % | 104.8 to 104.9 | 107.4 to 107.5 | 103.5 to 103.6 | schematic |
+| startup_time | ns | 5.735 to 9.119 | 9.496 to 10.73 | 7.808 to 10.38 | schematic |
+| startup_order | deg | 89.96 to 90.08 | 89.85 to 89.96 | 89.56 to 90.82 | schematic |
+| quadrature | deg | 0.005676 to 0.007888 | 0.06076 to 0.07426 | 0.0005914 to 0.004031 | schematic |
+| quadrature_mismatch | deg | 0.1697 to 5.125 | not run | not run | schematic |
+| power | mW | 9.656 to 9.839 | not run | not run | schematic |
+| coverage_low | GHz | 2.268 | 2.249 | 2.294 | schematic |
+| coverage_high | GHz | 2.661 | 2.692 | 2.633 | schematic |
+| band_overlap | MHz | 142.3 | 155.2 | 117.9 | schematic |
+| chirp_linearity |  | 1.62 | 1.798 | 1.483 | schematic |
+| phase_noise | dBc/Hz | -117.6 | not run | not run | schematic |
+| tuning_held_point | % | 0.0008894 | 0.001951 | 0.002988 | schematic |
+| starter_ring | GHz | 2.518 | 1.69 | 3.328 | schematic |
+| starter_order |  | 1 | 1 | 1 | schematic |
+| fixed_cap_oxide | V | 1.172 to 1.229 | 1.084 to 1.147 | 1.241 to 1.289 | schematic |
+| varactor_oxide | V | 0.7857 to 1.533 | 0.6925 to 1.556 | 0.884 to 1.505 | schematic |
+
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide and varactor_oxide, which are the project's own. varactor_oxide is missed at every corner and stands in signoff/pending. chirp_linearity is met with little margin (1.798 against 1.8 at ss_cold). phase_noise is a stretch row: its figure is a Leeson estimate from .noise, not a simulated spectrum. The planted fault starter_reversed, which swaps the Q kick buffers of the starter, was caught by startup_order in the same run.
 
 ## Setting up and running
 
@@ -31,6 +53,8 @@ The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice, xschem and the sign-off tool `s
 bash .ci/run        # installs tcl, make and patch, then runs make check
 make sim            # the lo bench at tt, the main job while designing
 ```
+
+`make check` is what CI runs: the known-answer tests of the measurement scripts (`make test`, closing with a line 'N passed, N failed'), then `signoff run signoff/fagilequad.toml` whole, then a print of signoff/pending. It fails on SIGNOFF FAIL or ERROR. Other targets: `make netlists`, `make starter-corners` (the starter alone at the three corners) and `make cpu` (the CPU cost below).
 
 ## Ports
 
@@ -60,7 +84,7 @@ The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv
 
 With vdd present and iref and start low, the cores are unbiased and the circuit rests. The capacitor biases (fixed MOS capacitor gates, varactor gate level, band plate bias) are fed from vdd, so they are settled at rest. Start and iref are raised together and start is held high for at least 60 ns. The starter then seeds the I-leads-Q mode, which persists after start falls because both quadrature modes are stable. iref must never be applied before start, because a biased core starts from noise in either mode within about 10 ns and the starter cannot be relied on to reverse a full-swing mode.
 
-The varactor wells follow vtune. The lower varactor section has its gate on vss through 6.5 kohm, the upper one on a pMOS threshold replica at about 0.6 V at tt. The gate time constant Rb(Cc+Cv) is 15 ns for the lower section and 12 ns for the upper one. band and vtune may change while oscillating, which is how the chirp is made.
+The varactor wells follow vtune. The lower varactor section has its gate on vss through 6.5 kohm, the upper one on a pMOS threshold replica at about 0.41 V at tt. That level puts the upper section's accumulation edge over the lower section's inversion step, which flattens Kvco. The gate time constant Rb(Cc+Cv) is 15 ns for the lower section and 12 ns for the upper one. band and vtune may change while oscillating, which is how the chirp is made.
 
 ## Verification
 
@@ -80,7 +104,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate from .noise and a Leeson fit, and is labelled so.
 
-CPU_COST
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt, measured by `make cpu` on the lo bench (two runs of 100 ns, 157 CPU-seconds in all, signoff's own start-up included), against the 1.5 CPU-minutes that the plan allows.
 
 ## Open items
 
