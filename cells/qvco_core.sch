@@ -335,4 +335,6 @@ fixed mim coupling (cf)    3280    1.10     0.90
 fixed branch, in series    1060    1.00     0.99
 buffer, starter, wire      70      outside the cell
 total, band on / off       2217/2005  1.01/1.00  0.98/0.99
-mim share about 35 % band on, 28 % band off} -400 2400 0 0 0.2 0.2 {}
+mim share about 35 % band on, 28 % band off
+measured with the upper varactor level at 0.6 V; at the 0.41 V level the
+lo bench frequencies at tt (2.387 and 2.518 GHz) give 2223 / 1998 fF in all} -400 2400 0 0 0.2 0.2 {}
