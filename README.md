@@ -43,7 +43,7 @@ Every figure below is from the schematic (no layout is drawn yet) and comes from
 | fixed_cap_oxide | V | 1.172 to 1.229 | 1.084 to 1.147 | 1.241 to 1.289 | schematic |
 | varactor_oxide | V | 0.7857 to 1.533 | 0.6925 to 1.556 | 0.884 to 1.505 | schematic |
 
-Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide and varactor_oxide, which are the project's own. varactor_oxide is missed at every corner and stands in signoff/pending. chirp_linearity is met with little margin (1.798 against 1.8 at ss_cold). phase_noise is a stretch row: its figure is a Leeson estimate from .noise, not a simulated spectrum. The planted fault starter_reversed, which swaps the Q kick buffers of the starter, was caught by startup_order in the same run.
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide and varactor_oxide, which are the project's own. varactor_oxide is missed at every corner and stands in signoff/pending. chirp_linearity is met with little margin (1.798 against 1.8 at ss_cold). phase_noise is a stretch row: its figure is a Leeson estimate from .noise, not a simulated spectrum. The planted fault starter_reversed, which swaps the Q kick buffers of the starter, was caught by startup_order in the same run. The starter still loses to a 10 mV wrong-order seed at ss_cold, as described in doc/notes.
 
 ## Setting up and running
 
@@ -72,7 +72,7 @@ make sim            # the lo bench at tt, the main job while designing
 | Block | Source | Contents |
 |---|---|---|
 | qvco_core | cells/qvco_core.sch | Both cross-coupled pairs (60 um), two AC-coupled pMOS varactor sections per node, MIM band capacitors with NMOS switches, fixed MOS capacitors coupled through MIM, the tail cap_cmim, the 1:50 tail mirror with rsil, and the bias dividers and pMOS threshold replica |
-| starter | cells/starter.sch | Two-stage pseudo-differential ring of tri-state inverters with a crossover and stage latches, coupled to the tanks through 9.8 fF cap_cmim |
+| starter | cells/starter.sch | Two-stage pseudo-differential ring of tri-state inverters with a crossover and stage latches, coupled to the tanks through 19 fF cap_cmim |
 | lo_buffer | cells/lo_buffer.sch | AC-coupled self-biased input inverters, two four-inverter chains with cross-coupled latches on stages 2 and 3 |
 | tank_inductor | spice/tank_inductor.spice | Lumped centre-tapped 4 nH inductor, Q of 10 at 2.45 GHz |
 | tail_transformer | spice/tail_transformer.spice | Lumped centre-tapped 1.6 nH transformer, Q of 10 at 4.9 GHz |
@@ -94,7 +94,7 @@ Benches are plain ngspice decks in benches/ around the top level. Supply, pins a
 |---|---|---|
 | lo | swing_pct, quad_error_deg, power_mw, f_ghz | vtune 0.6 V, both bands, read 88 to 100 ns after start rose at 2 ns and fell at 62 ns |
 | mismatch | quad_error_deg | as lo, ten fixed seeds at tt |
-| startup | t_swing_ns, lead_deg | vtune 0 and 1.2 V, both bands, a 10 mV wrong-order seed on both tanks before start |
+| startup | t_swing_ns, lead_deg | vtune 0 and 1.2 V, both bands, a 3 mV wrong-order seed on both tanks before start (about fifty times their thermal noise) |
 | tuning | f_min_ghz, f_max_ghz, overlap_mhz, kvco_ratio, held_error_pct, settle_ppm | 7 vtune points in each band, each from its own operating point, and one held 0.2 V step |
 | noise | pn_1mhz_dbc (stretch) | .noise at rest with iref on, then a Leeson estimate with the varactor bias resistors' FM noise |
 | oxide | fixed_oxide_v, varactor_oxide_v | vtune 0 and 1.2 V, both bands |
@@ -104,7 +104,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate from .noise and a Leeson fit, and is labelled so.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt, measured by `make cpu` on the lo bench (two runs of 100 ns, 157 CPU-seconds in all, signoff's own start-up included), against the 1.5 CPU-minutes that the plan allows.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt, measured by `make cpu` at commit 4110bb8 on the lo bench (two runs of 100 ns, 157 CPU-seconds in all, signoff's own start-up included), against the 1.5 CPU-minutes that the plan allows.
 
 ## Open items
 
