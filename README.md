@@ -21,7 +21,7 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from one sign-off run, `.ci/run` on commit 4110bb8 of 2026-12-22, which ended SIGNOFF FAIL only because signoff/pending still listed chirp_linearity after that row was met. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). The table was generated from the run's spec/values.csv by scripts/results_table.tcl. model_agreement has no bench yet and was not measured.
+Every figure below is from the schematic (no layout is drawn yet) and comes from the sign-off run of `.ci/run` on commit 4110bb8 of 2026-12-22. The run of commit 0c45e94, whose circuit netlists are the same, gave identical figures and ended SIGNOFF OPEN, with varactor_oxide and model_agreement open in signoff/pending. `.ci/run` took 1021 s of wall time on an 8-core machine. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). The table was generated from the run's spec/values.csv by scripts/results_table.tcl. model_agreement has no bench yet and was not measured.
 
 | Row | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
