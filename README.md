@@ -21,7 +21,7 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from the sign-off run of `.ci/run` on commit 4110bb8 of 2026-12-22. The run of commit 0c45e94, whose circuit netlists are the same, gave identical figures and ended SIGNOFF OPEN, with varactor_oxide and model_agreement open in signoff/pending. `.ci/run` took 1021 s of wall time on an 8-core machine. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). The table was generated from the run's spec/values.csv by scripts/results_table.tcl. model_agreement has no bench yet and was not measured.
+Every figure below is from the schematic (no layout is drawn yet) and comes from the sign-off run of `.ci/run` on commit 4110bb8 of 2026-12-22. The runs of commits 0c45e94 and beba59b, whose circuit netlists are the same, gave identical figures and ended SIGNOFF OPEN, with varactor_oxide and model_agreement open in signoff/pending. `.ci/run` took 979 s of wall time on an 8-core machine in the run of beba59b. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). The table was generated from the run's spec/values.csv by scripts/results_table.tcl. model_agreement has no bench yet and was not measured.
 
 | Row | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -82,9 +82,9 @@ The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv
 
 ## Operation
 
-With vdd present and iref and start low, the cores are unbiased and the circuit rests. The capacitor biases (fixed MOS capacitor gates, varactor gate level, band plate bias) are fed from vdd, so they are settled at rest. Start and iref are raised together and start is held high for at least 60 ns. The starter then seeds the I-leads-Q mode, which persists after start falls because both quadrature modes are stable. iref must never be applied before start, because a biased core starts from noise in either mode within about 10 ns and the starter cannot be relied on to reverse a full-swing mode.
+With vdd present and iref and start low, the cores are unbiased and the circuit rests. The capacitor biases (fixed MOS capacitor gates, varactor gate level, band plate bias) are fed from vdd, so they are settled at rest. Start and iref are raised together and start is held high for at least 60 ns. The starter then seeds the I-leads-Q mode, which persists after start falls because both quadrature modes are stable. iref must never be applied before start. A biased core would start from noise in either mode, in about 10 ns by estimate (transient runs have no device noise), and the starter cannot be relied on to reverse a full-swing mode.
 
-The varactor wells follow vtune. The lower varactor section has its gate on vss through 6.5 kohm, the upper one on a pMOS threshold replica at about 0.41 V at tt. That level puts the upper section's accumulation edge over the lower section's inversion step, which flattens Kvco. The gate time constant Rb(Cc+Cv) is 15 ns for the lower section and 12 ns for the upper one. band and vtune may change while oscillating, which is how the chirp is made.
+The varactor wells follow vtune. The lower varactor section has its gate on vss through 6.5 kohm, the upper one on a pMOS threshold replica at about 0.41 V at tt. That level puts the upper section's accumulation edge over the lower section's inversion step, which flattens Kvco. The gate time constant Rb(Cc+Cv), as stated beside the devices, is 15 ns for the lower section and 12 ns for the upper one, and the held tuning point confirms that readings are settled. band and vtune may change while oscillating, which is how the chirp is made.
 
 ## Verification
 
