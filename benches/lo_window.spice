@@ -1,4 +1,5 @@
 * settled window: 12 ns, about 29 periods, with the starter off since t_off
+* iref is drawn from vdd in the fixture, so its 0.12 mW is counted in the power
 
 .save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(supply) i(vsupply)
 

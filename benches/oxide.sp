@@ -6,6 +6,7 @@ fagilequad peak oxide voltage on the fixed MOS capacitors and the varactors
 .save v(vtune) v(xdut.xcore.ipf) v(xdut.xcore.inf) v(xdut.xcore.ipv0) v(xdut.xcore.ipv1) v(xdut.xcore.inv0) v(xdut.xcore.inv1)
 
 * fixed capacitors have their channel on vss; varactors have theirs on vtune
+* only the I tank is probed; the Q tank is the same circuit at the same swing
 .control
 tran 5p 50n 30n 5p
 meas tran ip_fixed max v(xdut.xcore.ipf)

@@ -85,7 +85,8 @@ C {sg13g2_pr/rhigh.sym} 960 -10 0 0 {name=RFip w=0.50e-6 l=15.00e-6 model=rhigh 
 C {lab_pin.sym} 960 -40 0 0 {name=l53 lab=ipf}
 C {lab_pin.sym} 960 20 0 0 {name=l54 lab=capbias}
 T {cf 2 x mos cap: oxide sees
-2/3 of swing, peak 1.28 V ff_hot} 860 -290 0 0 0.2 0.2 {}
+2/3 of swing, peak 1.29 V ff_hot
+(oxide bench, sign-off run)} 860 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1150 -250 0 0 {name=CBip model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -280 0 0 {name=l55 lab=ip}
 C {lab_pin.sym} 1150 -220 0 0 {name=l56 lab=ipb}

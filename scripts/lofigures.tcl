@@ -141,8 +141,10 @@ proc lofigures::tuning {folder} {
 }
 
 # Leeson estimate of one core, tank and active noise through the noise
-# factor, plus FM noise of the two varactor gates of that core; the two
-# locked cores average it down by 3 dB
+# factor, plus FM noise of its varactor gates; an approximation: the gate
+# noise is taken at one lower-section gate, and the four gates of the two
+# sections are counted as two gates that each move the frequency by half
+# of Kvco. The two locked cores average the result down by 3 dB
 proc lofigures::leeson {f0 amplitude r_parallel q noise_factor offset s_gate kvco temperature} {
     foreach {name value} [list f0 $f0 amplitude $amplitude r_parallel $r_parallel q $q \
             noise_factor $noise_factor offset $offset temperature $temperature] {

@@ -14,4 +14,4 @@ Each attempt was run on the tuning bench at tt on the schematic of the whole cir
 2. Both gate levels from pMOS threshold replicas, the low one at 0.10 V: 3.49. The low section accumulated at vtune 0, and the frequency rose from vtune 0 to 0.2 V.
 3. Low level lowered to 0.04 V and both replicas made ten times stronger: 2.29.
 4. Low section on vss, high level from the replica at 0.60 V: 1.82 at tt, 2.15 at ss_cold and 1.90 at ff_hot.
-5. High replica level lowered, so that the upper section's accumulation edge falls on the lower section's inversion step: 1.77 at 0.51 V, 1.70 at 0.46 V, 1.61 at 0.41 V and 1.71 at 0.36 V. The 0.41 V level (RD1 of 5 um) is kept.
+5. High replica level lowered, so that the upper section's accumulation edge falls on the lower section's inversion step: 1.77 at 0.51 V, 1.70 at 0.46 V, 1.61 at 0.41 V and 1.71 at 0.36 V. The 0.41 V level (RD1 of 5 um) is kept. In the sign-off run of commit beba59b it gives 1.62 at tt, 1.80 at ss_cold (1.798, inside the limit by a small margin) and 1.48 at ff_hot.
