@@ -73,9 +73,18 @@ T {cc = 2 x cv max
 rb(cc+cv) 12 ns} 320 -290 0 0 0.2 0.2 {}
 T {gates at vss and 0.41 V spread
 the inversion step over vtune} 560 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CFip model=cap_cmim w=46.70e-6 l=46.70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -280 0 0 {name=l47 lab=ip}
-C {lab_pin.sym} 800 -220 0 0 {name=l48 lab=ipf}
+C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CFip1 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -280 0 0 {name=lcf1 lab=ip}
+C {lab_pin.sym} 800 -220 0 0 {name=lcfb1 lab=ipf}
+C {sg13g2_pr/cap_cmim.sym} 840 -250 0 0 {name=CFip2 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 -280 0 0 {name=lcf2 lab=ip}
+C {lab_pin.sym} 840 -220 0 0 {name=lcfb2 lab=ipf}
+C {sg13g2_pr/cap_cmim.sym} 880 -250 0 0 {name=CFip3 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 880 -280 0 0 {name=lcf3 lab=ip}
+C {lab_pin.sym} 880 -220 0 0 {name=lcfb3 lab=ipf}
+C {sg13g2_pr/cap_cmim.sym} 920 -250 0 0 {name=CFip4 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 920 -280 0 0 {name=lcf4 lab=ip}
+C {lab_pin.sym} 920 -220 0 0 {name=lcfb4 lab=ipf}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -130 0 0 {name=MFip l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -160 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 820 -130 0 0 {name=l50 lab=ipf}
@@ -84,7 +93,7 @@ C {lab_pin.sym} 860 -130 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/rhigh.sym} 960 -10 0 0 {name=RFip w=0.50e-6 l=15.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -40 0 0 {name=l53 lab=ipf}
 C {lab_pin.sym} 960 20 0 0 {name=l54 lab=capbias}
-T {cf 2 x mos cap: oxide sees
+T {cf 2 x mos cap in four mim units: oxide sees
 2/3 of swing, peak 1.29 V ff_hot
 (oxide bench, sign-off run)} 860 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1150 -250 0 0 {name=CBip model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
@@ -127,9 +136,18 @@ C {lab_pin.sym} 320 520 0 1 {name=l78 lab=vtune}
 C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=RV1in w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 610 0 0 {name=l79 lab=inv1}
 C {lab_pin.sym} 400 670 0 0 {name=l80 lab=vghigh}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CFin model=cap_cmim w=46.70e-6 l=46.70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l81 lab=in}
-C {lab_pin.sym} 800 430 0 0 {name=l82 lab=inf}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CFin1 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 370 0 0 {name=lcf5 lab=in}
+C {lab_pin.sym} 800 430 0 0 {name=lcfb5 lab=inf}
+C {sg13g2_pr/cap_cmim.sym} 840 400 0 0 {name=CFin2 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 370 0 0 {name=lcf6 lab=in}
+C {lab_pin.sym} 840 430 0 0 {name=lcfb6 lab=inf}
+C {sg13g2_pr/cap_cmim.sym} 880 400 0 0 {name=CFin3 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 880 370 0 0 {name=lcf7 lab=in}
+C {lab_pin.sym} 880 430 0 0 {name=lcfb7 lab=inf}
+C {sg13g2_pr/cap_cmim.sym} 920 400 0 0 {name=CFin4 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 920 370 0 0 {name=lcf8 lab=in}
+C {lab_pin.sym} 920 430 0 0 {name=lcfb8 lab=inf}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MFin l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 490 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 820 520 0 0 {name=l84 lab=inf}
@@ -175,9 +193,18 @@ C {lab_pin.sym} 320 1170 0 1 {name=l112 lab=vtune}
 C {sg13g2_pr/rppd.sym} 400 1290 0 0 {name=RV1qp w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1260 0 0 {name=l113 lab=qpv1}
 C {lab_pin.sym} 400 1320 0 0 {name=l114 lab=vghigh}
-C {sg13g2_pr/cap_cmim.sym} 800 1050 0 0 {name=CFqp model=cap_cmim w=46.70e-6 l=46.70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1020 0 0 {name=l115 lab=qp}
-C {lab_pin.sym} 800 1080 0 0 {name=l116 lab=qpf}
+C {sg13g2_pr/cap_cmim.sym} 800 1050 0 0 {name=CFqp1 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1020 0 0 {name=lcf9 lab=qp}
+C {lab_pin.sym} 800 1080 0 0 {name=lcfb9 lab=qpf}
+C {sg13g2_pr/cap_cmim.sym} 840 1050 0 0 {name=CFqp2 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1020 0 0 {name=lcf10 lab=qp}
+C {lab_pin.sym} 840 1080 0 0 {name=lcfb10 lab=qpf}
+C {sg13g2_pr/cap_cmim.sym} 880 1050 0 0 {name=CFqp3 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 880 1020 0 0 {name=lcf11 lab=qp}
+C {lab_pin.sym} 880 1080 0 0 {name=lcfb11 lab=qpf}
+C {sg13g2_pr/cap_cmim.sym} 920 1050 0 0 {name=CFqp4 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 920 1020 0 0 {name=lcf12 lab=qp}
+C {lab_pin.sym} 920 1080 0 0 {name=lcfb12 lab=qpf}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1170 0 0 {name=MFqp l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1140 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 820 1170 0 0 {name=l118 lab=qpf}
@@ -223,9 +250,18 @@ C {lab_pin.sym} 320 1820 0 1 {name=l146 lab=vtune}
 C {sg13g2_pr/rppd.sym} 400 1940 0 0 {name=RV1qn w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1910 0 0 {name=l147 lab=qnv1}
 C {lab_pin.sym} 400 1970 0 0 {name=l148 lab=vghigh}
-C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CFqn model=cap_cmim w=46.70e-6 l=46.70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1670 0 0 {name=l149 lab=qn}
-C {lab_pin.sym} 800 1730 0 0 {name=l150 lab=qnf}
+C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CFqn1 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1670 0 0 {name=lcf13 lab=qn}
+C {lab_pin.sym} 800 1730 0 0 {name=lcfb13 lab=qnf}
+C {sg13g2_pr/cap_cmim.sym} 840 1700 0 0 {name=CFqn2 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1670 0 0 {name=lcf14 lab=qn}
+C {lab_pin.sym} 840 1730 0 0 {name=lcfb14 lab=qnf}
+C {sg13g2_pr/cap_cmim.sym} 880 1700 0 0 {name=CFqn3 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 880 1670 0 0 {name=lcf15 lab=qn}
+C {lab_pin.sym} 880 1730 0 0 {name=lcfb15 lab=qnf}
+C {sg13g2_pr/cap_cmim.sym} 920 1700 0 0 {name=CFqn4 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 920 1670 0 0 {name=lcf16 lab=qn}
+C {lab_pin.sym} 920 1730 0 0 {name=lcfb16 lab=qnf}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1820 0 0 {name=MFqn l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 820 1820 0 0 {name=l152 lab=qnf}
