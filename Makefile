@@ -3,7 +3,7 @@ CONFIG := signoff/fagilequad.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists test sim signoff check starter-corners cpu clean
+.PHONY: all netlists test sim signoff check starter-corners crossings cpu clean
 
 all: netlists
 
@@ -30,6 +30,9 @@ starter-corners: netlists
 	for corner in tt ss_cold ff_hot; do \
 	    signoff sim $(CONFIG) starter_alone --corner $$corner || exit 1; \
 	done
+
+crossings: netlists
+	tclsh scripts/crossings.tcl
 
 cpu: netlists
 	tclsh scripts/cpucost.tcl $(CONFIG)

@@ -2,7 +2,7 @@
 * the deck sets t_on and t_off, the start pulse; iref rises with start
 * unless iref_lead moves it earlier
 
-.param vtune_step=0 t_step=1 iref_rest=0 iref_lead=0 iref_rise=100p
+.param vtune_step=0 t_step=1 iref_rest=0 iref_lead=0 iref_rise=100p t_band=1
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
@@ -14,7 +14,7 @@ iref vdd iref pwl(0 {iref_rest} {t_on - iref_lead} {iref_rest} {t_on - iref_lead
 vtune_source tune_source 0 pwl(0 {vtune} {t_step} {vtune} {t_step + 1n} {vtune + vtune_step})
 rtune tune_source vtune 1k
 
-vband_source band_drive 0 {band * vdd}
+vband_source band_drive 0 pwl(0 {band * vdd} {t_band} {band * vdd} {t_band + 100p} {(1 - band) * vdd})
 xband_first band_bar band_drive drive vss sg13g2_inv_1
 xband_second band band_bar drive vss sg13g2_inv_1
 

@@ -1,6 +1,6 @@
 fagilequad start-up from rest, against a small wrong-order seed
 .include spice/fagilequad.spice
-.param t_on=2n t_off=62n seed_current=15u
+.param t_on=2n t_off=42n seed_current=15u
 .include benches/fixture.spice
 
 * bench stimulus, not part of the IP: a 15 uA burst at 2.45 GHz into each

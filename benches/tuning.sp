@@ -24,17 +24,6 @@ foreach band_value 0 1
   end
 end
 
-* the same low-range point at 0.6 V, reached by a held 0.2 V step at 30 ns
-* and read 90 ns later, about six varactor gate time constants
-alterparam band = 1
-alterparam vtune = 0.4
-alterparam vtune_step = 0.2
-alterparam t_step = 30n
-reset
-tran 5p 132n 120n 5p
-let i_diff = v(lo_ip) - v(lo_in)
-let q_diff = v(lo_qp) - v(lo_qn)
-wrdata $inputdir/tuning_held.dat i_diff q_diff
 quit
 .endc
 .end

@@ -45,47 +45,53 @@ C {lab_pin.sym} 900 -570 0 0 {name=l30 lab=sq}
 T {kept small: pair source cap
 already tunes the 1.6 nH tail} 920 -620 0 0 0.2 0.2 {}
 T {ip tank} -40 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=CV0ip model=cap_cmim w=31.70e-6 l=31.70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -280 0 0 {name=l31 lab=ip}
-C {lab_pin.sym} 0 -220 0 0 {name=l32 lab=ipv0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -130 0 0 {name=MV0ip l=0.3u w=210u ng=105 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=CV0ip1 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -280 0 0 {name=lu1 lab=ip}
+C {lab_pin.sym} 0 -220 0 0 {name=lub1 lab=ipv0}
+C {sg13g2_pr/cap_cmim.sym} 40 -250 0 0 {name=CV0ip2 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 40 -280 0 0 {name=lu2 lab=ip}
+C {lab_pin.sym} 40 -220 0 0 {name=lub2 lab=ipv0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -130 0 0 {name=MV0ip l=0.3u w=522u ng=174 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -160 0 1 {name=l33 lab=vtune}
 C {lab_pin.sym} 20 -130 0 0 {name=l34 lab=ipv0}
 C {lab_pin.sym} 60 -100 0 1 {name=l35 lab=vtune}
 C {lab_pin.sym} 60 -130 0 1 {name=l36 lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 -10 0 0 {name=RV0ip w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -10 0 0 {name=RV0ip w=0.50e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 -40 0 0 {name=l37 lab=ipv0}
-C {lab_pin.sym} 140 20 0 0 {name=l38 lab=vss}
-T {cc = 2 x cv max
-rb(cc+cv) 15 ns} 60 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 -250 0 0 {name=CV1ip model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 -280 0 0 {name=l39 lab=ip}
-C {lab_pin.sym} 260 -220 0 0 {name=l40 lab=ipv1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -130 0 0 {name=MV1ip l=0.3u w=170u ng=85 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 20 0 0 {name=l38 lab=vga}
+T {cc about cv max, two units
+rb(cc+cv) 8 ns} 60 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 -250 0 0 {name=CV1ip1 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 -280 0 0 {name=lu3 lab=ip}
+C {lab_pin.sym} 260 -220 0 0 {name=lub3 lab=ipv1}
+C {sg13g2_pr/cap_cmim.sym} 300 -250 0 0 {name=CV1ip2 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -280 0 0 {name=lu4 lab=ip}
+C {lab_pin.sym} 300 -220 0 0 {name=lub4 lab=ipv1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -130 0 0 {name=MV1ip l=0.3u w=183u ng=61 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -160 0 1 {name=l41 lab=vtune}
 C {lab_pin.sym} 280 -130 0 0 {name=l42 lab=ipv1}
 C {lab_pin.sym} 320 -100 0 1 {name=l43 lab=vtune}
 C {lab_pin.sym} 320 -130 0 1 {name=l44 lab=vtune}
-C {sg13g2_pr/rppd.sym} 400 -10 0 0 {name=RV1ip w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -10 0 0 {name=RV1ip w=0.50e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -40 0 0 {name=l45 lab=ipv1}
-C {lab_pin.sym} 400 20 0 0 {name=l46 lab=vghigh}
-T {cc = 2 x cv max
-rb(cc+cv) 12 ns} 320 -290 0 0 0.2 0.2 {}
-T {gates at vss and 0.41 V spread
-the inversion step over vtune} 560 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CFip1 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 20 0 0 {name=l46 lab=vgb}
+T {cc three times cv max, two units
+rb(cc+cv) 8 ns} 320 -290 0 0 0.2 0.2 {}
+T {low section gate on a vtune follower,
+high section on 0.5 vdd} 560 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CFip1 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -280 0 0 {name=lcf1 lab=ip}
 C {lab_pin.sym} 800 -220 0 0 {name=lcfb1 lab=ipf}
-C {sg13g2_pr/cap_cmim.sym} 840 -250 0 0 {name=CFip2 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 -250 0 0 {name=CFip2 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -280 0 0 {name=lcf2 lab=ip}
 C {lab_pin.sym} 840 -220 0 0 {name=lcfb2 lab=ipf}
-C {sg13g2_pr/cap_cmim.sym} 880 -250 0 0 {name=CFip3 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 -250 0 0 {name=CFip3 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 -280 0 0 {name=lcf3 lab=ip}
 C {lab_pin.sym} 880 -220 0 0 {name=lcfb3 lab=ipf}
-C {sg13g2_pr/cap_cmim.sym} 920 -250 0 0 {name=CFip4 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -250 0 0 {name=CFip4 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 920 -280 0 0 {name=lcf4 lab=ip}
 C {lab_pin.sym} 920 -220 0 0 {name=lcfb4 lab=ipf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -130 0 0 {name=MFip l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -130 0 0 {name=MFip l=0.5u w=164u ng=55 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -160 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 820 -130 0 0 {name=l50 lab=ipf}
 C {lab_pin.sym} 860 -100 0 1 {name=l51 lab=vss}
@@ -114,41 +120,47 @@ T {ron 13 ohm} 1210 -160 0 0 0.2 0.2 {}
 T {0.24 pF band step} 1190 -290 0 0 0.2 0.2 {}
 T {off: plate at vdd/2} 1350 -90 0 0 0.2 0.2 {}
 T {in tank} -40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CV0in model=cap_cmim w=31.70e-6 l=31.70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l65 lab=in}
-C {lab_pin.sym} 0 430 0 0 {name=l66 lab=inv0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 520 0 0 {name=MV0in l=0.3u w=210u ng=105 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CV0in1 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=lu5 lab=in}
+C {lab_pin.sym} 0 430 0 0 {name=lub5 lab=inv0}
+C {sg13g2_pr/cap_cmim.sym} 40 400 0 0 {name=CV0in2 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 40 370 0 0 {name=lu6 lab=in}
+C {lab_pin.sym} 40 430 0 0 {name=lub6 lab=inv0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 520 0 0 {name=MV0in l=0.3u w=522u ng=174 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 490 0 1 {name=l67 lab=vtune}
 C {lab_pin.sym} 20 520 0 0 {name=l68 lab=inv0}
 C {lab_pin.sym} 60 550 0 1 {name=l69 lab=vtune}
 C {lab_pin.sym} 60 520 0 1 {name=l70 lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 640 0 0 {name=RV0in w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 640 0 0 {name=RV0in w=0.50e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 610 0 0 {name=l71 lab=inv0}
-C {lab_pin.sym} 140 670 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CV1in model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 370 0 0 {name=l73 lab=in}
-C {lab_pin.sym} 260 430 0 0 {name=l74 lab=inv1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=MV1in l=0.3u w=170u ng=85 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 670 0 0 {name=l72 lab=vga}
+C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CV1in1 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 370 0 0 {name=lu7 lab=in}
+C {lab_pin.sym} 260 430 0 0 {name=lub7 lab=inv1}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CV1in2 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 370 0 0 {name=lu8 lab=in}
+C {lab_pin.sym} 300 430 0 0 {name=lub8 lab=inv1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=MV1in l=0.3u w=183u ng=61 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 490 0 1 {name=l75 lab=vtune}
 C {lab_pin.sym} 280 520 0 0 {name=l76 lab=inv1}
 C {lab_pin.sym} 320 550 0 1 {name=l77 lab=vtune}
 C {lab_pin.sym} 320 520 0 1 {name=l78 lab=vtune}
-C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=RV1in w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=RV1in w=0.50e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 610 0 0 {name=l79 lab=inv1}
-C {lab_pin.sym} 400 670 0 0 {name=l80 lab=vghigh}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CFin1 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 670 0 0 {name=l80 lab=vgb}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CFin1 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=lcf5 lab=in}
 C {lab_pin.sym} 800 430 0 0 {name=lcfb5 lab=inf}
-C {sg13g2_pr/cap_cmim.sym} 840 400 0 0 {name=CFin2 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 400 0 0 {name=CFin2 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 370 0 0 {name=lcf6 lab=in}
 C {lab_pin.sym} 840 430 0 0 {name=lcfb6 lab=inf}
-C {sg13g2_pr/cap_cmim.sym} 880 400 0 0 {name=CFin3 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 400 0 0 {name=CFin3 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 370 0 0 {name=lcf7 lab=in}
 C {lab_pin.sym} 880 430 0 0 {name=lcfb7 lab=inf}
-C {sg13g2_pr/cap_cmim.sym} 920 400 0 0 {name=CFin4 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 400 0 0 {name=CFin4 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=lcf8 lab=in}
 C {lab_pin.sym} 920 430 0 0 {name=lcfb8 lab=inf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MFin l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MFin l=0.5u w=164u ng=55 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 490 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 820 520 0 0 {name=l84 lab=inf}
 C {lab_pin.sym} 860 550 0 1 {name=l85 lab=vss}
@@ -171,41 +183,47 @@ C {sg13g2_pr/rhigh.sym} 1310 640 0 0 {name=RBDin w=0.50e-6 l=33.72e-6 model=rhig
 C {lab_pin.sym} 1310 610 0 0 {name=l97 lab=inb}
 C {lab_pin.sym} 1310 670 0 0 {name=l98 lab=vss}
 T {qp tank} -40 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=CV0qp model=cap_cmim w=31.70e-6 l=31.70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1020 0 0 {name=l99 lab=qp}
-C {lab_pin.sym} 0 1080 0 0 {name=l100 lab=qpv0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1170 0 0 {name=MV0qp l=0.3u w=210u ng=105 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=CV0qp1 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1020 0 0 {name=lu9 lab=qp}
+C {lab_pin.sym} 0 1080 0 0 {name=lub9 lab=qpv0}
+C {sg13g2_pr/cap_cmim.sym} 40 1050 0 0 {name=CV0qp2 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 40 1020 0 0 {name=lu10 lab=qp}
+C {lab_pin.sym} 40 1080 0 0 {name=lub10 lab=qpv0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1170 0 0 {name=MV0qp l=0.3u w=522u ng=174 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1140 0 1 {name=l101 lab=vtune}
 C {lab_pin.sym} 20 1170 0 0 {name=l102 lab=qpv0}
 C {lab_pin.sym} 60 1200 0 1 {name=l103 lab=vtune}
 C {lab_pin.sym} 60 1170 0 1 {name=l104 lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 1290 0 0 {name=RV0qp w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 1290 0 0 {name=RV0qp w=0.50e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 1260 0 0 {name=l105 lab=qpv0}
-C {lab_pin.sym} 140 1320 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 1050 0 0 {name=CV1qp model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1020 0 0 {name=l107 lab=qp}
-C {lab_pin.sym} 260 1080 0 0 {name=l108 lab=qpv1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1170 0 0 {name=MV1qp l=0.3u w=170u ng=85 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 1320 0 0 {name=l106 lab=vga}
+C {sg13g2_pr/cap_cmim.sym} 260 1050 0 0 {name=CV1qp1 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1020 0 0 {name=lu11 lab=qp}
+C {lab_pin.sym} 260 1080 0 0 {name=lub11 lab=qpv1}
+C {sg13g2_pr/cap_cmim.sym} 300 1050 0 0 {name=CV1qp2 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1020 0 0 {name=lu12 lab=qp}
+C {lab_pin.sym} 300 1080 0 0 {name=lub12 lab=qpv1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1170 0 0 {name=MV1qp l=0.3u w=183u ng=61 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1140 0 1 {name=l109 lab=vtune}
 C {lab_pin.sym} 280 1170 0 0 {name=l110 lab=qpv1}
 C {lab_pin.sym} 320 1200 0 1 {name=l111 lab=vtune}
 C {lab_pin.sym} 320 1170 0 1 {name=l112 lab=vtune}
-C {sg13g2_pr/rppd.sym} 400 1290 0 0 {name=RV1qp w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1290 0 0 {name=RV1qp w=0.50e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1260 0 0 {name=l113 lab=qpv1}
-C {lab_pin.sym} 400 1320 0 0 {name=l114 lab=vghigh}
-C {sg13g2_pr/cap_cmim.sym} 800 1050 0 0 {name=CFqp1 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1320 0 0 {name=l114 lab=vgb}
+C {sg13g2_pr/cap_cmim.sym} 800 1050 0 0 {name=CFqp1 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1020 0 0 {name=lcf9 lab=qp}
 C {lab_pin.sym} 800 1080 0 0 {name=lcfb9 lab=qpf}
-C {sg13g2_pr/cap_cmim.sym} 840 1050 0 0 {name=CFqp2 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1050 0 0 {name=CFqp2 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1020 0 0 {name=lcf10 lab=qp}
 C {lab_pin.sym} 840 1080 0 0 {name=lcfb10 lab=qpf}
-C {sg13g2_pr/cap_cmim.sym} 880 1050 0 0 {name=CFqp3 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 1050 0 0 {name=CFqp3 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 1020 0 0 {name=lcf11 lab=qp}
 C {lab_pin.sym} 880 1080 0 0 {name=lcfb11 lab=qpf}
-C {sg13g2_pr/cap_cmim.sym} 920 1050 0 0 {name=CFqp4 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 1050 0 0 {name=CFqp4 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 920 1020 0 0 {name=lcf12 lab=qp}
 C {lab_pin.sym} 920 1080 0 0 {name=lcfb12 lab=qpf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1170 0 0 {name=MFqp l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1170 0 0 {name=MFqp l=0.5u w=164u ng=55 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1140 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 820 1170 0 0 {name=l118 lab=qpf}
 C {lab_pin.sym} 860 1200 0 1 {name=l119 lab=vss}
@@ -228,41 +246,47 @@ C {sg13g2_pr/rhigh.sym} 1310 1290 0 0 {name=RBDqp w=0.50e-6 l=33.72e-6 model=rhi
 C {lab_pin.sym} 1310 1260 0 0 {name=l131 lab=qpb}
 C {lab_pin.sym} 1310 1320 0 0 {name=l132 lab=vss}
 T {qn tank} -40 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CV0qn model=cap_cmim w=31.70e-6 l=31.70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1670 0 0 {name=l133 lab=qn}
-C {lab_pin.sym} 0 1730 0 0 {name=l134 lab=qnv0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1820 0 0 {name=MV0qn l=0.3u w=210u ng=105 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=CV0qn1 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1670 0 0 {name=lu13 lab=qn}
+C {lab_pin.sym} 0 1730 0 0 {name=lub13 lab=qnv0}
+C {sg13g2_pr/cap_cmim.sym} 40 1700 0 0 {name=CV0qn2 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 40 1670 0 0 {name=lu14 lab=qn}
+C {lab_pin.sym} 40 1730 0 0 {name=lub14 lab=qnv0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1820 0 0 {name=MV0qn l=0.3u w=522u ng=174 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1790 0 1 {name=l135 lab=vtune}
 C {lab_pin.sym} 20 1820 0 0 {name=l136 lab=qnv0}
 C {lab_pin.sym} 60 1850 0 1 {name=l137 lab=vtune}
 C {lab_pin.sym} 60 1820 0 1 {name=l138 lab=vtune}
-C {sg13g2_pr/rppd.sym} 140 1940 0 0 {name=RV0qn w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 1940 0 0 {name=RV0qn w=0.50e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 1910 0 0 {name=l139 lab=qnv0}
-C {lab_pin.sym} 140 1970 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 1700 0 0 {name=CV1qn model=cap_cmim w=28.51e-6 l=28.51e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 1670 0 0 {name=l141 lab=qn}
-C {lab_pin.sym} 260 1730 0 0 {name=l142 lab=qnv1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1820 0 0 {name=MV1qn l=0.3u w=170u ng=85 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 1970 0 0 {name=l140 lab=vga}
+C {sg13g2_pr/cap_cmim.sym} 260 1700 0 0 {name=CV1qn1 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1670 0 0 {name=lu15 lab=qn}
+C {lab_pin.sym} 260 1730 0 0 {name=lub15 lab=qnv1}
+C {sg13g2_pr/cap_cmim.sym} 300 1700 0 0 {name=CV1qn2 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1670 0 0 {name=lu16 lab=qn}
+C {lab_pin.sym} 300 1730 0 0 {name=lub16 lab=qnv1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1820 0 0 {name=MV1qn l=0.3u w=183u ng=61 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1790 0 1 {name=l143 lab=vtune}
 C {lab_pin.sym} 280 1820 0 0 {name=l144 lab=qnv1}
 C {lab_pin.sym} 320 1850 0 1 {name=l145 lab=vtune}
 C {lab_pin.sym} 320 1820 0 1 {name=l146 lab=vtune}
-C {sg13g2_pr/rppd.sym} 400 1940 0 0 {name=RV1qn w=0.50e-6 l=12.38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1940 0 0 {name=RV1qn w=0.50e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1910 0 0 {name=l147 lab=qnv1}
-C {lab_pin.sym} 400 1970 0 0 {name=l148 lab=vghigh}
-C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CFqn1 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1970 0 0 {name=l148 lab=vgb}
+C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CFqn1 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1670 0 0 {name=lcf13 lab=qn}
 C {lab_pin.sym} 800 1730 0 0 {name=lcfb13 lab=qnf}
-C {sg13g2_pr/cap_cmim.sym} 840 1700 0 0 {name=CFqn2 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1700 0 0 {name=CFqn2 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1670 0 0 {name=lcf14 lab=qn}
 C {lab_pin.sym} 840 1730 0 0 {name=lcfb14 lab=qnf}
-C {sg13g2_pr/cap_cmim.sym} 880 1700 0 0 {name=CFqn3 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 1700 0 0 {name=CFqn3 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 1670 0 0 {name=lcf15 lab=qn}
 C {lab_pin.sym} 880 1730 0 0 {name=lcfb15 lab=qnf}
-C {sg13g2_pr/cap_cmim.sym} 920 1700 0 0 {name=CFqn4 model=cap_cmim w=23.35e-6 l=23.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 1700 0 0 {name=CFqn4 model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 920 1670 0 0 {name=lcf16 lab=qn}
 C {lab_pin.sym} 920 1730 0 0 {name=lcfb16 lab=qnf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1820 0 0 {name=MFqn l=0.5u w=258u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1820 0 0 {name=MFqn l=0.5u w=164u ng=55 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 820 1820 0 0 {name=l152 lab=qnf}
 C {lab_pin.sym} 860 1850 0 1 {name=l153 lab=vss}
@@ -319,38 +343,35 @@ T {0.74 vdd, 0.88 V at tt, 10 uA
 a ratio of vdd keeps the ff_hot peak
 under 1.32 V and the ss_cold trough
 above threshold} 2240 -180 0 0 0.2 0.2 {}
-T {varactor gate levels, pmos threshold replicas} 1660 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1700 150 0 0 {name=RD1 w=1.5e-6 l=5.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 120 0 0 {name=l199 lab=vdd}
-C {lab_pin.sym} 1700 180 0 0 {name=l200 lab=vrefh}
-C {sg13g2_pr/rhigh.sym} 1700 250 0 0 {name=RD2 w=1.5e-6 l=9.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 220 0 0 {name=l201 lab=vrefh}
-C {lab_pin.sym} 1700 280 0 0 {name=l202 lab=vrefl}
-C {sg13g2_pr/rhigh.sym} 1700 350 0 0 {name=RD3 w=1.5e-6 l=8.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 320 0 0 {name=l213 lab=vrefl}
-C {lab_pin.sym} 1700 380 0 0 {name=l214 lab=vss}
-T {divider, taps 0.73 and 0.33 vdd} 1560 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 150 0 0 {name=MRH l=0.3u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 120 0 1 {name=l215 lab=vrefh}
-C {lab_pin.sym} 1880 150 0 0 {name=l216 lab=vghigh}
-C {lab_pin.sym} 1920 180 0 1 {name=l217 lab=vghigh}
-C {lab_pin.sym} 1920 150 0 1 {name=l218 lab=vrefh}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 250 0 0 {name=MSH l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 220 0 1 {name=l219 lab=vghigh}
-C {lab_pin.sym} 1880 250 0 0 {name=l220 lab=vrefl}
-C {lab_pin.sym} 1920 280 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 1920 250 0 1 {name=l222 lab=vss}
-T {varactor length, body on source
-vghigh = vrefh - |vgs|, 0.41 V at tt
-its accumulation edge offsets the
-low section inversion step
-20 uA against the charge of four gates} 1960 120 0 0 0.2 0.2 {}
-T {low section gates on vss: its step cannot
-sit lower, and a replica there clamps at vss} 1960 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 250 0 0 {name=CDH model=cap_cmim w=18.30e-6 l=18.30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 220 0 0 {name=l231 lab=vghigh}
-C {lab_pin.sym} 2100 280 0 0 {name=l232 lab=vss}
-T {0.5 pF, quiet gate level} 2140 330 0 0 0.2 0.2 {}
+T {varactor gate levels} 1660 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MCL l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 120 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 1680 150 0 0 {name=l200 lab=vtune}
+C {lab_pin.sym} 1720 180 0 1 {name=l201 lab=vga}
+C {lab_pin.sym} 1720 150 0 1 {name=l202 lab=vss}
+T {low section gate follows vtune
+less one vgs, from about vtune 0.3 V,
+so its oxide stays near 1.05 V at
+vtune 1.2 V (oxide bench)} 1760 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 270 0 0 {name=RCL w=4e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 240 0 0 {name=l213 lab=vga}
+C {lab_pin.sym} 1700 300 0 0 {name=l214 lab=vss}
+T {650 ohm, 0.7 mA at vtune 1.2 V:
+vga settles in about 10 ns against
+the charge of four gates} 1760 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2100 150 0 0 {name=RDB1 w=0.5e-6 l=11.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 120 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 2100 180 0 0 {name=l216 lab=vgb}
+C {sg13g2_pr/rhigh.sym} 2100 250 0 0 {name=RDB2 w=0.5e-6 l=10.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 220 0 0 {name=l217 lab=vgb}
+C {lab_pin.sym} 2100 280 0 0 {name=l218 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2250 250 0 0 {name=CDB2 model=cap_cmim w=28.0e-6 l=28.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2250 220 0 0 {name=l219 lab=vgb}
+C {lab_pin.sym} 2250 280 0 0 {name=l220 lab=vss}
+T {high section at 0.5 vdd, 0.6 V at tt,
+20 uA: its step sits above the low
+section's and its accumulation edge
+trims the low end} 2300 120 0 0 0.2 0.2 {}
 T {band inverter} 1660 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 600 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 570 0 1 {name=l205 lab=vdd}

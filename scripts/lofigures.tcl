@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] lomeas.tcl]
 
 namespace eval lofigures {
     variable level 0.8
-    variable lead_window 10e-9
+    variable lead_window 12e-9
     variable vtunes {0 0.2 0.4 0.6 0.8 1.0 1.2}
     variable kvco_from 0.2
     variable kvco_to 1.0
@@ -34,7 +34,9 @@ proc lofigures::phase_figures {times i_diff q_diff from to} {
         i_rising $i_rising]
 }
 
-# lo and mismatch: the file holds only the settled window
+# lo and mismatch: the file holds only the settled window; where it has the
+# tank voltages too, their lag is printed so that the cores and the buffers
+# can be told apart
 proc lofigures::lo {path vdd} {
     lassign [load_phases $path] table times i_diff q_diff
     set figures [phase_figures $times $i_diff $q_diff [lindex $times 0] [lindex $times end]]
@@ -45,11 +47,16 @@ proc lofigures::lo {path vdd} {
     set swing [lomeas::smallest_swing $times $outputs [dict get $figures i_rising]]
     dict set figures swing_pct [expr {100.0 * $swing / $vdd}]
     dict unset figures i_rising
+    if {[dict exists $table tank_i] && [dict exists $table tank_q]} {
+        set tank [phase_figures $times [dict get $table tank_i] [dict get $table tank_q] \
+            [lindex $times 0] [lindex $times end]]
+        dict set figures tank_lead_deg [dict get $tank lead_deg]
+    }
     return $figures
 }
 
 # startup: time from the start pin's rise until both tanks hold 0.8 V pk-pk,
-# and the lag at the loads over the last lead_window of the run
+# and the lag and quadrature error at the loads over the last lead_window of the run
 proc lofigures::startup {path vdd} {
     variable level
     variable lead_window
@@ -69,7 +76,8 @@ proc lofigures::startup {path vdd} {
 
     set to [lindex $times end]
     set phases [phase_figures $times $i_diff $q_diff [expr {$to - $lead_window}] $to]
-    return [dict create t_swing_ns $t_swing lead_deg [dict get $phases lead_deg]]
+    return [dict create t_swing_ns $t_swing lead_deg [dict get $phases lead_deg] \
+        quad_error_deg [dict get $phases quad_error_deg]]
 }
 
 proc lofigures::point_frequency {path} {
@@ -108,7 +116,7 @@ proc lofigures::kvco_ratio {curve} {
 }
 
 # tuning: one file a point (band 1 low range, band 0 high range), each from
-# its own operating point, and one point reached by a held vtune step
+# its own operating point
 proc lofigures::tuning {folder} {
     variable vtunes
     set settle 0.0
@@ -128,16 +136,22 @@ proc lofigures::tuning {folder} {
     set high [dict values [dict get $curves 0]]
     set all [concat $low $high]
     set ratio [expr {max([kvco_ratio [dict get $curves 0]], [kvco_ratio [dict get $curves 1]])}]
-
-    lassign [point_frequency [file join $folder tuning_held.dat]] held
-    set fresh [dict get [dict get $curves 1] 0.6]
     return [dict create \
         f_min_ghz [expr {[tcl::mathfunc::min {*}$all] / 1e9}] \
         f_max_ghz [expr {[tcl::mathfunc::max {*}$all] / 1e9}] \
         overlap_mhz [expr {([tcl::mathfunc::max {*}$low] - [tcl::mathfunc::min {*}$high]) / 1e6}] \
         kvco_ratio $ratio \
-        settle_ppm $settle \
-        held_error_pct [expr {100.0 * abs($held - $fresh) / $fresh}]]
+        settle_ppm $settle]
+}
+
+# held: one point from its own operating point and the same point reached
+# by a vtune step while oscillating
+proc lofigures::held {folder} {
+    lassign [point_frequency [file join $folder held_fresh.dat]] fresh fresh_drift
+    lassign [point_frequency [file join $folder held_step.dat]] held held_drift
+    return [dict create \
+        held_error_pct [expr {100.0 * abs($held - $fresh) / $fresh}] \
+        settle_ppm [expr {max($fresh_drift, $held_drift)}]]
 }
 
 # Leeson estimate of one core, tank and active noise through the noise
@@ -206,7 +220,7 @@ proc lofigures::noise {path temperature} {
 proc lofigures::main {argv} {
     global env
     if {[llength $argv] != 1} {
-        error "usage: lofigures.tcl lo|startup|tuning|noise"
+        error "usage: lofigures.tcl lo|startup|tuning|held|noise"
     }
     foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
@@ -219,6 +233,7 @@ proc lofigures::main {argv} {
         lo {set figures [lo [file join $folder lo.dat] $vdd]}
         startup {set figures [startup [file join $folder startup.dat] $vdd]}
         tuning {set figures [tuning $folder]}
+        held {set figures [held $folder]}
         noise {
             if {![info exists env(SIGNOFF_TEMP)]} {
                 error "SIGNOFF_TEMP is not set"

@@ -220,5 +220,82 @@ test noise-kvco {Kvco comes from the two frequencies and the vtune step} -body {
     list [near [dict get $figures kvco_mhz_per_v] 150 1e-6] [near [dict get $figures noise_factor] 1.5 1e-9]
 } -result {1 1}
 
+# start-up record: start rises at 2 ns, both tanks grow linearly to 1 V
+# amplitude over 10 ns, and the load pair has Q lagging I by q_shift
+proc write_startup {path q_shift} {
+    global pi
+    set channel [open $path w]
+    puts $channel "time v(start) tank_i tank_q i_diff q_diff"
+    set frequency 2.45e9
+    for {set k 0} {$k < 16000} {incr k} {
+        set time [expr {$k * 5e-12}]
+        set start [expr {$time < 2e-9 ? 0.0 : 1.2}]
+        set envelope [expr {min(1.0, max(0.0, ($time - 2e-9) / 10e-9))}]
+        set phase [expr {2 * $pi * $frequency * $time}]
+        set lag [expr {$q_shift * $pi / 180.0}]
+        puts $channel [format "%.6e %.3f %.6f %.6f %.6f %.6f" $time $start \
+            [expr {$envelope * sin($phase)}] [expr {$envelope * sin($phase - $lag)}] \
+            [expr {sin($phase)}] [expr {sin($phase - $lag)}]]
+    }
+    close $channel
+}
+
+test startup-lag-80 {Q lagging by 80 degrees after the start reads 80, 10 degrees of error} -body {
+    set path [file join $scratch startup.dat]
+    write_startup $path 80
+    set figures [lofigures::startup $path 1.2]
+    list [near [dict get $figures lead_deg] 80 0.5] [near [dict get $figures quad_error_deg] 10 0.5] \
+        [near [dict get $figures t_swing_ns] 4.0 0.6]
+} -result {1 1 1}
+
+test startup-q-leads {Q leading after the start reads 270, 180 degrees of error} -body {
+    set path [file join $scratch startup.dat]
+    write_startup $path 270
+    set figures [lofigures::startup $path 1.2]
+    list [near [dict get $figures lead_deg] 270 0.5] [near [dict get $figures quad_error_deg] 180 0.5]
+} -result {1 1}
+
+test tank-lag {the tank pair's own lag is read beside the loads'} -body {
+    set path [file join $scratch tanks.dat]
+    write_pair $path 2.45e9 90
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set channel [open $path w]
+    puts $channel "[lindex $lines 0] tank_i tank_q"
+    foreach line [lrange $lines 1 end] {
+        set time [lindex $line 0]
+        set phase [expr {2 * $pi * 2.45e9 * $time}]
+        puts $channel [format "%s %.6f %.6f" $line [expr {sin($phase)}] [expr {sin($phase - 70 * $pi / 180.0)}]]
+    }
+    close $channel
+    set figures [lofigures::lo $path 1.2]
+    list [near [dict get $figures tank_lead_deg] 70 0.5] [near [dict get $figures lead_deg] 90 0.5]
+} -result {1 1}
+
+proc held_case {fresh step} {
+    global scratch
+    set folder [file join $scratch held]
+    file mkdir $folder
+    write_pair [file join $folder held_fresh.dat] $fresh 90
+    write_pair [file join $folder held_step.dat] $step 90
+    dict get [lofigures::held $folder] held_error_pct
+}
+
+test held-error {a held point 0.1% above the fresh one reads 0.1%} -body {
+    near [held_case 2.45e9 2.45245e9] 0.1 0.002
+} -result 1
+
+test held-error-below {a held point 0.1% below the fresh one also reads 0.1%} -body {
+    near [held_case 2.45245e9 2.45e9] 0.1 0.002
+} -result 1
+
+test held-missing {a held run without its step file fails} -body {
+    set folder [file join $scratch held_missing]
+    file mkdir $folder
+    write_pair [file join $folder held_fresh.dat] 2.45e9 90
+    lofigures::held $folder
+} -returnCodes error -match glob -result {no waveform file*}
+
 removeDirectory lomeas_scratch
 cleanupTests
