@@ -383,16 +383,13 @@ C {lab_pin.sym} 1720 690 0 1 {name=l209 lab=bandb}
 C {lab_pin.sym} 1680 720 0 0 {name=l210 lab=band}
 C {lab_pin.sym} 1720 750 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 1720 720 0 1 {name=l212 lab=vss}
-T {capacitance per tank node, tt, vtune 0.6 V, small signal at the operating point, core bench, schematic
-part                       fF      ss_cold  ff_hot
-pair (drain, other gate)   167     1.00     1.01
-varactor, both sections    680     1.00     1.00
-band cap, on / off         240/28  1.10     0.90
-fixed mos cap (mf)         1570    0.96     1.04
-fixed mim coupling (cf)    3280    1.10     0.90
-fixed branch, in series    1060    1.00     0.99
-buffer, starter, wire      70      outside the cell
-total, band on / off       2217/2005  1.01/1.00  0.98/0.99
-mim share about 35 % band on, 28 % band off
-measured with the upper varactor level at 0.6 V; at the 0.41 V level the
-lo bench frequencies at tt (2.387 and 2.518 GHz) give 2223 / 1998 fF in all} -400 2400 0 0 0.2 0.2 {}
+T {capacitance per tank node, vtune 0.6 V, small signal at the operating point
+with the tank nodes held at vdd, schematic, signoff sim of a branch-sensing copy of the core
+part                        fF        ss_cold  ff_hot
+pair (drain, other gate)    50        0.94     1.05
+lower varactor section      916       0.98     0.99
+upper varactor section      218       0.98     1.02
+band cap, on / off          239 / 28  1.10     0.90
+fixed branch, mos and mim   677       1.00     0.99
+total, band on / off        2099 / 1888   1.00 / 0.99   0.98 / 0.99
+buffer, starter and wiring load the nodes from outside the cell} -400 2400 0 0 0.2 0.2 {}
