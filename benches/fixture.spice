@@ -2,14 +2,14 @@
 * the deck sets t_on and t_off, the start pulse; iref rises with start
 * unless iref_lead moves it earlier
 
-.param vtune_step=0 t_step=1 iref_rest=0 iref_lead=0 iref_rise=100p t_band=1
+.param vtune_step=0 t_step=1 iref_rest=0 iref_on=100u iref_lead=0 iref_rise=100p t_band=1
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 vground vss 0 0
 vdrive drive 0 {vdd}
 
-iref vdd iref pwl(0 {iref_rest} {t_on - iref_lead} {iref_rest} {t_on - iref_lead + iref_rise} 100u)
+iref vdd iref pwl(0 {iref_rest} {t_on - iref_lead} {iref_rest} {t_on - iref_lead + iref_rise} {iref_on})
 
 vtune_source tune_source 0 pwl(0 {vtune} {t_step} {vtune} {t_step + 1n} {vtune + vtune_step})
 rtune tune_source vtune 1k

@@ -9,3 +9,7 @@ A fix needs the pair gates off the tank's common mode, for example coupled throu
 ## Attempts
 
 1. The circuit as built (sign-off benches at tt, ss_cold and ff_hot, schematic): 1.79 V, listed in signoff/pending.
+2. Half the reference current (50 uA, so 2.5 mA into the tail), oxide bench at ff_hot, band 0, vtune 0, schematic: gate to bulk 1.61 V, gate to drain 0.63 V. The swing falls, but vdd alone is at the limit.
+3. AC-coupled pair gates, tried on a copy of the core netlist: each gate coupled from the other tank node through a 20 um cap_cmim (about 0.6 pF) and biased through 27 kohm rhigh from 0.8 vdd, the pairs widened to 90 um for the lost loop gain. At vtune 0, band 0: tt read 1.33 V gate to bulk and 1.18 V gate to drain, ff_hot 1.45 V and 1.24 V, and at ss_cold the tanks reached only 0.27 V differential peak, because the sources sit a Vgs below the lower gate bias and the tail mirror runs out of headroom. The gate bias would have to stay within about 0.95 to 1.05 V at every corner, and no vdd-derived or threshold-derived level does both.
+
+The row stays listed as missed with its best figure, 1.79 V at ff_hot for the circuit as built.
