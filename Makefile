@@ -1,6 +1,6 @@
 CELLS := qvco_core starter lo_buffer
 CONFIG := signoff/fagilequad.toml
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/qvco_core_schematic.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all netlists test sim signoff check starter-corners crossings cpu clean
@@ -16,6 +16,12 @@ build/netlist/%.spice: cells/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the same schematic under another name, so that the mismatch bench keeps it
+# once qvco_core is simulated from its layout
+build/netlist/qvco_core_schematic.spice: build/netlist/qvco_core.spice
+	sed 's/^\.subckt qvco_core /.subckt qvco_core_schematic /; s/^\.ends qvco_core$$/.ends qvco_core_schematic/' $< > $@
+	@grep -q '^\.subckt qvco_core_schematic ' $@ || { echo "no .subckt qvco_core_schematic in $@"; rm -f $@; exit 1; }
 
 test:
 	tclsh tests/all.tcl

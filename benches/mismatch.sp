@@ -1,5 +1,5 @@
 fagilequad quadrature error under mismatch, schematic
-.include spice/fagilequad.spice
+.include spice/fagilequad_schematic.spice
 .param t_on=2n t_off=42n
 .include benches/fixture.spice
 .include benches/lo_window.spice

@@ -1,16 +1,10 @@
 * fagilequad top level
 
-.include tank_inductor.spice
-.include tail_transformer.spice
+.include periphery.spice
 
 .subckt fagilequad vdd vss iref vtune band start lo_ip lo_in lo_qp lo_qn
 xcore vdd vss iref vtune band ip in qp qn si sq tail qvco_core
-xtank_i ip in vdd tank_inductor
-xtank_q qp qn vdd tank_inductor
-xtail si sq tail tail_transformer
-xstarter vdd vss start ip in qp qn starter
-xbuffer_i vdd vss ip in lo_ip lo_in lo_buffer
-xbuffer_q vdd vss qp qn lo_qp lo_qn lo_buffer
+xperiphery vdd vss start ip in qp qn si sq tail lo_ip lo_in lo_qp lo_qn fagilequad_periphery
 
 * estimated wire loads, until the core is drawn
 cwire_ip ip vss 15f
