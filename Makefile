@@ -41,3 +41,22 @@ check: test netlists
 
 clean:
 	rm -rf build
+
+# drawn core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout core-signoff layout-png
+
+layout: build/layout/qvco_core.gds
+
+build/layout/qvco_core.gds: layout/qvco_core.tcl layout/gds_marks.tcl
+	@mkdir -p build/layout
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl < /dev/null
+	tclsh layout/gds_marks.tcl build/layout/qvco_core_magic.gds $@
+
+core-signoff: netlists layout
+	signoff run signoff/core.toml
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/qvco_core.gds doc/qvco_core_layout.png
