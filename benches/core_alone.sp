@@ -1,0 +1,40 @@
+qvco_core alone: tank swing with its inductors, tail transformer and stand-in loads
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vground vss 0 0
+
+iref vdd iref 100u
+vtune_source tune_source 0 0.6
+rtune tune_source vtune 1k
+vband_source band_low 0 0
+xband band band_low vdd vss sg13g2_inv_1
+
+xcore vdd vss iref vtune band ip in qp qn si sq tail qvco_core
+xtank_i ip in vdd tank_inductor
+xtank_q qp qn vdd tank_inductor
+xtail si sq tail tail_transformer
+
+* buffer, starter and wires on each tank node
+cload_ip ip vss 70f
+cload_in in vss 70f
+cload_qp qp vss 70f
+cload_qn qn vss 70f
+
+* kick: 50 uA for 200 ps across each tank, I first
+ikick_i ip in pwl(0 0 0.5n 0 0.6n 50u 0.8n 50u 0.9n 0)
+ikick_q qp qn pwl(0 0 0.7n 0 0.8n 50u 1.0n 50u 1.1n 0)
+
+.save v(ip) v(in) v(qp) v(qn)
+.tran 5p 60n
+
+.meas tran i_max max par('v(ip) - v(in)') from=40n to=60n
+.meas tran i_min min par('v(ip) - v(in)') from=40n to=60n
+.meas tran q_max max par('v(qp) - v(qn)') from=40n to=60n
+.meas tran q_min min par('v(qp) - v(qn)') from=40n to=60n
+.meas tran swing_i_v param='i_max - i_min'
+.meas tran swing_q_v param='q_max - q_min'
+.meas tran swing_v param='min(swing_i_v, swing_q_v)'
+.meas tran period trig par('v(ip) - v(in)') val=0 rise=90 targ par('v(ip) - v(in)') val=0 rise=120
+.meas tran f_ghz param='30 / period * 1e-9'
+.end
