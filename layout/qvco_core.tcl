@@ -24,7 +24,8 @@ set band {cap 12.60 width 2.5 fingers 20 res_w 0.5 res_l 33.72 segments 4}
 # fixed capacitor
 set fixed {cap 23.35 width 3.0 fingers 43 l 0.5 res_w 0.5 res_l 15.0}
 
-# tail mirror; both rsil are split into straight segments in series
+# tail mirror; rref is drawn as two straight segments in series, like rbn
+# of the capacitor bias below
 set mirror {width 10.0 l 0.5 out_fingers 25 ref_fingers 1 rtail {10.0 21.59} rref {0.5 56.97} rref_segments 2}
 
 set capbias {rbc {0.5 10.4} rbn {0.5 30.0} rbn_segments 2 cdb 18.30}
