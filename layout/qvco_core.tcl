@@ -1,39 +1,38 @@
-# device sizes, in um
+# device sizes, in um; every mos is drawn with the schematic's finger
+# width and count unless its line says otherwise
 
-# varactor sections of one tank side, top first; each pmos is drawn as two
-# rows of the given fingers
+# varactor sections of one tank side, top first: two mim units side by side
+# over rows of pmos fingers
 set varactor_sections {
-    {name v0 cap 31.70 width 3.5 l 0.3 fingers 30 res rppd res_w 0.5 res_l 12.38 bias vss}
-    {name v1 cap 28.51 width 2.5 l 0.3 fingers 34 res rppd res_w 0.5 res_l 12.38 bias vghigh}
-}
-
-# threshold replica for the upper gate level
-set replica {
-    rd1 {1.5 5.0} rd2 {1.5 9.5} rd3 {1.5 8.0}
-    mrh {width 5.0 fingers 4 l 0.3} msh {width 5.0 l 2.0} cdh 18.30
+    {name v0 cap 26.0 width 3.0 l 0.3 rows {58 58 58} res_w 0.5 res_l 3.8 bias vga}
+    {name v1 cap 26.0 width 3.0 l 0.3 rows {61} res_w 0.5 res_l 5.7 bias vgb}
 }
 
 # pairs: eight two-finger units a device of 3.75 um fingers, against the
 # schematic's 30 of 2 um, so that the units fall in whole abba groups
 set pair {width 3.75 l 0.13 units {A B B A A B B A A B B A A B B A}}
 
-# band capacitor and switch; the plate bias resistors are drawn as four
-# straight segments in series
+# band capacitor and switch, 20 fingers of 2.5 um against the schematic's
+# 25 of 2 um; the plate bias resistors are drawn as four straight segments
+# in series
 set band {cap 12.60 width 2.5 fingers 20 res_w 0.5 res_l 33.72 segments 4}
 
-# fixed capacitor
-set fixed {cap 23.35 width 3.0 fingers 43 l 0.5 res_w 0.5 res_l 15.0}
+# fixed capacitor, four mim units over two rows; 2.98 um is the grid's
+# nearest finger to the schematic's 164/55 um
+set fixed {cap 18.6 width 2.98 l 0.5 rows {28 27} res_w 0.5 res_l 15.0}
 
-# tail mirror; rref is drawn as two straight segments in series, like rbn
-# of the capacitor bias below
+# tail mirror; rref is drawn as two straight segments in series, and the
+# mirror's 10 um fingers are two of the schematic's 5 um ones
 set mirror {width 10.0 l 0.5 out_fingers 25 ref_fingers 1 rtail {10.0 21.59} rref {0.5 56.97} rref_segments 2}
 
-set capbias {rbc {0.5 10.4} rbn {0.5 30.0} rbn_segments 2 cdb 18.30}
+# gate levels and capacitor bias; rbn is drawn as three segments
+set capbias {rbc {0.5 10.4} rbn {0.5 30.0} rbn_segments 3 cdb 18.30}
+set gatebias {mcl {width 6.0 l 2.0 fingers 4} rcl {4.0 10.0} rdb1 {0.5 11.1} rdb2 {0.5 10.9} cdb2 28.0}
 set inverter {wp 1.0 wn 0.5 l 0.13}
 set tailcap 6.00
 
 # floorplan
-set column_width 51.5
+set column_width 56.8
 set outer_margin 2.4
 set tank_gap 4.0
 set mim_gap 1.8
@@ -269,10 +268,8 @@ proc res_end {rc end orient px py} {
     return [xform $orient {*}$point $px $py]
 }
 
-# the generator stops at 30 um a side, below the 31.70 um coupling mim;
-# its own limit is lifted, the kit's deck allows the size
 proc mim {side} {
-    return [gen cap_cmim w $side l $side doports 0 lmax 40 wmax 40]
+    return [gen cap_cmim w $side l $side doports 0]
 }
 
 # full-width metal4 buses, and the metal4 pads that they must miss
@@ -303,67 +300,112 @@ proc plate_via {x y} {
 proc cap_section {parent name top align spec} {
     global column_width outer_margin
     dict with spec {}
-    set plate [expr {$units * $side + ($units - 1) * 0.6 + 1.2}]
+    lassign $units nx ny
+    set span_x [expr {$nx * $side + ($nx - 1) * 0.6}]
+    set span_y [expr {$ny * $side + ($ny - 1) * 0.6}]
+    set plate_w [expr {$span_x + 1.2}]
+    set plate_h [expr {$span_y + 1.2}]
     if {$align eq "outer"} {
         set xp1 [expr {-$column_width + $outer_margin}]
     } else {
-        set xp1 [expr {-0.6 - $plate}]
+        set xp1 [expr {-0.6 - $plate_w}]
     }
-    set xc [expr {$xp1 + $plate / 2.0}]
-    set yc [expr {$top - $plate / 2.0}]
+    set xc [expr {$xp1 + $plate_w / 2.0}]
+    set yc [expr {$top - $plate_h / 2.0}]
 
     # mim units, topmetal1 filled between them
     set cell [mim $side]
-    set offsets 0
-    if {$units == 2} { set offsets [list [expr {-($side + 0.6) / 2.0}] [expr {($side + 0.6) / 2.0}]] }
     set index 0
-    foreach dx $offsets {
-        foreach dy $offsets {
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
             load $parent
+            set dx [expr {($i - ($nx - 1) / 2.0) * ($side + 0.6)}]
+            set dy [expr {($j - ($ny - 1) / 2.0) * ($side + 0.6)}]
             place $cell ${name}_c$index [expr {$xc + $dx}] [expr {$yc + $dy}]
             incr index
         }
     }
     load $parent
-    if {$units == 2} {
-        set half [expr {$side + 0.1}]
-        rect m6 [expr {$xc - 0.5}] [expr {$yc - $half}] [expr {$xc + 0.5}] [expr {$yc + $half}]
-        rect m6 [expr {$xc - $half}] [expr {$yc - 0.5}] [expr {$xc - 0.5}] [expr {$yc + 0.5}]
-        rect m6 [expr {$xc + 0.5}] [expr {$yc - 0.5}] [expr {$xc + $half}] [expr {$yc + 0.5}]
-    }
+    set half_x [expr {$span_x / 2.0 - 0.2}]
+    set half_y [expr {$span_y / 2.0 - 0.2}]
+    if {$nx == 2} { rect m6 [expr {$xc - 0.5}] [expr {$yc - $half_y}] [expr {$xc + 0.5}] [expr {$yc + $half_y}] }
+    if {$ny == 2} { rect m6 [expr {$xc - $half_x}] [expr {$yc - 0.5}] [expr {$xc + $half_x}] [expr {$yc + 0.5}] }
 
-    # two rows, the lower one flipped
-    set row [mos_row ${name}_row $device $w $l [repeat $fingers g] \
-        [repeat [expr {$fingers + 1}] s] {g} {s} s]
+    # rows, alternately upright and flipped: a flipped row shares its strip
+    # buses with the row above and its gate buses with the row below
+    set cells {}
+    foreach count [lsort -unique -integer $rows] {
+        dict set cells $count [mos_row ${name}_row$count $device $w $l [repeat $count g] \
+            [repeat [expr {$count + 1}] s] {g} {s} s]
+    }
     load $parent
+    set row [dict get $cells [lindex $rows 0]]
     set gateY [dict get $row bus g:g]
     set stripY [dict get $row bus s:s]
     set rowTop [lindex [dict get $row bbox] 3]
-    set rowX1 [dict get $row x1]
-    set rowX2 [dict get $row x2]
-    set apart [expr {0.8 - 2.0 * $stripY}]
-    set rc [resistor $res $res_w $res_l]
-    set height [expr {2.0 * $rowTop + $apart + 1.6}]
-    set yA [expr {$yc + $height / 2.0 - $rowTop}]
-    set yB [expr {$yA - $apart}]
-    set yR [expr {$yB - $rowTop - 1.0}]
-    place ${name}_row ${name}_a $xc $yA
-    place ${name}_row ${name}_b $xc $yB v
-    if {$device eq "sg13_lv_pmos"} {
-        # one well: two wells this close count as two nets (nw.b1)
-        lassign [dict get $row ring] ringX1 ringY1 ringX2 ringY2
-        rect nwell [expr {$xc + $ringX1}] [expr {$yB - $ringY1}] [expr {$xc + $ringX2}] [expr {$yA + $ringY1}]
+    set rowX1 0
+    foreach count [dict keys $cells] { set rowX1 [expr {min($rowX1, [dict get $cells $count x1])}] }
+    set ys 0.0
+    set y 0.0
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        set y [expr {$k % 2 ? $y + 2.0 * $stripY - 0.8 : $y - 2.0 * $gateY - 0.8}]
+        lappend ys $y
     }
+    set last [expr {[llength $rows] - 1}]
+    set lastBottom [expr {$last % 2 ? $y - $rowTop : $y + $stripY - 0.2}]
+    set height [expr {$rowTop - $lastBottom + 1.6}]
+    set shift [expr {$yc + $height / 2.0 - $rowTop}]
 
-    # gates, plate tap and gate resistor
-    set yAg [expr {$yA + $gateY}]
-    set yBg [expr {$yB - $gateY}]
+    set rc [resistor $res $res_w $res_l]
     set xs [expr {$xc + $rowX1 - 0.7}]
     set xt [expr {$xp1 - 1.0}]
-    rect m3 [expr {$xt - 0.2}] [expr {$yAg - 0.2}] [expr {$xc + $rowX1}] [expr {$yAg + 0.2}]
-    rect m3 [expr {$xs - 0.2}] [expr {$yBg - 0.2}] [expr {$xc + $rowX1}] [expr {$yBg + 0.2}]
-    viav 2 $xs $yAg
-    viav 2 $xs $yBg
+    set yR [expr {$shift + $lastBottom - 1.0}]
+    set gateYs {}
+    set wellY1 1e9
+    set wellY2 -1e9
+    for {set k 0} {$k <= $last} {incr k} {
+        set count [lindex $rows $k]
+        set y0 [expr {[lindex $ys $k] + $shift}]
+        set info [dict get $cells $count]
+        lassign [dict get $info ring] ringX1 ringY1 ringX2 ringY2
+        if {$k % 2} {
+            place ${name}_row$count ${name}_$k $xc $y0 v
+            set yg [expr {$y0 - $gateY}]
+            set wellY1 [expr {min($wellY1, $y0 - $ringY2)}]
+            set wellY2 [expr {max($wellY2, $y0 - $ringY1)}]
+        } else {
+            place ${name}_row$count ${name}_$k $xc $y0
+            set yg [expr {$y0 + $gateY}]
+            set wellY1 [expr {min($wellY1, $y0 + $ringY1)}]
+            set wellY2 [expr {max($wellY2, $y0 + $ringY2)}]
+        }
+        lappend gateYs $yg
+        set x1 [expr {$xc + [dict get $info x1]}]
+        set x2 [expr {$xc + [dict get $info x2]}]
+        set left [expr {$k == 0 ? $xt : $xs}]
+        rect m3 [expr {$left - 0.2}] [expr {$yg - 0.2}] $x1 [expr {$yg + 0.2}]
+        viav 2 $xs $yg
+
+        # strip bus, shared by an upright row and the flipped one below it
+        if {$k % 2} continue
+        set yStrip [expr {$y0 + $stripY}]
+        for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.3} {set x [expr {$x + 2.0}]} {
+            via 3 $x $yStrip
+            if {$k < $last} { via 3 $x [expr {$yStrip - 0.8}] }
+        }
+        if {$k < $last} {
+            reserve_bus $strip [expr {$yStrip - 0.4}] 0.6
+        } else {
+            reserve_bus $strip $yStrip 0.3
+        }
+    }
+    if {$device eq "sg13_lv_pmos" && [llength $rows] > 1} {
+        # one well: two wells this close count as two nets (nw.b1)
+        rect nwell [expr {$xc + $ringX1}] $wellY1 [expr {$xc + $ringX2}] $wellY2
+    }
+
+    # plate tap on the top gate bus, gate resistor below the rows
+    set yAg [lindex $gateYs 0]
     rect m2 [expr {$xs - 0.1}] $yR [expr {$xs + 0.1}] $yAg
     rect m5 [expr {$xt - 0.5}] [expr {$yAg - 0.6}] [expr {$xp1 + 0.1}] [expr {$yAg + 0.6}]
     stack 3 5 $xt $yAg
@@ -376,39 +418,27 @@ proc cap_section {parent name top align spec} {
     lassign [res_end $rc top 90 $xr $yR] xe ye
     stack 2 4 $xe $ye
     reserve_bus $bias $yR 0.3
-
-    # strip bus
-    set ys [expr {($yA + $yB) / 2.0}]
-    for {set x [expr {$xc + $rowX1 + 0.4}]} {$x < $xc + $rowX2 - 0.3} {set x [expr {$x + 2.0}]} {
-        via 3 $x [expr {$yA + $stripY}]
-        via 3 $x [expr {$yB - $stripY}]
-    }
-    reserve_bus $strip $ys 0.6
-    return [dict create xc $xc yc $yc plate $plate bottom [expr {$top - $plate}] yA $yA yAg $yAg yR $yR]
+    return [dict create xc $xc yc $yc plate_w $plate_w plate_h $plate_h \
+        bottom [expr {$top - $plate_h}] yAg $yAg yR $yR strip [expr {$shift + $stripY - 0.4}]]
 }
 
-# the first section sits on the outer side to leave room for the band
-# section, the others on the inner side under the tank spine
+# the varactor sections span the column, under the tank spine
 proc varactor_network {parent top} {
     global varactor_sections mim_gap
     set result {}
-    set first 1
     foreach section $varactor_sections {
-        set spec [dict create units 1 side [dict get $section cap] \
-            device sg13_lv_pmos w [dict get $section width] l [dict get $section l] \
-            fingers [dict get $section fingers] strip vtune bias [dict get $section bias] \
-            res [dict get $section res] res_w [dict get $section res_w] res_l [dict get $section res_l]]
-        set align [expr {$first ? "outer" : "inner"}]
-        set info [cap_section $parent [dict get $section name] $top $align $spec]
+        dict with section {}
+        set spec [dict create units {2 1} side $cap device sg13_lv_pmos w $width l $l \
+            rows $rows strip vtune bias $bias res rppd res_w $res_w res_l $res_l]
+        set info [cap_section $parent $name $top inner $spec]
         lappend result $info
         set top [expr {[dict get $info bottom] - $mim_gap}]
-        set first 0
     }
     return [list $top $result]
 }
 
-# band section beside the first varactor section
-proc band_section {parent top first} {
+# band section on the inner side, beside the fixed capacitor
+proc band_section {parent top outer} {
     global band
     dict with band {}
     set plate [expr {$cap + 1.2}]
@@ -417,9 +447,10 @@ proc band_section {parent top first} {
     load $parent
     place [mim $cap] band_c $xb $yb
 
-    set varactorRight [expr {[dict get $first xc] + [dict get $first plate] / 2.0 - 0.8}]
+    # topmetal1 from the fixed capacitor's plates onto the band plate
+    set outerRight [expr {[dict get $outer xc] + [dict get $outer plate_w] / 2.0 - 0.8}]
     set half [expr {$cap / 2.0 - 0.2}]
-    rect m6 $varactorRight [expr {$yb - $half}] [expr {$xb - $half}] [expr {$yb + $half}]
+    rect m6 $outerRight [expr {$yb - $half}] [expr {$xb - $half}] [expr {$yb + $half}]
 
     set row [mos_row band_row sg13_lv_nmos $width 0.13 [repeat $fingers band] \
         [alternate $fingers vss ipb] {band} {vss ipb} vss]
@@ -435,7 +466,7 @@ proc band_section {parent top first} {
     }
     reserve_bus band $yBand 0.3
 
-    # plate tap, clear of the varactor strip bus
+    # plate tap below the plate
     set yt [expr {$top - $plate - 0.5}]
     rect m5 [expr {$xb - 0.6}] [expr {$yt - 0.6}] [expr {$xb + 0.6}] [expr {$top - $plate + 0.1}]
     stack 2 5 $xb $yt
@@ -468,9 +499,9 @@ proc band_section {parent top first} {
     }
     rect m2 [expr {$xb - 0.1}] $yTop [expr {$xb + 0.1}] $yt
 
-    # chain ends and switch source
-    set yVssBus [dict get $first yR]
-    set yBandb [expr {$yVssBus - 1.0}]
+    # chain ends and switch source, onto the fixed capacitor's vss strip bus
+    set yVssBus [dict get $outer strip]
+    set yBandb [expr {$yVssBus - 1.3}]
     set x0 [expr {[lindex $xs 0] - 0.9}]
     set x1 [expr {[lindex $xs end] + 0.9}]
     rect m2 $x0 [expr {$yTop - 0.2}] [lindex $xs 0] [expr {$yTop + 0.2}]
@@ -485,26 +516,21 @@ proc band_section {parent top first} {
     return [dict create xb $xb yb $yb]
 }
 
+# the spine itself is drawn by the top cell, which gets the plate points
 proc tank_side {} {
     global fixed mim_gap
     edit tank_side
     lassign [varactor_network tank_side 0.0] top sections
-    set bandInfo [band_section tank_side 0.0 [lindex $sections 0]]
     dict with fixed {}
-    set spec [dict create units 2 side $cap device sg13_lv_nmos w $width l $l \
-        fingers $fingers strip vss bias capbias res rhigh res_w $res_w res_l $res_l]
+    set spec [dict create units {2 2} side $cap device sg13_lv_nmos w $width l $l \
+        rows $rows strip vss bias capbias res rhigh res_w $res_w res_l $res_l]
     set info [cap_section tank_side fixed $top outer $spec]
+    set bandInfo [band_section tank_side $top $info]
     load tank_side
 
-    # tank spine
-    set xs -4.5
     set points [list [dict get $bandInfo yb]]
-    foreach section [lrange $sections 1 end] { lappend points [dict get $section yc] }
-    set offset [expr {([dict get $fixed cap] + 0.6) / 2.0}]
-    lappend points [expr {[dict get $info yc] + $offset}] [expr {[dict get $info yc] - $offset}]
-    foreach y $points { plate_via $xs $y }
-    rect m7 [expr {$xs - 1.5}] [lindex $points end] [expr {$xs + 1.5}] 0.0
-    return [dict create bottom [dict get $info bottom]]
+    foreach section [lreverse $sections] { lappend points [dict get $section yc] }
+    return [dict create bottom [dict get $info bottom] spine -4.5 points $points]
 }
 
 # cross-coupled pair
@@ -599,7 +625,7 @@ proc mirror_cell {} {
 
 # centre
 
-set trunk_nets {vss vdd vtune band bandb capbias vghigh iref}
+set trunk_nets {vss vdd vtune band bandb capbias vgb vga iref}
 set centre_width 40.0
 
 # metal3 trunks along both edges of the centre, outermost first; every net
@@ -627,151 +653,152 @@ proc hop4 {net side from x y} {
     reserve_pad $xt $y 0.2
 }
 
-# metal4 link across to a metal3 bus
-proc link4 {from x1 x2 y} {
-    stack $from 4 $x1 $y
-    rect m4 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    via 3 $x2 $y
-    reserve_pad $x1 $y 0.2
-}
-
 proc place_res {rc name x y {orient ""}} {
     place [dict get $rc cell] $name $x $y $orient
     return [list [res_end $rc top $orient $x $y] [res_end $rc bottom $orient $x $y]]
 }
 
-# capacitor bias divider and band inverter, under the left bias mim
-proc capbias_block {yb} {
+# metal2 stub from a resistor end, so that its hop gets a row of its own
+proc stub {point dy} {
+    lassign $point x y
+    rect m2 [expr {$x - 0.1}] [expr {min($y, $y + $dy)}] [expr {$x + 0.1}] [expr {max($y, $y + $dy)}]
+    return [list $x [expr {$y + $dy}]]
+}
+
+proc jumper {a b} {
+    lassign $a xa ya
+    lassign $b xb yb
+    rect m2 [expr {min($xa, $xb) - 0.2}] [expr {min($ya, $yb) - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {max($ya, $yb) + 0.2}]
+}
+
+# capacitor bias divider and band inverter, below rtail
+proc capbias_block {yt} {
     global capbias inverter
     lassign [dict get $capbias rbc] w l
     set rbc [resistor rhigh $w $l]
-    lassign [place_res $rbc rbc -12.4 [expr {$yb + 1.0}]] top bottom
+    set y [expr {$yt - 0.9 - [lindex [dict get $rbc top] 3]}]
+    lassign [place_res $rbc rbc -11.8 $y] top bottom
     hop4 vdd -1 2 {*}$top
-    hop4 capbias -1 2 {*}$bottom
 
     lassign [dict get $capbias rbn] w l
     set segments [dict get $capbias rbn_segments]
     set rbn [resistor rhigh $w [expr {$l / $segments}]]
-    lassign [place_res $rbn rbn_a -10.6 $yb] at ab
-    lassign [place_res $rbn rbn_b -8.8 $yb] bt bb
-    lassign $ab xa ya
-    lassign $bb xb y
-    rect m2 [expr {$xa - 0.2}] [expr {$ya - 0.2}] [expr {$xb + 0.2}] [expr {$ya + 0.2}]
-    lassign $at xa ya
-    rect m2 [expr {$xa - 0.1}] $ya [expr {$xa + 0.1}] [expr {$ya + 0.7}]
-    hop4 capbias -1 2 $xa [expr {$ya + 0.7}]
-    lassign $bt xb yb2
-    rect m2 [expr {$xb - 0.1}] $yb2 [expr {$xb + 0.1}] [expr {$yb2 + 1.4}]
-    hop4 vss -1 2 $xb [expr {$yb2 + 1.4}]
+    set y [expr {$yt - 0.9 - [lindex [dict get $rbn top] 3]}]
+    set ends {}
+    for {set k 0} {$k < $segments} {incr k} {
+        lappend ends [place_res $rbn rbn_$k [expr {-10.0 + 1.8 * $k}] $y]
+    }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set end [expr {$k % 2}]
+        jumper [lindex $ends $k $end] [lindex $ends $k+1 $end]
+    }
+    jumper $bottom [lindex $ends 0 1]
+    set tap [stub $bottom -0.7]
+    hop4 capbias -1 2 {*}$tap
+    set end [expr {1 - $segments % 2}]
+    hop4 vss -1 2 {*}[stub [lindex $ends end $end] [expr {$end ? -0.7 : 0.7}]]
 
+    # inverter, its two rows joined at the bus ends
     set nrow [mos_row inv_n sg13_lv_nmos [dict get $inverter wn] [dict get $inverter l] \
         band {vss bandb} {band} {bandb vss} vss]
     set prow [mos_row inv_p sg13_lv_pmos [dict get $inverter wp] [dict get $inverter l] \
         band {vdd bandb} {band} {bandb vdd} vdd]
     load qvco_core
-    set xi -4.0
-    set yn [expr {$yb + 2.5}]
-    set yp [expr {$yb - 5.5}]
+    set xi -3.4
+    set yn [expr {$yt - 0.2 - [lindex [dict get $nrow bbox] 3]}]
+    set yp [expr {$yn + [lindex [dict get $nrow bbox] 1] - 0.6 - [lindex [dict get $prow bbox] 3]}]
     place inv_n inv_n $xi $yn
     place inv_p inv_p $xi $yp
-    foreach {row y} [list $nrow $yn $prow $yp] net {vss vdd} {
-        set x1 [expr {$xi + [dict get $row x1] + 0.3}]
-        foreach key [list g:band s:bandb s:$net] trunk [list band bandb $net] {
-            hop4 $trunk -1 3 $x1 [expr {$y + [dict get $row bus $key]}]
+    set left [expr {$xi + min([dict get $nrow x1], [dict get $prow x1]) - 0.4}]
+    set right [expr {$xi + max([dict get $nrow x2], [dict get $prow x2]) + 0.4}]
+    foreach key {g:band s:bandb} x [list $left $right] {
+        set y1 [expr {$yn + [dict get $nrow bus $key]}]
+        set y2 [expr {$yp + [dict get $prow bus $key]}]
+        foreach y [list $y1 $y2] {
+            rect m3 [expr {min($x, $xi) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $xi) + 0.2}] [expr {$y + 0.2}]
+            viav 2 $x $y
         }
+        rect m2 [expr {$x - 0.1}] $y2 [expr {$x + 0.1}] $y1
     }
+    set x1 [expr {$xi + [dict get $prow x1] + 0.3}]
+    hop4 band -1 3 $x1 [expr {$yp + [dict get $prow bus g:band]}]
+    hop4 bandb -1 3 $x1 [expr {$yp + [dict get $prow bus s:bandb]}]
+    hop4 vdd -1 3 $x1 [expr {$yp + [dict get $prow bus s:vdd]}]
+    hop4 vss -1 3 [expr {$xi + [dict get $nrow x1] + 0.3}] [expr {$yn + [dict get $nrow bus s:vss]}]
+    return [expr {min($yp + [lindex [dict get $prow bbox] 1], [lindex $tap 1] - 0.2)}]
 }
 
-# threshold replica, under the right bias mim
-proc replica_block {yb} {
-    global replica
-    lassign [dict get $replica rd1] w l
-    set rd1 [resistor rhigh $w $l]
-    lassign [dict get $replica rd2] w l
-    set rd2 [resistor rhigh $w $l]
-    lassign [dict get $replica rd3] w l
-    set rd3 [resistor rhigh $w $l]
-    set x1 1.6
-    set x3 4.2
-    set y1 [expr {$yb + 9.0 - [lindex [dict get $rd1 top] 3]}]
-    lassign [place_res $rd1 rd1 $x1 $y1] r1t r1b
-    set y2 [expr {[lindex $r1b 1] - 0.9 - [lindex [dict get $rd2 top] 3]}]
-    lassign [place_res $rd2 rd2 $x1 $y2] r2t r2b
-    set y3 [expr {$yb + 3.0 - [lindex [dict get $rd3 top] 3]}]
-    lassign [place_res $rd3 rd3 $x3 $y3] r3t r3b
-
-    lassign $r1t x y
-    rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.8}]
-    hop4 vdd 1 2 $x [expr {$y + 0.8}]
-    hop4 vss 1 2 {*}$r3b
-    # vrefh on metal2, vrefl on metal3
-    set half [expr {[lindex [dict get $rd1 bottom] 2]}]
-    rect m2 [expr {$x1 - $half}] [lindex $r2t 1] [expr {$x1 + $half}] [lindex $r1b 1]
-    via 2 {*}$r2b
-    via 2 {*}$r3t
-    set xm [expr {($x1 + $x3) / 2.0}]
-    rect m3 [expr {$x1 - 0.2}] [expr {[lindex $r2b 1] - 0.2}] [expr {$xm + 0.2}] [expr {[lindex $r2b 1] + 0.2}]
-    rect m3 [expr {$xm - 0.2}] [lindex $r2b 1] [expr {$xm + 0.2}] [lindex $r3t 1]
-    rect m3 [expr {$xm - 0.2}] [expr {[lindex $r3t 1] - 0.2}] [expr {$x3 + 0.2}] [expr {[lindex $r3t 1] + 0.2}]
-
-    set mrh [dict get $replica mrh]
-    set fingers [dict get $mrh fingers]
-    set prow [mos_row replica_p sg13_lv_pmos [dict get $mrh width] [dict get $mrh l] \
-        [repeat $fingers vghigh] [alternate $fingers vrefh vghigh] {vghigh} {vrefh vghigh} vrefh]
-    set msh [dict get $replica msh]
-    set nrow [mos_row replica_n sg13_lv_nmos [dict get $msh width] [dict get $msh l] \
-        vrefl {vss vghigh} {vrefl} {vghigh vss} vss]
+# varactor gate levels: the vtune follower for vga and the vdd divider for
+# vgb; the resistors reach the follower's buses on metal2 between its strips
+proc gatebias_block {yt} {
+    global gatebias
+    set mcl [dict get $gatebias mcl]
+    set fingers [dict get $mcl fingers]
+    set row [mos_row follower sg13_lv_nmos [dict get $mcl width] [dict get $mcl l] \
+        [repeat $fingers vtune] [alternate $fingers vdd vga] {vtune} {vga vdd vss} vss]
     load qvco_core
-    set xr 9.6
-    set ypr [expr {$yb + 5.0}]
-    set ynr [expr {$yb - 6.0}]
-    place replica_p replica_p $xr $ypr
-    place replica_n replica_n $xr $ynr
-    set xe [expr {$xr + [dict get $prow x2] - 0.3}]
-    foreach key {g:vghigh s:vghigh} {
-        hop4 vghigh 1 3 $xe [expr {$ypr + [dict get $prow bus $key]}]
+    set xm 5.6
+    set ym [expr {$yt - [lindex [dict get $row bbox] 3]}]
+    place follower follower $xm $ym
+    set x2 [expr {$xm + [dict get $row x2] - 0.3}]
+    foreach key {g:vtune s:vga s:vdd s:vss} net {vtune vga vdd vss} {
+        hop4 $net 1 3 $x2 [expr {$ym + [dict get $row bus $key]}]
     }
-    set xe [expr {$xr + [dict get $nrow x2] - 0.3}]
-    foreach key {s:vghigh s:vss} net {vghigh vss} {
-        hop4 $net 1 3 $xe [expr {$ynr + [dict get $nrow bus $key]}]
+    set yr [expr {$ym + [lindex [dict get $row bbox] 1] - 0.9}]
+    set pitch [expr {[dict get $mcl l] + 0.38}]
+    set gap [list [expr {$xm - 1.5 * $pitch}] [expr {$xm - 0.5 * $pitch}] [expr {$xm + 1.5 * $pitch}]]
+
+    lassign [dict get $gatebias rdb1] w l
+    set rdb1 [resistor rhigh $w $l]
+    lassign [dict get $gatebias rdb2] w l
+    set rdb2 [resistor rhigh $w $l]
+    lassign [dict get $gatebias rcl] w l
+    set rcl [resistor rppd $w $l]
+    set lowest 0
+    foreach rc [list $rdb1 $rdb2 $rcl] name {rdb1 rdb2 rcl} x $gap key {s:vdd s:vss s:vga} {
+        set y [expr {$yr - [lindex [dict get $rc top] 3]}]
+        lassign [place_res $rc $name $x $y] top bottom
+        dict set ends $name $bottom
+        set yBus [expr {$ym + [dict get $row bus $key]}]
+        rect m2 [expr {$x - 0.1}] [lindex $top 1] [expr {$x + 0.1}] $yBus
+        viav 2 $x $yBus
+        set lowest [expr {min($lowest, [lindex $bottom 1])}]
     }
-    set xw [expr {$xr + [dict get $prow x1] + 0.3}]
-    set yv [expr {$ypr + [dict get $prow bus s:vrefh]}]
-    rect m2 [expr {$x1 - 0.2}] [expr {min($yv, [lindex $r2t 1]) - 0.2}] [expr {$x1 + 0.2}] [expr {max($yv, [lindex $r1b 1]) + 0.2}]
-    link4 2 $x1 $xw $yv
-    set xw [expr {$xr + [dict get $nrow x1] + 0.3}]
-    set yg [expr {$ynr + [dict get $nrow bus g:vrefl]}]
-    rect m3 [expr {$xm - 0.2}] [expr {min($yg, [lindex $r2b 1]) - 0.2}] [expr {$xm + 0.2}] [expr {max($yg, [lindex $r3t 1]) + 0.2}]
-    link4 3 $xm $xw $yg
-    return [dict create r1b $r1b r2t $r2t r2b $r2b r3t $r3t r3b $r3b yv $yv yg $yg]
+    jumper [dict get $ends rdb1] [dict get $ends rdb2]
+    hop4 vgb 1 2 {*}[stub [dict get $ends rdb1] -0.8]
+    hop4 vss 1 2 {*}[stub [dict get $ends rcl] -0.8]
+    return [expr {$lowest - 1.2}]
 }
 
-# bias mims: top plates up and over to their trunks, bottom plates to vss
-proc bias_mims {yb} {
-    global capbias replica hops
-    foreach side {-1 1} net {capbias vghigh} name {cdb cdh} {
-        set side_cap [expr {$side < 0 ? [dict get $capbias cdb] : [dict get $replica cdh]}]
-        set plate [expr {$side_cap + 1.2}]
-        set xc [expr {$side * (0.25 + $plate / 2.0)}]
-        place [mim $side_cap] $name $xc $yb
-        set xt [trunk_x $net $side]
-        set yt [expr {$yb + $plate / 2.0 + 1.6}]
-        set half [expr {$side_cap / 2.0 - 0.2}]
-        rect m6 [expr {$xt - 1.0}] [expr {$yb + $half}] [expr {$xt + 1.0}] $yt
-        topvia1 $xt $yt
-        stack 3 5 $xt $yt
-        reserve_pad $xt $yt 0.2
-        set xv [trunk_x vss $side]
-        set yv [expr {$yb - $plate / 2.0 - 0.9}]
-        # share the landing of a vss hop this close
-        foreach hop $hops {
-            lassign $hop hs hy hn
-            if {$hs == $side && $hn eq "vss" && abs($hy - $yv) < 0.65} { set yv $hy }
-        }
-        rect m5 [expr {$xv - 0.6}] [expr {$yv - 0.6}] [expr {$xv + 0.6}] [expr {$yb - $plate / 2.0 + 0.1}]
-        stack 3 5 $xv $yv
-        reserve_pad $xv $yv 0.2
-    }
+# bias mims over the mirror: top plates to their trunks above or below,
+# bottom plates to vss
+proc bias_mim {name side x top net side_cap plate_tap vss_tap} {
+    global hops
+    set plate [expr {$side_cap + 1.2}]
+    set yc [expr {$top - $plate / 2.0}]
+    place [mim $side_cap] $name $x $yc
+    set inner [expr {$side_cap / 2.0 - 0.2}]
+
+    set xt [trunk_x $net $side]
+    set yt [expr {$plate_tap eq "above" ? $top + 1.6 : $top - $plate - 1.6}]
+    set yEdge [expr {$plate_tap eq "above" ? $yc + $inner : $yc - $inner}]
+    set xa [expr {max($x - $inner, min($xt - 1.0, $x + $inner - 2.0))}]
+    rect m6 $xa [expr {min($yEdge, $yt) - 1.0}] [expr {$xa + 2.0}] [expr {max($yEdge, $yt) + 1.0}]
+    rect m6 [expr {min($xa, $xt - 1.0)}] [expr {$yt - 1.0}] [expr {max($xa + 2.0, $xt + 1.0)}] [expr {$yt + 1.0}]
+    topvia1 $xt $yt
+    stack 3 5 $xt $yt
+    reserve_pad $xt $yt 0.2
+    lappend hops [list $side $yt $net]
+
+    set xv [trunk_x vss $side]
+    set yv [expr {$vss_tap eq "above" ? $top + 0.9 : $top - $plate - 0.9}]
+    set yEdge [expr {$vss_tap eq "above" ? $top - 0.1 : $top - $plate + 0.1}]
+    set xb [expr {max($x - $plate / 2.0, min($xv - 0.6, $x + $plate / 2.0 - 1.2))}]
+    rect m5 [expr {min($xb, $xv - 0.6)}] [expr {min($yv - 0.6, $yEdge)}] [expr {max($xb + 1.2, $xv + 0.6)}] [expr {max($yv + 0.6, $yEdge)}]
+    stack 3 5 $xv $yv
+    reserve_pad $xv $yv 0.2
+    lappend hops [list $side $yv vss]
+    return [expr {$top - $plate}]
 }
 
 # top cell
@@ -806,13 +833,19 @@ proc wide_via {level x1 x2 y} {
     rect via$level $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
 }
 
+# tank spine on topmetal2, over the plates it lands on
+proc tank_spine {x points} {
+    foreach y $points { plate_via $x $y }
+    rect m7 [expr {$x - 1.5}] [tcl::mathfunc::min {*}$points] [expr {$x + 1.5}] 0.0
+}
+
 proc qvco_core {} {
-    global column_width tank_gap centre_width buses pads4 trunk_nets mirror tailcap hops
+    global column_width tank_gap centre_width buses pads4 trunk_nets mirror tailcap hops capbias gatebias
     set W $column_width
     set g $tank_gap
     set xI [expr {-($centre_width / 2.0 + 1.0 + $W + $g / 2.0)}]
     set pairInfo [pair_cell]
-    tank_side
+    set sideInfo [tank_side]
     set sideBottom [lindex [cell_bbox tank_side] 1]
     set mirrorInfo [mirror_cell]
     edit qvco_core
@@ -843,11 +876,13 @@ proc qvco_core {} {
     set pads4 {}
 
     # tank spines
-    set spines [dict create \
-        ip [expr {$xI - $g / 2.0 - 4.5}] in [expr {$xI + $g / 2.0 + 4.5}] \
-        qp [expr {-$xI + $g / 2.0 + 4.5}] qn [expr {-$xI - $g / 2.0 - 4.5}]]
+    set offset [expr {$g / 2.0 - [dict get $sideInfo spine]}]
+    set spines [dict create ip [expr {$xI - $offset}] in [expr {$xI + $offset}] \
+        qp [expr {-$xI + $offset}] qn [expr {-$xI - $offset}]]
+    set points {}
+    foreach y [dict get $sideInfo points] { lappend points [expr {$y + $yCol}] }
     dict for {net x} $spines {
-        rect m7 [expr {$x - 1.5}] $yCol [expr {$x + 1.5}] 0.0
+        tank_spine $x $points
     }
 
     # common sources to the tail capacitor on the axis, si on its top plate
@@ -894,38 +929,44 @@ proc qvco_core {} {
     set yBot [lindex $bottom 1]
     wide_via 2 [expr {$xNtail - 4.5}] [expr {$xNtail + 4.5}] $yBot
     wide_via 3 [expr {$xNtail - 4.5}] [expr {$xNtail + 4.5}] $yBot
-    rect m4 [trunk_x vss -1] [expr {$yBot - 0.5}] [trunk_x vss 1] [expr {$yBot + 0.5}]
-    foreach side {-1 1} { via 3 [trunk_x vss $side] $yBot 0.3 }
+    rect m4 [expr {[trunk_x vss -1] - 0.2}] [expr {$yBot - 0.5}] [expr {[trunk_x vss 1] + 0.2}] [expr {$yBot + 0.5}]
+    foreach side {-1 1} {
+        via 3 [trunk_x vss $side] [expr {$yBot - 0.25}]
+        via 3 [trunk_x vss $side] [expr {$yBot + 0.25}]
+        lappend hops [list $side $yBot vss]
+    }
     reserve_pad 0 $yBot 0.5
 
+    # rref beside the mirror, where the bias mims cover it
     set xNref [dict get $bus s:nref]
     lassign [dict get $mirror rref] w l
     set segments [dict get $mirror rref_segments]
     set rref [resistor rsil $w [expr {$l / $segments}]]
     set yJog -77.8
-    set yRef [expr {$yJog - 0.35 - [lindex [dict get $rref top] 3]}]
-    lassign [place_res $rref rref_a 1.0 $yRef] at ab
-    lassign [place_res $rref rref_b 2.8 $yRef] bt bb
+    set yRef [expr {$yJog + 0.35 - [lindex [dict get $rref bottom] 1]}]
+    lassign [place_res $rref rref_a 8.6 $yRef] at ab
+    lassign [place_res $rref rref_b 10.4 $yRef] bt bb
     rect m3 [expr {$xNref - 0.2}] [expr {$yJog - 0.2}] [expr {$xNref + 0.2}] $yEnd
     viav 2 $xNref $yJog
-    rect m2 $xNref [expr {$yJog - 0.2}] 1.0 [expr {$yJog + 0.2}]
-    rect m2 0.8 [expr {[lindex $ab 1] - 0.2}] 3.0 [expr {[lindex $ab 1] + 0.2}]
-    hop4 vss 1 2 {*}$bt
+    rect m2 $xNref [expr {$yJog - 0.2}] [expr {[lindex $ab 0] + 0.2}] [expr {$yJog + 0.2}]
+    jumper $at $bt
+    hop4 vss 1 2 {*}$bb
 
     set yIref [expr {$yM - [dict get $mirrorInfo xj]}]
     hop4 iref -1 2 [dict get $bus s:iref] $yIref
     hop4 iref 1 2 [dict get $bus g:iref] $yIref
 
     # bias
-    set yb -121.0
-    capbias_block $yb
-    replica_block $yb
+    set yt [expr {$yBot - 1.2}]
+    set lowest [capbias_block $yt]
+    set lowest [expr {min($lowest, [gatebias_block [expr {$yJog - 1.0}]])}]
     load qvco_core
-    bias_mims $yb
-    set yBottom [expr {min($yCol + $sideBottom, $yb - 12.0)}]
+    set bottom [bias_mim cdb2 1 2.0 -21.8 vgb [dict get $gatebias cdb2] above below]
+    bias_mim cdb -1 -9.0 [expr {$bottom - 2.0}] capbias [dict get $capbias cdb] below above
+    set yBottom [expr {min($yCol + $sideBottom, $lowest)}]
 
     # vdd has no full-width bus, so its trunks meet here
-    set yVdd [expr {$yb + 12.7}]
+    set yVdd -56.0
     rect m4 [trunk_x vdd -1] [expr {$yVdd - 0.2}] [trunk_x vdd 1] [expr {$yVdd + 0.2}]
     foreach side {-1 1} {
         via 3 [trunk_x vdd $side] $yVdd
@@ -945,8 +986,6 @@ proc qvco_core {} {
     set tops {}
     foreach bus $allBuses { lassign $bus net y; dict lappend tops $net $y }
     foreach hop $hops { lassign $hop side y net; dict lappend tops $net $y }
-    dict lappend tops capbias [expr {$yb + 11.35}]
-    dict lappend tops vghigh [expr {$yb + 11.35}]
     foreach net $trunk_nets {
         set top [tcl::mathfunc::max {*}[dict get $tops $net]]
         foreach side {-1 1} {
@@ -954,7 +993,6 @@ proc qvco_core {} {
             rect m3 [expr {$x - 0.2}] $yBottom [expr {$x + 0.2}] [expr {$top + 0.2}]
         }
     }
-
 
     # ports, in the schematic's order
     foreach net {vdd vss iref vtune band} {
