@@ -49,17 +49,27 @@ clean:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout core-signoff layout-png
+CORE_CONFIG ?= signoff/core.toml
+
+.PHONY: layout extracted core-signoff layout-png
 
 layout: build/layout/qvco_core.gds
+
+extracted: build/extracted/qvco_core_merged.spice
 
 build/layout/qvco_core.gds: layout/qvco_core.tcl layout/gds_marks.tcl
 	@mkdir -p build/layout
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl < /dev/null
 	tclsh layout/gds_marks.tcl build/layout/qvco_core_magic.gds $@
 
-core-signoff: netlists layout
-	signoff run signoff/core.toml
+# parallel fingers merged, so that the whole-circuit benches can afford it;
+# merged is emptied so that extract writes magic's own netlist, not this one
+build/extracted/qvco_core_merged.spice: build/layout/qvco_core.gds build/netlist/qvco_core.spice scripts/merge_fingers.tcl
+	signoff extract -D merged= --to build/extracted/magic $(CORE_CONFIG) qvco_core
+	tclsh scripts/merge_fingers.tcl build/extracted/magic/qvco_core.spice $@
+
+core-signoff: netlists layout extracted
+	signoff run $(CORE_CONFIG)
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/qvco_core.gds doc/qvco_core_layout.png
