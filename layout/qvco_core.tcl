@@ -770,8 +770,9 @@ proc gatebias_block {yt} {
     return [expr {$lowest - 1.2}]
 }
 
-# bias mims over the mirror: top plates to their trunks above or below,
-# bottom plates to vss
+# bias mims over the mirror, because below it the centre is no taller than
+# the columns; top plates to their trunks above or below, bottom plates to
+# vss
 proc bias_mim {name side x top net side_cap plate_tap vss_tap} {
     global hops
     set plate [expr {$side_cap + 1.2}]
