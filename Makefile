@@ -26,10 +26,10 @@ build/netlist/qvco_core_schematic.spice: build/netlist/qvco_core.spice
 test:
 	tclsh tests/all.tcl
 
-sim: netlists
+sim: netlists layout extracted
 	signoff sim $(CONFIG) lo --corner tt
 
-signoff: netlists
+signoff: netlists layout extracted
 	signoff run $(CONFIG)
 
 starter-corners: netlists
@@ -43,10 +43,12 @@ crossings: netlists
 cpu: netlists
 	tclsh scripts/cpucost.tcl $(CONFIG)
 
-check: test netlists
-	signoff run $(CONFIG); status=$$?; \
+# both configurations run even when the first fails, and the worse status wins
+check: test netlists layout extracted
+	signoff run $(CORE_CONFIG); core=$$?; \
+	signoff run $(CONFIG); whole=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	exit $$status
+	exit $$(( core > whole ? core : whole ))
 
 clean:
 	rm -rf build

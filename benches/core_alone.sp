@@ -26,15 +26,21 @@ ikick_i ip in pwl(0 0 0.5n 0 0.6n 50u 0.8n 50u 0.9n 0)
 ikick_q qp qn pwl(0 0 0.7n 0 0.8n 50u 1.0n 50u 1.1n 0)
 
 .save v(ip) v(in) v(qp) v(qn)
-.tran 5p 60n
 
-.meas tran i_max max par('v(ip) - v(in)') from=40n to=60n
-.meas tran i_min min par('v(ip) - v(in)') from=40n to=60n
-.meas tran q_max max par('v(qp) - v(qn)') from=40n to=60n
-.meas tran q_min min par('v(qp) - v(qn)') from=40n to=60n
-.meas tran swing_i_v param='i_max - i_min'
-.meas tran swing_q_v param='q_max - q_min'
-.meas tran swing_v param='min(swing_i_v, swing_q_v)'
-.meas tran period trig par('v(ip) - v(in)') val=0 rise=90 targ par('v(ip) - v(in)') val=0 rise=120
-.meas tran f_ghz param='30 / period * 1e-9'
+* settled window from 40 to 60 ns
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 60n 40n 5p
+let i_diff = v(ip) - v(in)
+let q_diff = v(qp) - v(qn)
+wrdata $inputdir/core.dat i_diff q_diff
+meas tran i_max max i_diff
+meas tran i_min min i_diff
+meas tran q_max max q_diff
+meas tran q_min min q_diff
+let swing_v = min(i_max - i_min, q_max - q_min)
+echo "swing_v = $&swing_v"
+quit
+.endc
 .end

@@ -359,10 +359,10 @@ C {lab_pin.sym} 1700 300 0 0 {name=l214 lab=vss}
 T {650 ohm, 0.7 mA at vtune 1.2 V:
 vga settles in about 10 ns against
 the charge of four gates} 1760 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 150 0 0 {name=RDB1 w=2e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 150 0 0 {name=RDB1 w=1e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 120 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 2100 180 0 0 {name=l216 lab=vgb}
-C {sg13g2_pr/rppd.sym} 2100 250 0 0 {name=RDB2 w=2e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 250 0 0 {name=RDB2 w=1e-6 l=5.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 220 0 0 {name=l217 lab=vgb}
 C {lab_pin.sym} 2100 280 0 0 {name=l218 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2250 250 0 0 {name=CDB2 model=cap_cmim w=28.0e-6 l=28.0e-6 m=1 spiceprefix=X}

@@ -27,7 +27,7 @@ set mirror {width 10.0 l 0.5 out_fingers 25 ref_fingers 1 rtail {10.0 21.59} rre
 
 # gate levels and capacitor bias; rbn is drawn as three segments
 set capbias {rbc {0.5 10.4} rbn {0.5 30.0} rbn_segments 3 cdb 18.30}
-set gatebias {mcl {width 6.0 l 2.0 fingers 4} rcl {4.0 10.0} rdb1 {0.5 11.1} rdb2 {0.5 10.9} cdb2 28.0}
+set gatebias {mcl {width 6.0 l 2.0 fingers 4} rcl {4.0 10.0} rdb1 {1.0 5.7} rdb2 {1.0 5.7} cdb2 28.0}
 set inverter {wp 1.0 wn 0.5 l 0.13}
 set tailcap 6.00
 
@@ -749,9 +749,9 @@ proc gatebias_block {yt} {
     set gap [list [expr {$xm - 1.5 * $pitch}] [expr {$xm - 0.5 * $pitch}] [expr {$xm + 1.5 * $pitch}]]
 
     lassign [dict get $gatebias rdb1] w l
-    set rdb1 [resistor rhigh $w $l]
+    set rdb1 [resistor rppd $w $l]
     lassign [dict get $gatebias rdb2] w l
-    set rdb2 [resistor rhigh $w $l]
+    set rdb2 [resistor rppd $w $l]
     lassign [dict get $gatebias rcl] w l
     set rcl [resistor rppd $w $l]
     set lowest 0
@@ -765,9 +765,9 @@ proc gatebias_block {yt} {
         set lowest [expr {min($lowest, [lindex $bottom 1])}]
     }
     jumper [dict get $ends rdb1] [dict get $ends rdb2]
-    hop4 vgb 1 2 {*}[stub [dict get $ends rdb1] -0.8]
+    hop4 vgb 1 2 {*}[stub [dict get $ends rdb1] -2.0]
     hop4 vss 1 2 {*}[stub [dict get $ends rcl] -0.8]
-    return [expr {$lowest - 1.2}]
+    return [expr {$lowest - 2.4}]
 }
 
 # bias mims over the mirror, because below it the centre is no taller than

@@ -55,6 +55,14 @@ proc lofigures::lo {path vdd} {
     return $figures
 }
 
+# core: the core alone, tank pair only, the file holds the settled window
+proc lofigures::core {path} {
+    lassign [load_phases $path] table times i_diff q_diff
+    set figures [phase_figures $times $i_diff $q_diff [lindex $times 0] [lindex $times end]]
+    dict unset figures i_rising
+    return $figures
+}
+
 # startup: time from the start pin's rise until both tanks hold 0.8 V pk-pk,
 # and the lag and quadrature error at the loads over the last lead_window of the run
 proc lofigures::startup {path vdd} {
@@ -220,7 +228,7 @@ proc lofigures::noise {path temperature} {
 proc lofigures::main {argv} {
     global env
     if {[llength $argv] != 1} {
-        error "usage: lofigures.tcl lo|startup|tuning|held|noise"
+        error "usage: lofigures.tcl lo|startup|tuning|held|core|noise"
     }
     foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
@@ -234,6 +242,7 @@ proc lofigures::main {argv} {
         startup {set figures [startup [file join $folder startup.dat] $vdd]}
         tuning {set figures [tuning $folder]}
         held {set figures [held $folder]}
+        core {set figures [core [file join $folder core.dat]]}
         noise {
             if {![info exists env(SIGNOFF_TEMP)]} {
                 error "SIGNOFF_TEMP is not set"
