@@ -16,12 +16,12 @@ xdut vdd vss inp inn outp outn lo_buffer
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-.save v(inp) v(outp) v(outn) i(vsup)
+.save v(inp) v(inn) v(outp) v(outn) i(vsup)
 .tran 0.5p 32n 0 2p
 
 .control
 run
-linearize v(inp) v(outp) v(outn) i(vsup)
+linearize v(inp) v(inn) v(outp) v(outn) i(vsup)
 
 * last 24 cycles, whole periods only
 let period = 1/freq
@@ -55,9 +55,11 @@ let swingp = (highp - lowp)/vsupply
 let swingn = (highn - lown)/vsupply
 let swing_pct = 100*(swingp + swingn - abs(swingp - swingn))/2
 
-* rising edges from the centre and width of each high phase
-let upin = v(inp)[first,last-1] gt vsupply
-let upout = v(outp)[first,last-1] gt vsupply/2
+* rising differential crossings from the centre and width of each high phase
+let diffin = v(inp)[first,last-1] - v(inn)[first,last-1]
+let diffout = v(outp)[first,last-1] - v(outn)[first,last-1]
+let upin = diffin gt 0
+let upout = diffout gt 0
 let dutyin = mean(upin)
 let duty_pct = 100*mean(upout)
 let centrein = cph(mean(upin*cos(omega*t)) + j(mean(upin*sin(omega*t))))/omega
