@@ -33,9 +33,25 @@ rqn vtank mqn 3.08
 cqp qp 0 2.1p
 cqn qn 0 2.1p
 
+* a second starter held enabled from a forced common-mode state, which only
+* the stage latches can break
+vstuck start_stuck 0 {vdd}
+xstuck vdd_stuck vss start_stuck ip_stuck in_stuck qp_stuck qn_stuck starter
+vsup_stuck vdd_stuck 0 {vdd}
+* plain rc loads, only its ring is read
+rip_stuck ip_stuck vtank 300
+rin_stuck in_stuck vtank 300
+rqp_stuck qp_stuck vtank 300
+rqn_stuck qn_stuck vtank 300
+cip_stuck ip_stuck 0 2.1p
+cin_stuck in_stuck 0 2.1p
+cqp_stuck qp_stuck 0 2.1p
+cqn_stuck qn_stuck 0 2.1p
+.ic v(xstuck.ring1p)={vdd} v(xstuck.ring1n)={vdd} v(xstuck.ring2p)=0 v(xstuck.ring2n)=0
+
 .options method=gear reltol=1e-4
 .tran 2p 32n
-.save v(xdut.ring1p) v(ip) v(in) v(qp) v(qn) i(vsup)
+.save v(xdut.ring1p) v(ip) v(in) v(qp) v(qn) i(vsup) v(xstuck.ring1p) v(xstuck.ring1n)
 
 * current before the start, during the run and after the stop
 .meas tran idd_before avg i(vsup) from=2n to=4.5n
@@ -48,10 +64,19 @@ cqn qn 0 2.1p
 .meas tran ring_span trig v(xdut.ring1p) val={vdd/2} td=8n rise=1 targ v(xdut.ring1p) val={vdd/2} td=8n rise=21
 .meas tran ring_ghz param='20/ring_span*1e-9'
 
-* kick size, differential pk-pk on the I tank
+* kick size, differential pk-pk on the I tank, settled and at its peak while
+* the ring sweeps up after start
 .meas tran kick_max max par('v(ip)-v(in)') from=16n to=24n
 .meas tran kick_min min par('v(ip)-v(in)') from=16n to=24n
 .meas tran kick_mv param='(kick_max-kick_min)*1e3'
+.meas tran sweep_max max par('v(ip)-v(in)') from=5n to=25n
+.meas tran sweep_min min par('v(ip)-v(in)') from=5n to=25n
+.meas tran kick_peak_mv param='(sweep_max-sweep_min)*1e3'
+
+* common-mode escape, differential swing of the forced stage
+.meas tran stuck_max max par('v(xstuck.ring1p)-v(xstuck.ring1n)') from=20n to=32n
+.meas tran stuck_min min par('v(xstuck.ring1p)-v(xstuck.ring1n)') from=20n to=32n
+.meas tran cm_escaped param='(stuck_max - stuck_min > vdd) ? 1 : 0'
 
 * tank phases against ip, rising crossings of the tank centre after the tanks settle
 .meas tran tank_span trig v(ip) val={vdd} td=16n rise=1 targ v(ip) val={vdd} td=16n rise=11
