@@ -41,3 +41,8 @@ check: test netlists
 
 clean:
 	rm -rf build
+
+.PHONY: seed-margin
+
+seed-margin: netlists
+	tclsh scripts/seedmargin.tcl benches/crossings.toml doc/starter-margin.md
