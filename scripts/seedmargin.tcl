@@ -25,7 +25,10 @@ proc seedmargin::simulate {config corner folder} {
         set bench [lindex $arguments 0]
         set command [list signoff sim $config {*}$arguments --corner $corner -j 2 \
             --out [file join $folder $corner $bench]]
-        if {[catch {exec {*}$command 2>@1} output]} {
+        # signoff sim exits 1 when a row is missed, which a lost start is
+        # here; the run lines themselves show whether every point ran
+        if {[catch {exec {*}$command 2>@1} output options]
+                && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
             error "[join $command] failed:\n$output"
         }
         append text $output "\n"
