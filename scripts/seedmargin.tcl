@@ -55,7 +55,7 @@ proc seedmargin::report {startup alone commit folder} {
     set detail "| Corner | Band | vtune (V) |"
     set detail_rule "|---|---|---|"
     foreach {current millivolts} $seeds {
-        append detail " lead at $millivolts mV (deg) |"
+        append detail " lag at $millivolts mV (deg) |"
         append detail_rule "---|"
     }
     set detail "$detail\n$detail_rule\n"
