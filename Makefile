@@ -46,3 +46,8 @@ clean:
 
 seed-margin: netlists
 	tclsh scripts/seedmargin.tcl benches/crossings.toml doc/starter-margin.md
+
+.PHONY: start-sequence
+
+start-sequence: netlists
+	tclsh scripts/startsequence.tcl doc/start-sequence.md
