@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] startorder.tcl]
 namespace eval startsequence {
     variable corners {tt ss_cold ss_hot}
     variable points {{0 0} {1 1.2}}
-    variable leads_ns {0 2 4 5 6 7 8 10}
+    variable leads_ns {0 1 2 3 4 6 8 10}
 
     # slow ramp: start rises with the ramp and is held 60 ns past its end
     variable ramp_ns 200

@@ -24,7 +24,7 @@ test largest-lead {the largest lead held with every shorter one, a later recover
     set runs [startorder::parse $text start_sequence]
     list [startsequence::largest_lead $runs tt 0 0] [startsequence::largest_lead $runs tt 1 1.2] \
         [startsequence::largest_lead $runs ss_hot 0 0]
-} -result {6 10 {}}
+} -result {4 10 {}}
 
 test missing-lead {a lead that did not run fails} -body {
     set text [lead_lines tt 0.0 0.0 {90 90 90 90 90 90 90}]
@@ -38,7 +38,7 @@ test report-rows {the report gives the lag of every lead, the largest lead and t
     set leads [startorder::parse $text start_sequence]
     set ramps [startorder::parse "[ramp_line tt 0.0 0.0 89.9 41.25][ramp_line tt 1.0 1.2 270.1 44.0]" start_sequence]
     set report [startsequence::report $leads $ramps abc1234 build/x]
-    list [regexp {\| tt \| 0 \| 0 \| 90.0 \| 90.0 \| 90.0 \| 90.0 \| 90.0 \| 270.0 \| 270.0 \| 270.0 \| 6 \|} $report] \
+    list [regexp {\| tt \| 0 \| 0 \| 90.0 \| 90.0 \| 90.0 \| 90.0 \| 90.0 \| 270.0 \| 270.0 \| 270.0 \| 4 \|} $report] \
         [regexp {\| tt \| 1 \| 1.2 \|[^\n]*\| at least 10 \|} $report] \
         [regexp {\| tt \| 0 \| 0 \| 89.9 \| 41.2 \|} $report] \
         [regexp {\| tt \| 1 \| 1.2 \| 270.1 \| 44.0 \|} $report]
