@@ -37,7 +37,7 @@ starter-corners: netlists
 	    signoff sim $(CONFIG) starter_alone --corner $$corner || exit 1; \
 	done
 
-crossings: netlists
+crossings: netlists layout extracted
 	tclsh scripts/crossings.tcl
 
 cpu: netlists
@@ -81,3 +81,15 @@ core-signoff: netlists layout extracted
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/qvco_core.gds doc/qvco_core_layout.png
+
+# outside CI: the starter's margin against a wrong-order seed and the start
+# sequence, each recorded in doc/ by its script
+.PHONY: seed-margin
+
+seed-margin: netlists layout extracted
+	tclsh scripts/seedmargin.tcl benches/crossings.toml doc/starter-margin.md
+
+.PHONY: start-sequence
+
+start-sequence: netlists layout extracted
+	tclsh scripts/startsequence.tcl doc/start-sequence.md
