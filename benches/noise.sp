@@ -44,7 +44,7 @@ set z_gate_text = "$&z_gate"
 
 noise v(xdut.ip, xdut.in) igate_probe lin 1 $f0_text $f0_text 1
 let s_total = onoise_spectrum^2
-let s_tank = onoise_r.xdut.xtank_i.rp^2 + onoise_r.xdut.xtank_i.rn^2
+let s_tank = onoise_r.xdut.xperiphery.xtank_i.rp^2 + onoise_r.xdut.xperiphery.xtank_i.rn^2
 set s_total_text = "$&s_total"
 set s_tank_text = "$&s_tank"
 
