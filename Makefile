@@ -3,7 +3,7 @@ CONFIG := signoff/fagilequad.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/qvco_core_schematic.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists test sim signoff check starter-corners crossings cpu clean
+.PHONY: all netlists test sim signoff check starter-corners buffer-corners crossings cpu clean
 
 all: netlists
 
@@ -35,6 +35,11 @@ signoff: netlists layout extracted
 starter-corners: netlists
 	for corner in tt ss_cold ff_hot; do \
 	    signoff sim $(CONFIG) starter_alone --corner $$corner || exit 1; \
+	done
+
+buffer-corners: netlists
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) buffer_alone --corner $$corner || exit 1; \
 	done
 
 crossings: netlists layout extracted

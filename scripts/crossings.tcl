@@ -8,22 +8,39 @@ set corners {ss_hot ff_low_hot ss_bcs ff_wcs ss_high_cold}
 set benches {starter_alone startup tuning oxide lo}
 set record doc/crossings.md
 
+# a missed row makes signoff sim exit 1 with its table written: that is a
+# record, and its verdicts are listed; any other failure (a crash, a run
+# that gave no value, no table) is a failed run
 proc crossing_run {config bench corners} {
     set folder [file join build crossings $bench]
     file delete -force $folder
     set command [list signoff sim $config $bench --corner [join $corners ,] --out $folder]
     set status ok
-    if {[catch {exec {*}$command 2>@1} output]} {
+    if {[catch {exec {*}$command 2>@1} output options]} {
         set status failed
     }
+    file mkdir $folder
+    set channel [open [file join $folder output.log] w]
+    puts $channel $output
+    close $channel
     set verdicts {}
+    set missed 0
     foreach line [split $output "\n"] {
         if {[string match "row *" $line]} {
             lappend verdicts $line
+            if {[string match "row *, missed *" $line]} {
+                incr missed
+            }
         }
     }
     set values [file join $folder spec values.csv]
-    if {$status eq "ok" && ![file readable $values]} {
+    if {$status eq "failed" && $missed > 0 && [file readable $values]
+            && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"
+            && [lindex [dict get $options -errorcode] 2] == 1
+            && ![regexp {gave no value|ngspice: Error} $output]} {
+        set status missed
+    }
+    if {$status ne "failed" && ![file readable $values]} {
         set status "failed (no values.csv)"
     }
     return [list $status $verdicts $values $output]
@@ -37,17 +54,17 @@ append text "on commit $commit$dirty, [clock format [clock seconds] -format %Y-%
 append text "The core is simulated from its extracted layout (build/extracted/qvco_core_merged.spice), the starter and the buffers from their schematics. The corners are ss_hot (ss, 1.08 V, 85 C, wcs passives), "
 append text "ff_low_hot (ff, 1.08 V, 85 C, bcs), ss_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_wcs "
 append text "(ff, 1.32 V, 85 C, wcs passives), and ss_high_cold (ss, 1.32 V, -40 C, wcs), where the upper varactor level follows vdd up while the varactor threshold rises. The verdict lines are signoff's own, against the specification's limits "
-append text "and the project's own rows.\n"
+append text "and the project's own rows; a bench with a missed row is listed with its table and verdicts, and only a run that failed otherwise fails make crossings. In the tables, extracted core means the core from its merged extracted netlist with the starter, buffers and pin inverters from their schematics; each run folder's cells.spice holds the core marked as extracted by the project. signoff sim words its verdicts 'on the schematic' because those other cells are schematic.\n"
 set failures 0
 foreach bench $benches {
     lassign [crossing_run $config $bench $corners] status verdicts values output
     append text "\n## $bench\n\n"
-    if {$status ne "ok"} {
+    if {$status ni {ok missed}} {
         incr failures
         append text "The run $status. Its last lines:\n\n```\n[join [lrange [split $output \n] end-10 end] \n]\n```\n"
         continue
     }
-    append text [results_table $values]
+    append text [results_table $values {* {extracted core}}]
     append text "\n"
     foreach line $verdicts {
         append text "- $line\n"

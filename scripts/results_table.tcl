@@ -1,9 +1,15 @@
 # markdown table of a sign-off run's figures, least to greatest at each
-# corner, from the spec/values.csv that the run leaves
+# corner, from the spec/values.csv that the run leaves; views, where given,
+# is a dict of row to the netlist that the caller knows it ran on (the
+# netlist column of signoff sim names the view of the whole run), with the
+# key * for every other row
 
 package require csv
 
-proc results_table {path} {
+proc results_table {path {views {}}} {
+    if {[llength $views] % 2} {
+        error "views must pair each row with a view: $views"
+    }
     if {![file readable $path]} {
         error "no values file $path"
     }
@@ -33,6 +39,11 @@ proc results_table {path} {
         if {$corner ni $corners} {lappend corners $corner}
         if {$row ni $rows} {lappend rows $row}
         dict set units $row $unit
+        if {[dict exists $views $row]} {
+            set netlist [dict get $views $row]
+        } elseif {[dict exists $views *]} {
+            set netlist [dict get $views *]
+        }
         dict set sources $row $netlist
         set key [list $row $corner]
         if {[dict exists $ranges $key]} {
@@ -67,7 +78,11 @@ proc results_table {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {puts -nonewline [results_table [lindex $argv 0]]} message]} {
+    if {[llength $argv] ni {1 2}} {
+        puts stderr "usage: results_table.tcl VALUES.CSV ?VIEWS?"
+        exit 1
+    }
+    if {[catch {puts -nonewline [results_table {*}$argv]} message]} {
         puts stderr "results_table: $message"
         exit 1
     }

@@ -21,4 +21,16 @@ test table-garbled {a value that is not a number fails} -body {
     results_table $path
 } -returnCodes error -match glob -result {value '9.x' of power is not a number}
 
+test table-views {a view given for a row replaces the netlist column there, * for the rest} -body {
+    results_table [file join $root tests cases values.csv] {lo_swing {schematic core} * {extracted core}}
+} -result {| Row | Unit | tt | ss_cold | From |
+|---|---|---|---|---|
+| power | mW | 9.7 to 9.9 | not run | extracted core |
+| lo_swing | % | 104.9 | 103.4 to 107.5 | schematic core |
+}
+
+test table-views-odd {a views list of odd length fails} -body {
+    results_table [file join $root tests cases values.csv] {lo_swing}
+} -returnCodes error -match glob -result {views must pair each row with a view*}
+
 cleanupTests
