@@ -49,14 +49,15 @@ or run that now covers the finding; a row whose cover is not built yet says so.
      - Fixed capacitance mostly as MOS capacitors in strong inversion, so
        MIM is near 30% of the tank. The core schematic carries a table of
        every capacitance per node with its corner factor.
-     - Bench ``tuning`` at ss_cold and ff_hot. The crossings with swapped
-       passive corners are not run yet (listed in signoff/pending).
+     - Bench ``tuning`` at ss_cold and ff_hot, and at the crossings with
+       swapped passive corners in doc/crossings.md (``make crossings``).
    * - 4
      - A Kvco ratio of 1.5 at tt reaches 1.8 once the C-V curve slides
        45 mV along vtune, which temperature and process alone do.
      - high
      - Varactor gate bias from a diode-connected pMOS threshold replica, so
-       the curve follows |Vth|. The ratio is budgeted at 1.35 at tt.
+       the curve follows |Vth|. The ratio is budgeted at 1.35 at tt. The
+       replica was later replaced by the follower and divider of row 10.
      - Row ``chirp_linearity`` of bench ``tuning`` at all three corners.
    * - 5
      - A lag taken against the preceding I crossing of either edge reads 90
@@ -76,7 +77,8 @@ or run that now covers the finding; a row whose cover is not built yet says so.
      - The core is netlisted a second time as ``qvco_core_schematic`` with
        no layout key, and a second top level used only by the mismatch deck
        instantiates it.
-     - Not built yet: the core has no layout. Listed in signoff/pending.
+     - Bench ``mismatch`` through spice/fagilequad_schematic.spice; its run
+       folder's netlist holds no extracted capacitance.
    * - 7
      - With iref present and start low, a real circuit starts from noise in
        either quadrature mode within about 10 ns, before start rises; the
@@ -99,5 +101,164 @@ or run that now covers the finding; a row whose cover is not built yet says so.
        0.89 V at tt. The peak is noted beside them in the core schematic.
      - Bench ``oxide`` at every corner (row ``fixed_cap_oxide``, 1.32 V).
        The same bench shows that the lower varactor section sees up to
-       1.5 V between gate and well at vtune 1.2 V (row ``varactor_oxide``,
-       listed in signoff/pending).
+       1.5 V between gate and well at vtune 1.2 V (row ``varactor_oxide``),
+       repaired as row 10.
+
+Review of the core repairs
+--------------------------
+
+The landing of the schematic core was read again with its netlists, the
+fixture, the benches and their waveforms, and the crossings and mismatch
+seeds were run again. Rows 9 to 18 are the repairs that followed. The change
+of the varactor bias network (row 10) changed the plan's architecture, so it
+was read by one more reviewer who got only the specification, the plan and a
+description of the change; rows 19 to 26 are that reading. Unless a row
+says otherwise, its figures are from the sign-off run of ``.ci/run`` on a clean clone of commit 8e1fb0a (two cores), with the
+core simulated from its merged extracted netlist and the starter, buffers and
+pin inverters from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - At ss, 1.08 V and 85 C the plain ring ran at 1.65 GHz, about 1 GHz
+       below the tank, built only 19 mV pk-pk in a stand-in tank and lost
+       to the 3 mV wrong-order seed in 3 of 16 crossing starts.
+     - high
+     - The ring's enables charge through 36 kohm of rppd, so the ring
+       starts slowly and sweeps up through the tank band after start; the
+       stage latches take their current through the enables (notes
+       starter-ring-sweep and starter-seed-authority).
+     - Rows ``startup_order`` at tt, ss_cold and ff_hot and
+       ``startup_order_slow_hot`` (ss_cold at 85 C), both bands, vtune 0
+       and 1.2 V, with the 3 mV seed; fault ``starter_reversed``. The
+       margin against 3, 10 and 30 mV seeds at every corner and crossing is
+       in doc/starter-margin.md (``make seed-margin``, schematic core,
+       commit a18bc79): at least 30 mV everywhere.
+   * - 10
+     - The lower varactor section saw 1.556 V from gate to well at
+       ss_cold, band 0, vtune 1.2 V, against the 1.32 V row.
+     - high
+     - Section A's gate follows vtune from an nMOS source follower (vga),
+       section B's from a 1.5 kohm rppd divider of vdd (vgb); both sections
+       coupled through MIM about their own size (note
+       qvco_core-varactor-oxide, ten attempts).
+     - Row ``varactor_oxide`` at every corner, both bands, vtune 0 and
+       1.2 V (at most 1.07 V; 1.11 V at the crossings), and bench ``oxide`` in doc/crossings.md.
+   * - 11
+     - The cross-coupled pairs had no oxide check.
+     - medium
+     - Row ``pair_oxide`` built (gate to source, drain and bulk, peak over
+       a settled window). Gate to bulk is vdd plus the swing and is missed;
+       three attempts are in note qvco_core-pair-gate-oxide.
+     - Row ``pair_oxide`` (1.80 V at ff_hot, band 0, vtune 0), listed in signoff/pending with its
+       best figure.
+   * - 12
+     - chirp_linearity read 1.798 at ss_cold and 1.813 at ss with bcs
+       passives.
+     - high
+     - The new varactor network of row 10 flattens the C-V step (aim 1.6
+       at every corner and crossing).
+     - Row ``chirp_linearity`` (1.41 to 1.51 at the three corners, at most 1.55 at the crossings) and bench ``tuning`` in
+       doc/crossings.md.
+   * - 13
+     - The worst of ten mismatch seeds read 5.12 degrees, 3.5 degrees rms,
+       so about 2% of parts would exceed 8 degrees.
+     - medium
+     - The LO buffer stages are sized for steep edges (note
+       lo_buffer-delay-spread); the split per block is in note
+       qvco_core-mismatch-split.
+     - Row ``quadrature_mismatch`` (ten seeds, tt, schematic core through
+       ``qvco_core_schematic``): worst seed 2.60 degrees; 1.49 degrees rms at the loads, 1.72 at the tanks, 1.03 from the buffers (signoff sim of the mismatch bench at commit fa83a7f).
+   * - 14
+     - The chirp changes band while oscillating, and no bench did so.
+     - medium
+     - Bench ``band_toggle``: the band pin changes at 40 ns, the figures are
+       read 28 ns later.
+     - Rows ``band_toggle_order`` and ``band_toggle_quadrature`` at every
+       corner, from both bands.
+   * - 15
+     - iref rising before start biases the cores before the starter acts.
+     - medium
+     - Measured outside CI by ``make start-sequence``
+       (doc/start-sequence.md); the tolerated lead and ramp are stated in
+       the README's operation section.
+     - doc/start-sequence.md. A 200 ns iref ramp under a high start loses
+       the order at ss_cold and ss_hot in band 0 at vtune 0; it is listed in signoff/pending.
+   * - 16
+     - The quadrature row held vtune 0.6 V only, and the band top is the
+       weakest point of the tail resonance. On the extracted core with the
+       fixed-frequency starter the top of the high band settled in phase at
+       ss_cold (note qvco_core-extracted-band-top).
+     - high
+     - Swept starter (row 9), tank 4.4 nH and tail transformer 1.5 nH.
+     - Row ``quadrature_extremes`` (bench ``startup``, read 26 ns after the
+       starter stopped) at every corner: at most 0.38 degrees; 1.52 degrees at the crossings.
+   * - 17
+     - The crossings were run by hand only.
+     - medium
+     - ``make crossings`` runs starter_alone, startup, tuning, oxide and lo
+       at ss_hot, ff_low_hot, ss_bcs, ff_wcs and ss_high_cold.
+     - doc/crossings.md, with its commit; misses there are listed in
+       signoff/pending or held by an own row.
+   * - 18
+     - CI took 1993 s; the tuning bench, 15 points in one process, was
+       the long pole.
+     - medium
+     - The held point has its own bench; tuning points stay at 40 ns after
+       the settling and time-step check of note tuning-point-settling.
+     - The closing run of ``.ci/run``: 6109 s of wall time on two cores, 201.2 CPU-minutes for make check; the 30 minute aim on 8 cores was not measured on this commit.
+   * - 19
+     - The upper varactor level vgb came from a 15 kohm divider with 1.2 pF,
+       18 ns, longer than the gate time constant it feeds.
+     - medium
+     - Divider of two 1.5 kohm rppd (0.4 mA) with 28 um MIM decoupling.
+     - Row ``tuning_held_point`` and the bench ``tuning`` settle figure.
+   * - 20
+     - The varactor gate resistors (2 and 3 kohm) load the tank and lower
+       its Q by an estimated 12 to 20%.
+     - low
+     - None: swing and start-up keep their margins with it.
+     - Rows ``lo_swing`` and ``startup_time`` at every corner.
+   * - 21
+     - Kvco is about 300 MHz/V, twice the plan's 150 MHz/V, which the
+       PLL's loop filter and the bias resistors' FM noise must allow for.
+     - medium
+     - None in the core: the range rows need it. The noise bench includes
+       the gate resistors' FM noise in its estimate.
+     - Bench ``noise`` (kvco_mhz_per_v, stretch row ``phase_noise``).
+   * - 22
+     - Mismatch spread beyond the 2.7 degree rms aim.
+     - medium
+     - As row 13.
+     - Row ``quadrature_mismatch``; note qvco_core-mismatch-split.
+   * - 23
+     - Section A's gate settles with about 0.1% of frequency left after a
+       fresh point.
+     - low
+     - Points kept at 40 ns; the residue is stated.
+     - Note tuning-point-settling; row ``tuning_held_point``.
+   * - 24
+     - vgb follows vdd while the varactor threshold rises cold, so ss at
+       1.32 V and -40 C shifts the C-V curve the other way.
+     - medium
+     - Crossing ss_high_cold added.
+     - doc/crossings.md.
+   * - 25
+     - The fixed MOS capacitor gate reaches 1.27 V at ff_hot, above the
+       1.25 V design target, though within the 1.32 V row.
+     - low
+     - None; the row holds.
+     - Row ``fixed_cap_oxide`` at every corner.
+   * - 26
+     - The phase noise estimate at 1 MHz is near -114 dBc/Hz once the gate
+       resistors' FM noise is counted.
+     - low
+     - None; it is a stretch row.
+     - Stretch row ``phase_noise`` (-119.7 dBc/Hz at tt).

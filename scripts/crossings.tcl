@@ -64,7 +64,7 @@ foreach bench $benches {
         append text "The run $status. Its last lines:\n\n```\n[join [lrange [split $output \n] end-10 end] \n]\n```\n"
         continue
     }
-    append text [results_table $values {* {extracted core}}]
+    append text [results_table $values {* {extracted core} starter_ring {starter alone, schematic} starter_order {starter alone, schematic}}]
     append text "\n"
     foreach line $verdicts {
         append text "- $line\n"
