@@ -213,7 +213,7 @@ pin inverters from their schematics.
      - medium
      - The held point has its own bench; tuning points stay at 40 ns after
        the settling and time-step check of note tuning-point-settling.
-     - The closing run of ``.ci/run``: 6109 s of wall time on two cores, 201.2 CPU-minutes for make check; the 30 minute aim on 8 cores was not measured on this commit.
+     - The closing run of ``.ci/run``: 6109 s of wall time on two cores, 201.2 CPU-minutes for make check; on a clean clone of 0c3654b with 8 cores, 1955 s and 193.4 CPU-minutes, over the 30 minutes (listed in signoff/pending).
    * - 19
      - The upper varactor level vgb came from a 15 kohm divider with 1.2 pF,
        18 ns, longer than the gate time constant it feeds.
@@ -232,7 +232,9 @@ pin inverters from their schematics.
      - medium
      - None in the core: the range rows need it. The noise bench includes
        the gate resistors' FM noise in its estimate.
-     - Bench ``noise`` (kvco_mhz_per_v, stretch row ``phase_noise``).
+     - Bench ``noise``: kvco_mhz_per_v 363.7 at tt, band 1, vtune 0.6 V
+       (signoff sim at commit fa83a7f, extracted core); stretch row
+       ``phase_noise``.
    * - 22
      - Mismatch spread beyond the 2.7 degree rms aim.
      - medium
@@ -257,8 +259,8 @@ pin inverters from their schematics.
      - None; the row holds.
      - Row ``fixed_cap_oxide`` at every corner.
    * - 26
-     - The phase noise estimate at 1 MHz is near -114 dBc/Hz once the gate
-       resistors' FM noise is counted.
+     - By the reviewer's hand estimate, the phase noise at 1 MHz is near
+       -114 dBc/Hz once the gate resistors' FM noise is counted.
      - low
      - None; it is a stretch row.
      - Stretch row ``phase_noise`` (-119.7 dBc/Hz at tt).

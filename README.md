@@ -21,7 +21,7 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 8e1fb0a, 2026-12-23, with an empty HOME and the run held to two cores of an 8-core machine: it ended SIGNOFF OPEN with pair_oxide and model_agreement open in signoff/pending, and signoff/core.toml ended SIGNOFF PASS. It took 6109 s of wall time, and make check used 201.2 CPU-minutes in all, as .ci/run printed. Later commits change only documents, the report script of make crossings and the project rows of signoff/pending. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 8e1fb0a, 2026-12-23, with an empty HOME and the run held to two cores of an 8-core machine: it ended SIGNOFF OPEN with pair_oxide and model_agreement open in signoff/pending, and signoff/core.toml ended SIGNOFF PASS. It took 6109 s of wall time, and make check used 201.2 CPU-minutes in all, as .ci/run printed. Later commits change only documents, the report script of make crossings and the project rows of signoff/pending. The same `.ci/run` on a clean clone of 0c3654b with all 8 cores ended the same way, in 1955 s of wall time (over the 30 minutes that CI must keep to on 8 cores, listed in signoff/pending) and 193.4 CPU-minutes. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
 
 The From column gives the view that each bench ran on. signoff writes 'schematic' in the netlist column of values.csv for every row of this configuration, although the core is simulated from its merged extracted netlist; the view was therefore read from each run folder's cells.spice: the 47 runs of lo, startup, tuning, held, band_toggle, oxide and noise hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. The starter, buffers and pin inverters are schematic in every run.
 
@@ -117,7 +117,7 @@ With vdd present and iref and start low, the cores are unbiased and the circuit 
 
 The start sequence was measured outside CI by `make start-sequence` (doc/start-sequence.md, commit fa83a7f, extracted core, 3 mV wrong-order seed). iref must not lead start. At tt the order holds with iref up to 4 ns ahead of start (band 0, vtune 0) and 6 ns (band 1, vtune 1.2 V), but at ss_cold and at ss 1.08 V 85 C a lead of 1 ns already loses it in band 0 at vtune 0, so the tolerated skew is zero: the chip's controller must raise iref together with start or after it. iref must also reach its value quickly: with iref ramping over 200 ns under a high start, the order holds at tt in both bands and at ss in band 1 at vtune 1.2 V, but is lost at ss_cold (268.1 degrees) and at ss 1.08 V 85 C (179.5 degrees) in band 0 at vtune 0. A slow iref is a case that this cut does not tolerate; it is listed in signoff/pending.
 
-The varactor wells follow vtune. Section A of each node (522/0.3 um) has its gate through 2 kohm rppd on vga, the source of an nMOS follower whose gate is vtune and whose load is 650 ohm of rppd: vga stays near 0 V below vtune 0.3 V and rises to about 0.45 V at vtune 1.2 V, so that section A's gate-to-well voltage stays within the oxide rating at the top of the range. Section B (183/0.3 um) has its gate through 3 kohm rppd on vgb, half of vdd from a divider of two 1.5 kohm rppd with 28 um MIM decoupling. Each section is coupled to the tank through two 26 um MIM units. The gate time constants are about 8 ns, stated beside the devices. band and vtune may change while oscillating, which is how the chirp is made; the band_toggle bench changes band while running at every corner.
+The varactor wells follow vtune. Section A of each node (522/0.3 um) has its gate through 2 kohm rppd on vga, the source of an nMOS follower whose gate is vtune and whose load is 650 ohm of rppd: by the schematic's operating point vga stays near 0 V below vtune 0.3 V and rises to about 0.45 V at vtune 1.2 V at tt, so that section A's gate-to-well voltage stays within the oxide rating at the top of the range. Section B (183/0.3 um) has its gate through 3 kohm rppd on vgb, half of vdd from a divider of two 1.5 kohm rppd with 28 um MIM decoupling. Each section is coupled to the tank through two 26 um MIM units. The gate time constants, worked out from the sizes, are about 8 ns and are stated beside the devices. band and vtune may change while oscillating, which is how the chirp is made; the band_toggle bench changes band while running at every corner.
 
 ## Verification
 
@@ -125,7 +125,7 @@ Benches are plain ngspice decks in benches/ around the top level. Supply, pins a
 
 | Bench | Figures | Conditions |
 |---|---|---|
-| lo | swing_pct, quad_error_deg, power_mw, f_ghz | vtune 0.6 V, both bands, read 88 to 100 ns after start rose at 2 ns and fell at 62 ns |
+| lo | swing_pct, quad_error_deg, power_mw, f_ghz | vtune 0.6 V, both bands, start from 2 to 42 ns, read from 68 to 80 ns |
 | mismatch | quad_error_deg | as lo, ten fixed seeds at tt, with the core from its schematic (spice/fagilequad_schematic.spice) |
 | startup | t_swing_ns, lead_deg, quad_error_deg | vtune 0 and 1.2 V, both bands, a 3 mV wrong-order seed on both tanks before start (about fifty times their thermal noise); quadrature read 26 ns after the starter stopped; also at ss_cold with 85 C |
 | tuning | f_min_ghz, f_max_ghz, overlap_mhz, kvco_ratio, settle_ppm | 7 vtune points in each band, each 40 ns from its own operating point |

@@ -4,4 +4,4 @@ The merged extracted core runs about 3.4% above the schematic with its estimated
 
 Two causes stacked. The fixed-frequency ring ran about 1 GHz below the tank at ss, so its kicks reached the two tanks nearly in phase once the cores grew, and the tail's antiphase pull was weakest at the band top. With the swept starter of starter-ring-sweep.md (netlisted outside the project and run with signoff sim on a configuration outside the project), the same start-up point, seed included, read 89.7 degrees.
 
-The fix: the swept starter, and the tank raised from 4 to 4.4 nH with the tail transformer lowered from 1.6 to 1.5 nH, which brings the band top back about 5% lower and keeps the tail resonance above its second harmonic. Tried on the extracted core at the same points, quadrature error at band 0, vtune 0 after start: 0.37 degrees at tt and 1.25 degrees at ff_hot with 4.4 nH, 3.77 degrees at ff_hot with 4.25 nH, which was dropped for its small margin against the 4 degree row. The sign-off rows startup_order, quadrature_extremes and band_toggle_* now hold this case at every corner (see the README's results table for the run).
+The tank change alone did not mend it: bc5ec9c already had the 4.4 nH tank and 1.5 nH tail with the fixed-frequency starter, and its sign-off run is the failing one above. The fix is the swept starter together with the tank raised from 4 to 4.4 nH and the tail transformer lowered from 1.6 to 1.5 nH, which moves the band top about 5% lower and the tail resonance about 3% higher by the square roots of the inductances. Tried on the extracted core at the same points, with signoff sim on configurations outside the project, quadrature error at band 0, vtune 0 after start: 0.37 degrees at tt and 1.25 degrees at ff_hot with 4.4 nH, 3.77 degrees at ff_hot with 4.25 nH, which was dropped for its small margin against the 4 degree row. In the sign-off run of `.ci/run` on a clean clone of 8e1fb0a (extracted core, swept starter), startup_order reads 89.62 to 89.99 degrees, quadrature_extremes at most 0.38 degrees and band_toggle_order 89.95 to 89.99 degrees at tt, ss_cold and ff_hot.

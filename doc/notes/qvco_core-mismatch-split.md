@@ -12,4 +12,4 @@ After the change, signoff sim of the mismatch bench at tt, ten fixed seeds, vtun
 | at the tank nodes (cores) | 1.72 deg | -2.88 deg (band 0, seed 2) |
 | buffers (loads minus tanks) | 1.03 deg | -2.10 deg (band 0, seed 3) |
 
-The cores and the buffers partly cancel in this set of seeds, so the loads spread less than the cores alone. The spread at the loads is within the 2.7 degree rms aim, and the worst seed, 2.60 degrees, is a third of the 8 degree limit. The cores' share is now the larger one; it comes from the pairs and the varactors of the two tanks, which are not split further here.
+The cores and the buffers partly cancel in this set of seeds, so the loads spread less than the cores alone. The spread at the loads is within the 2.7 degree rms aim, and the worst seed, 2.60 degrees, is a third of the 8 degree limit. The cores' share is now the larger one; it is not split further by device here.

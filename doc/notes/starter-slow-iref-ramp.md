@@ -1,0 +1,7 @@
+# starter: order lost under a slow iref ramp and an early iref at ss
+
+`make start-sequence` (doc/start-sequence.md, commit fa83a7f, extracted core, 3 mV wrong-order seed) lost the start order at ss in band 0 at vtune 0 in two cases. With iref 1 ns ahead of start, ss_cold read 267.0 degrees and ss 1.08 V 85 C 359.9 degrees; tt held up to 4 ns. With iref ramping over 200 ns under a high start, ss_cold read 268.1 degrees and ss 1.08 V 85 C 179.5 degrees, while tt and band 1 at vtune 1.2 V held at every corner run.
+
+Cause, as far as these runs show: the swept ring passes the tank frequency within the first few nanoseconds after start (note starter-ring-sweep). When the cores gain enough current to grow only later, as under a slow ramp, or are already growing before start, as under an early iref, the ring has settled away from the tank and its kicks no longer set the mode. The runs do not separate the two effects further.
+
+Fix in this cut: none in the circuit. The README's operation section states the condition that the runs support: iref rises together with start, or after it, and reaches its value quickly. The slow ramp stands in signoff/pending. A starter whose sweep is tied to the core's current (a ring stage delay set from iref) would address it and has not been tried.
