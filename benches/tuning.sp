@@ -1,29 +1,0 @@
-fagilequad tuning curves, every point from its own operating point
-.include spice/fagilequad.spice
-.param t_on=1n t_off=21n vtune=0 band=0
-.include benches/fixture.spice
-
-.save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
-
-.control
-set wr_singlescale
-set wr_vecnames
-
-* each point: new operating point, starter pulse, 7 ns settle, 12 ns read
-foreach band_value 0 1
-  foreach vtune_value 0.0 0.2 0.4 0.6 0.8 1.0 1.2
-    alterparam band = $band_value
-    alterparam vtune = $vtune_value
-    reset
-    tran 5p 40n 28n 5p
-    let i_diff = v(lo_ip) - v(lo_in)
-    let q_diff = v(lo_qp) - v(lo_qn)
-    wrdata $inputdir/tuning_b{$band_value}_v{$vtune_value}.dat i_diff q_diff
-    echo "point band $band_value vtune $vtune_value done"
-    destroy all
-  end
-end
-
-quit
-.endc
-.end
