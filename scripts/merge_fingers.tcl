@@ -1,5 +1,6 @@
 # merges the parallel fingers of a flat extracted netlist into one device
-# each, so that the whole-circuit benches can afford the drawn core
+# each, and folds floating metal into the capacitance between the nets
+# around it, so that the whole-circuit benches can afford the drawn core
 namespace eval merge_fingers {
     variable mos_models {^sg13_(lv|hv)_(nmos|pmos)$}
     variable summed {w ad as pd ps}
@@ -176,12 +177,101 @@ proc merge_fingers::merge {input output} {
         }
     }
 
+    lassign [fold_floating $result] result floating capacitors
+
     set temporary $output.part
     set channel [open $temporary w]
     puts $channel [join $result "\n"]
     close $channel
     file rename -force $temporary $output
-    return [list $count $merged]
+    return [list $count $merged $floating $capacitors]
+}
+
+# floating metal: a net that only capacitors touch (signoff gives it 1e15
+# ohm to ground) is removed by the star-mesh transform, C_ab = C_a C_b / sum C,
+# which is exact for a node of capacitors; its tiny capacitors otherwise made
+# every transient of the drawn core about 2.5 times slower. Capacitors that
+# touch no floating net stay as they are. Returns {lines floating_nets added}
+proc merge_fingers::fold_floating {lines} {
+    set floating {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase rfloat* [lindex $words 0]]} {
+            if {[llength $words] != 4 || [lindex $words 2] ne "0" || [number [lindex $words 3]] < 1e12} {
+                error "floating-net resistor is not a high value to ground: $line"
+            }
+            lappend floating [lindex $words 1]
+        }
+    }
+    if {![llength $floating]} {
+        return [list $lines 0 0]
+    }
+
+    set caps [dict create]
+    set kept {}
+    set ends -1
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {[string match rfloat* $first]} {
+            continue
+        }
+        if {[string match c* $first] && [llength $words] == 4} {
+            lassign $words - a b value
+            if {$a in $floating || $b in $floating} {
+                set pair [lsort [list $a $b]]
+                dict set caps $pair [expr {([dict exists $caps $pair] ? [dict get $caps $pair] : 0.0) + [number $value]}]
+                continue
+            }
+        } elseif {[string match .ends* $first]} {
+            set ends [llength $kept]
+        } elseif {[regexp {^[a-z]} $first]} {
+            foreach net [lrange $words 1 end] {
+                if {$net in $floating} {
+                    error "floating net $net reaches a device: $line"
+                }
+            }
+        }
+        lappend kept $line
+    }
+    if {$ends < 0} {
+        error "no .ends"
+    }
+
+    foreach net $floating {
+        set around [dict create]
+        dict for {pair value} $caps {
+            set index [lsearch -exact $pair $net]
+            if {$index < 0} continue
+            set other [lindex $pair [expr {1 - $index}]]
+            if {$other ne $net} {
+                dict set around $other [expr {([dict exists $around $other] ? [dict get $around $other] : 0.0) + $value}]
+            }
+            dict unset caps $pair
+        }
+        set total 0.0
+        dict for {other value} $around {
+            set total [expr {$total + $value}]
+        }
+        set others [lsort [dict keys $around]]
+        for {set i 0} {$i < [llength $others]} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $others]} {incr j} {
+                set a [lindex $others $i]
+                set b [lindex $others $j]
+                set pair [list $a $b]
+                set value [expr {[dict get $around $a] * [dict get $around $b] / $total}]
+                dict set caps $pair [expr {([dict exists $caps $pair] ? [dict get $caps $pair] : 0.0) + $value}]
+            }
+        }
+    }
+
+    set added {}
+    foreach pair [lsort [dict keys $caps]] {
+        lassign $pair a b
+        lappend added [format "Cfloat%d %s %s %.6g" [llength $added] $a $b [dict get $caps $pair]]
+    }
+    return [list [concat [lrange $kept 0 [expr {$ends - 1}]] $added [lrange $kept $ends end]] \
+        [llength $floating] [llength $added]]
 }
 
 proc merge_fingers::main {argv} {
@@ -189,8 +279,8 @@ proc merge_fingers::main {argv} {
         error "usage: merge_fingers.tcl EXTRACTED.spice MERGED.spice"
     }
     lassign $argv input output
-    lassign [merge $input $output] count merged
-    puts "$output: $count mos fingers merged into $merged devices"
+    lassign [merge $input $output] count merged floating capacitors
+    puts "$output: $count mos fingers merged into $merged devices, $floating floating nets folded into $capacitors capacitors"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

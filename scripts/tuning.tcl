@@ -29,22 +29,26 @@ proc tuning::deck {folder band header netlist root} {
     return $path
 }
 
-# runs every deck at once, each ngspice writing its log through a pipe, and
-# waits for all; returns a list of errors
-proc tuning::run_all {decks} {
+# each ngspice writes its log through a pipe; start returns the pipe, and
+# finish waits for the pipes given and returns a list of errors
+proc tuning::start {deck} {
     variable done
-    set pipes {}
-    foreach deck $decks {
-        set log [open [file rootname $deck].log w]
-        set pipe [open [list | ngspice -b $deck 2>@1] r]
-        fconfigure $pipe -blocking 0
-        dict set pipes $pipe [list $deck $log]
-        set done($pipe) 0
-        fileevent $pipe readable [list tuning::drain $pipe $log]
-    }
+    variable entries
+    set log [open [file rootname $deck].log w]
+    set pipe [open [list | ngspice -b $deck 2>@1] r]
+    fconfigure $pipe -blocking 0
+    set done($pipe) 0
+    set entries($pipe) [list $deck $log]
+    fileevent $pipe readable [list tuning::drain $pipe $log]
+    return $pipe
+}
+
+proc tuning::finish {pipes} {
+    variable done
+    variable entries
     set errors {}
-    dict for {pipe entry} $pipes {
-        lassign $entry deck log
+    foreach pipe $pipes {
+        lassign $entries($pipe) deck log
         while {!$done($pipe)} {
             vwait tuning::done($pipe)
         }
@@ -53,8 +57,17 @@ proc tuning::run_all {decks} {
         if {[catch {close $pipe} message]} {
             lappend errors "ngspice failed on $deck: $message"
         }
+        unset entries($pipe) done($pipe)
     }
     return $errors
+}
+
+proc tuning::run_all {decks} {
+    set pipes {}
+    foreach deck $decks {
+        lappend pipes [start $deck]
+    }
+    return [finish $pipes]
 }
 
 proc tuning::drain {pipe log} {

@@ -102,4 +102,28 @@ test short-mos-line {a mos line with three nets is refused} -body {
     merged [list ".subckt toy a b c" "X0 a b c sg13_lv_nmos w=2u l=0.13u" ".ends toy"]
 } -returnCodes error -match glob -result "mos line with 3 nets*"
 
+test floating-star {floating metal between two nets becomes their series capacitance} -body {
+    merged [list "* toy" ".subckt toy a b vss" "Cw0 a fl 1e-15" "Cw1 fl b 3e-15" "Cw2 a b 2e-15" \
+        "Rfloat0 fl 0 1e15" ".ends toy"]
+} -result {{* toy} {.subckt toy a b vss} {Cw2 a b 2e-15} {Cfloat0 a b 7.5e-16} {.ends toy}}
+
+test floating-three {three nets around floating metal get C_a C_b / sum C each} -body {
+    merged [list ".subckt toy a b c" "Cw0 a fl 1e-15" "Cw1 b fl 2e-15" "Cw2 fl c 5e-15" \
+        "Rfloat0 fl 0 1e15" ".ends toy"]
+} -result {{.subckt toy a b c} {Cfloat0 a b 2.5e-16} {Cfloat1 a c 6.25e-16} {Cfloat2 b c 1.25e-15} {.ends toy}}
+
+test floating-chain {two pieces of floating metal in series fold to one capacitance} -body {
+    merged [list ".subckt toy a b" "Cw0 a f1 2e-15" "Cw1 f1 f2 2e-15" "Cw2 f2 b 2e-15" \
+        "Rfloat0 f1 0 1e15" "Rfloat1 f2 0 1e15" ".ends toy"]
+} -result {{.subckt toy a b} {Cfloat0 a b 6.66667e-16} {.ends toy}}
+
+test floating-device {a floating net on a device is refused} -body {
+    merged [list ".subckt toy a b vss" "Cw0 a fl 1e-15" "X0 fl b vss rppd l=3.8u w=0.5u" \
+        "Rfloat0 fl 0 1e15" ".ends toy"]
+} -returnCodes error -match glob -result {floating net fl reaches a device*}
+
+test floating-resistor {a floating-net resistor that is not a high value to ground is refused} -body {
+    merged [list ".subckt toy a b" "Cw0 a fl 1e-15" "Rfloat0 fl b 1e15" ".ends toy"]
+} -returnCodes error -match glob -result {floating-net resistor is not a high value to ground*}
+
 cleanupTests

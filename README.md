@@ -69,7 +69,7 @@ make sim            # the lo bench at tt, the main job while designing
 |---|---|
 | `make netlists` | the three schematics to build/netlist, and the core a second time as qvco_core_schematic |
 | `make layout` | layout/qvco_core.tcl in Magic, then the GDS to build/layout |
-| `make extracted` | Magic's capacitance-only netlist of the core through signoff extract, its parallel fingers merged by scripts/merge_fingers.tcl |
+| `make extracted` | Magic's capacitance-only netlist of the core through signoff extract, its parallel fingers merged and its floating metal folded into the capacitance between the nets around it by scripts/merge_fingers.tcl |
 | `make layout-png` | doc/qvco_core_layout.png from the GDS, with the klayout module of $PYTHON_EXE |
 | `make core-signoff` | signoff run of signoff/core.toml alone |
 | `make signoff` | signoff run of signoff/fagilequad.toml alone |
@@ -127,18 +127,17 @@ Benches are plain ngspice decks in benches/ around the top level. Supply, pins a
 |---|---|---|
 | lo | swing_pct, quad_error_deg, power_mw, f_ghz | vtune 0.6 V, both bands, start from 2 to 42 ns, read from 68 to 80 ns |
 | mismatch | quad_error_deg | as lo, ten fixed seeds at tt, with the core from its schematic (spice/fagilequad_schematic.spice) |
-| startup | t_swing_ns, lead_deg, quad_error_deg | vtune 0 and 1.2 V, both bands, a 3 mV wrong-order seed on both tanks before start (about fifty times their thermal noise); quadrature read 26 ns after the starter stopped; also at ss_cold with 85 C |
+| startup | t_swing_ns, lead_deg, quad_error_deg, fixed_oxide_v, varactor_oxide_v, pair_oxide_v | vtune 0 and 1.2 V, both bands, a 3 mV wrong-order seed on both tanks before start (about fifty times their thermal noise); quadrature read 26 ns after the starter stopped; peak oxide voltages over 50 to 80 ns; also at ss_cold with 85 C |
 | tuning | f_min_ghz, f_max_ghz, overlap_mhz, kvco_ratio, settle_ppm | 7 vtune points in each band, each 40 ns from its own operating point; a command bench (scripts/tuning.tcl) that runs the body benches/tuning_band.spice as two single-threaded ngspice runs side by side, one a band |
 | held | held_error_pct | the low-range point at vtune 0.6 V fresh, and reached by a held 0.2 V step and read 90 ns later |
 | band_toggle | lead_deg, quad_error_deg | the band pin changes at 40 ns while oscillating, in both directions, read 28 ns later |
 | noise | pn_1mhz_dbc (stretch) | .noise at rest with iref on, then a Leeson estimate with the varactor bias resistors' FM noise |
-| oxide | fixed_oxide_v, varactor_oxide_v, pair_oxide_v | vtune 0 and 1.2 V, both bands, peak over a settled window |
 | starter_alone | ring_ghz, order_ok | starter into stand-in tanks (4 nH, 2.1 pF per node, the tank of the first cut) |
 | buffer_alone | swing_pct, duty_pct, delay_ps, idd_ma | one buffer from a 2.45 GHz sine through 300 ohm into 100 fF; no row reads it (`make buffer-corners`) |
 | core_alone | quad_error_deg | the extracted core with its lumped inductors and no starter or buffers, in signoff/core.toml, row core_quadrature at 1 degree, the layout's share of the quadrature budget |
 | start_sequence | lead_deg, t_swing_ns | outside CI: iref ahead of start, and a 200 ns iref ramp under a high start (`make start-sequence`) |
 
-The planted faults are tests/faults/starter_reversed.patch (the Q kick buffers of the starter take the other ring output, caught by startup_order) and tests/faults/qp_spine_low_metal.patch (the qp tank spine of the layout drawn on a lower metal than its mirror image, which passes DRC and LVS and is caught by core_quadrature).
+The planted faults are tests/faults/starter_reversed.patch (the Q kick buffers of the starter take the other ring output, caught by starter_order) and tests/faults/qp_spine_low_metal.patch (the qp tank spine of the layout drawn on a lower metal than its mirror image, which passes DRC and LVS and is caught by core_quadrature).
 
 Phase is taken between rising zero crossings of differential I and Q at the loads, as the lag of the next Q crossing in each I period, from 0 to 360 degrees, averaged on the circle over at least 20 cycles. lead_deg reads 90 in the I-leads-Q mode and 270 in the other one, and quad_error_deg is its distance from 90 degrees.
 
