@@ -203,8 +203,9 @@ pin inverters from their schematics.
    * - 17
      - The crossings were run by hand only.
      - medium
-     - ``make crossings`` runs starter_alone, startup, tuning, oxide and lo
-       at ss_hot, ff_low_hot, ss_bcs, ff_wcs and ss_high_cold.
+     - ``make crossings`` runs starter_alone, startup, tuning and lo (oxide
+       at commit 8e1fb0a, since read from startup) at ss_hot, ff_low_hot,
+       ss_bcs, ff_wcs and ss_high_cold.
      - doc/crossings.md, with its commit; misses there are listed in
        signoff/pending or held by an own row.
    * - 18
@@ -212,8 +213,13 @@ pin inverters from their schematics.
        the long pole.
      - medium
      - The held point has its own bench; tuning points stay at 40 ns after
-       the settling and time-step check of note tuning-point-settling.
-     - The closing run of ``.ci/run``: 6109 s of wall time on two cores, 201.2 CPU-minutes for make check; on a clean clone of 0c3654b with 8 cores, 1955 s and 193.4 CPU-minutes, over the 30 minutes (listed in signoff/pending).
+       the settling and time-step check of note tuning-point-settling. The
+       two bands of the tuning bench run side by side, the drawn core's
+       floating metal is folded into the capacitance around it, the oxide
+       peaks come from the startup runs, and the starter fault reruns
+       starter_order (note ci-time-tuning-split).
+     - ``.ci/run`` on a clean clone of 31d579d with an empty HOME and 8
+       cores: 1001 s of wall time and 116.4 CPU-minutes for make check.
    * - 19
      - The upper varactor level vgb came from a 15 kohm divider with 1.2 pF,
        18 ns, longer than the gate time constant it feeds.

@@ -21,38 +21,38 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 8e1fb0a, 2026-12-23, with an empty HOME and the run held to two cores of an 8-core machine: it ended SIGNOFF OPEN with pair_oxide and model_agreement open in signoff/pending, and signoff/core.toml ended SIGNOFF PASS. It took 6109 s of wall time, and make check used 201.2 CPU-minutes in all, as .ci/run printed. Later commits change only documents, the report script of make crossings and the project rows of signoff/pending. The same `.ci/run` on a clean clone of 0c3654b with all 8 cores ended the same way, in 1955 s of wall time (over the 30 minutes that CI must keep to on 8 cores, listed in signoff/pending) and 193.4 CPU-minutes. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 31d579d, 2026-12-23, with an empty HOME on an 8-core machine: it ended SIGNOFF OPEN with pair_oxide and model_agreement open in signoff/pending, and signoff/core.toml ended SIGNOFF PASS. It took 1001 s of wall time, and make check used 116.4 CPU-minutes in all, as .ci/run printed. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
 
-The From column gives the view that each bench ran on. signoff writes 'schematic' in the netlist column of values.csv for every row of this configuration, although the core is simulated from its merged extracted netlist; the view was therefore read from each run folder's cells.spice: the 47 runs of lo, startup, tuning, held, band_toggle, oxide and noise hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. The starter, buffers and pin inverters are schematic in every run.
+The From column gives the view that each bench ran on. signoff writes 'schematic' in the netlist column of values.csv for every row of this configuration, although the core is simulated from its merged extracted netlist; the view was therefore read from each run folder's cells.spice: the 35 runs of lo, startup, tuning, held, band_toggle and noise hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. The starter, buffers and pin inverters are schematic in every run.
 
 | Row | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
 | lo_swing_typical | % | 107.2 | not run | not run | extracted core |
 | lo_swing | % | 107.2 | 109.5 | 105.3 | extracted core |
 | startup_time | ns | 6.274 to 8.739 | 6.455 to 7.812 | 6.601 to 8.646 | extracted core |
-| startup_order | deg | 89.65 to 89.98 | 89.78 to 89.99 | 89.62 to 89.97 | extracted core |
-| quadrature | deg | 0.004346 to 0.00974 | 0.03063 to 0.0425 | 0.02816 to 0.029 | extracted core |
+| startup_order | deg | 89.65 to 89.98 | 89.78 to 89.99 | 89.61 to 89.97 | extracted core |
+| quadrature | deg | 0.004346 to 0.009741 | 0.03061 to 0.04394 | 0.02816 to 0.03032 | extracted core |
 | quadrature_mismatch | deg | 0.4322 to 2.6 | not run | not run | schematic core |
 | power | mW | 10.66 to 10.86 | not run | not run | extracted core |
 | coverage_low | GHz | 2.152 | 2.133 | 2.176 | extracted core |
 | coverage_high | GHz | 2.587 | 2.624 | 2.557 | extracted core |
-| band_overlap | MHz | 198.5 | 217.8 | 174.8 | extracted core |
+| band_overlap | MHz | 198.5 | 217.8 | 174.9 | extracted core |
 | chirp_linearity |  | 1.51 | 1.414 | 1.514 | extracted core |
 | phase_noise | dBc/Hz | -119.7 | not run | not run | extracted core |
-| tuning_held_point | % | 0.04839 | 0.05885 | 0.01972 | extracted core |
+| tuning_held_point | % | 0.04839 | 0.05886 | 0.01934 | extracted core |
 | starter_ring | GHz | 3.7 | 2.432 | 4.981 | starter alone, schematic |
 | starter_order |  | 1 | 1 | 1 | starter alone, schematic |
-| fixed_cap_oxide | V | 1.176 to 1.213 | 1.087 to 1.133 | 1.248 to 1.284 | extracted core |
-| varactor_oxide | V | 0.9756 to 1.067 | 0.916 to 1.07 | 1.029 to 1.061 | extracted core |
-| pair_oxide | V | 1.622 to 1.676 | 1.484 to 1.551 | 1.745 to 1.8 | extracted core |
-| quadrature_extremes | deg | 0.01813 to 0.3471 | 0.01358 to 0.2191 | 0.03109 to 0.3806 | extracted core |
+| fixed_cap_oxide | V | 1.177 to 1.213 | 1.087 to 1.133 | 1.248 to 1.284 | extracted core |
+| varactor_oxide | V | 0.9761 to 1.067 | 0.9166 to 1.07 | 1.029 to 1.061 | extracted core |
+| pair_oxide | V | 1.622 to 1.676 | 1.484 to 1.549 | 1.745 to 1.8 | extracted core |
+| quadrature_extremes | deg | 0.01661 to 0.3475 | 0.009283 to 0.2197 | 0.03108 to 0.3947 | extracted core |
 | band_toggle_order | deg | 89.99 | 89.95 to 89.97 | 89.97 | extracted core |
-| band_toggle_quadrature | deg | 0.006082 to 0.0099 | 0.02815 to 0.04737 | 0.02767 to 0.03033 | extracted core |
+| band_toggle_quadrature | deg | 0.006082 to 0.0099 | 0.02813 to 0.0469 | 0.02767 to 0.02838 | extracted core |
 | startup_order_slow_hot | deg | not run | 88.48 to 89.98 | not run | extracted core |
 
-Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature and startup_order_slow_hot, which are the project's own. pair_oxide is missed at every corner (gate to bulk, vdd plus the swing) and stands in signoff/pending with three recorded attempts. model_agreement has no bench yet and was not measured. phase_noise is a stretch row: its figure is a Leeson estimate from .noise, not a simulated spectrum. The planted fault starter_reversed was caught by startup_order in the same run, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml (the core alone, extracted: core_quadrature met, DRC, LVS and extraction passed).
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature and startup_order_slow_hot, which are the project's own. pair_oxide is missed at every corner (gate to bulk, vdd plus the swing) and stands in signoff/pending with three recorded attempts. model_agreement has no bench yet and was not measured. phase_noise is a stretch row: its figure is a Leeson estimate from .noise, not a simulated spectrum. The planted fault starter_reversed was caught by starter_order in the same run, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml (the core alone, extracted: core_quadrature met, DRC, LVS and extraction passed).
 
-The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on the same commit. Two rows are missed there and listed in signoff/pending: coverage_high at ff_wcs (2.4954 GHz) and fixed_cap_oxide at ss_high_cold (1.3335 V); see doc/notes/crossings-misses.md.
+The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 8e1fb0a, whose extracted core still held its floating metal (folded since, which moved a driven tank's capacitance by 5 ppm) and whose oxide figures came from an oxide bench of their own. Two rows are missed there and listed in signoff/pending: coverage_high at ff_wcs (2.4954 GHz) and fixed_cap_oxide at ss_high_cold (1.3335 V); see doc/notes/crossings-misses.md.
 
 ## Setting up and running
 
@@ -143,7 +143,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate from .noise and a Leeson fit, and is labelled so.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench (two runs of 100 ns, 157 CPU-seconds in all, signoff's own start-up included), against the 1.5 CPU-minutes that the plan allows; it was not measured again on the extracted core. The whole of make check used 201.2 CPU-minutes in the run named under Results, of which the spec group of signoff/fagilequad.toml took 5059 s and its fault 887 s of wall time on two cores.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench (two runs of 100 ns, 157 CPU-seconds in all, signoff's own start-up included), against the 1.5 CPU-minutes that the plan allows; it was not measured again on the extracted core. The whole of make check used 116.4 CPU-minutes in the run named under Results, of which the spec group of signoff/fagilequad.toml took 894 s and its fault 22 s of wall time on 8 cores. On two cores, CI of commit 8e1fb0a took 6109 s and 201.2 CPU-minutes, before the floating metal of the drawn core was folded (doc/notes/ci-time-tuning-split.md); it was not run on two cores since.
 
 ## Open items
 
