@@ -3,7 +3,7 @@ CONFIG := signoff/fagilequad.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/qvco_core_schematic.spice
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists test sim signoff check starter-corners buffer-corners crossings cpu clean
+.PHONY: all netlists model test sim signoff check starter-corners buffer-corners crossings cpu fmcw plots clean
 
 all: netlists
 
@@ -23,13 +23,20 @@ build/netlist/qvco_core_schematic.spice: build/netlist/qvco_core.spice
 	sed 's/^\.subckt qvco_core /.subckt qvco_core_schematic /; s/^\.ends qvco_core$$/.ends qvco_core_schematic/' $< > $@
 	@grep -q '^\.subckt qvco_core_schematic ' $@ || { echo "no .subckt qvco_core_schematic in $@"; rm -f $@; exit 1; }
 
+# the behavioural model, compiled for ngspice
+model: build/model/fagilequad.osdi
+
+build/model/fagilequad.osdi: model/fagilequad.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 test:
 	tclsh tests/all.tcl
 
-sim: netlists layout extracted
+sim: netlists layout extracted model
 	signoff sim $(CONFIG) lo --corner tt
 
-signoff: netlists layout extracted
+signoff: netlists layout extracted model
 	signoff run $(CONFIG)
 
 starter-corners: netlists
@@ -48,8 +55,16 @@ crossings: netlists layout extracted
 cpu: netlists
 	tclsh scripts/cpucost.tcl $(CONFIG)
 
+# outside CI, after make signoff: a 10 us chirp on the model fitted at each
+# corner, recorded in doc/fmcw.md, then the datasheet's plots from the same run
+fmcw: model
+	tclsh scripts/fmcw.tcl build/signoff/fagilequad/spec build/fmcw doc/fmcw.md
+
+plots: layout-png
+	tclsh scripts/plots.tcl -fmcwview model build/signoff/fagilequad/spec doc/plots build/fmcw
+
 # both configurations run even when the first fails, and the worse status wins
-check: test netlists layout extracted
+check: test netlists layout extracted model
 	signoff run $(CORE_CONFIG); core=$$?; \
 	signoff run $(CONFIG); whole=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
@@ -81,7 +96,7 @@ build/extracted/qvco_core_merged.spice: build/layout/qvco_core.gds build/netlist
 	signoff extract -D merged= --to build/extracted/magic $(CORE_CONFIG) qvco_core
 	tclsh scripts/merge_fingers.tcl build/extracted/magic/qvco_core.spice $@
 
-core-signoff: netlists layout extracted
+core-signoff: netlists layout extracted model
 	signoff run $(CORE_CONFIG)
 
 layout-png: layout

@@ -56,7 +56,7 @@ The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs p
 
 ## Setting up and running
 
-The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice, xschem and the sign-off tool `signoff` must be installed; `signoff` is the project's sign-off and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice, xschem, Magic, netgen, KLayout, OpenVAF and the sign-off tool `signoff` must be installed; `signoff` is the project's sign-off and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ```
 bash .ci/run        # installs tcl, make and patch, then runs make check
@@ -80,6 +80,9 @@ make sim            # the lo bench at tt, the main job while designing
 | `make seed-margin` | the largest wrong-order seed that the starter beats at every corner and crossing, recorded in doc/starter-margin.md |
 | `make start-sequence` | the start order with iref ahead of start and under a slow iref ramp, recorded in doc/start-sequence.md |
 | `make cpu` | the CPU cost of the lo bench at tt |
+| `make model` | model/fagilequad.va compiled by OpenVAF to build/model/fagilequad.osdi |
+| `make fmcw` | after a sign-off run, a 10 us chirp on the model fitted at each corner in each band, recorded in doc/fmcw.md |
+| `make plots` | the datasheet's plots in doc/plots from the sign-off run and the FMCW records, with gnuplot (Debian package gnuplot-nox) |
 
 ## Ports
 
@@ -128,6 +131,8 @@ Benches are plain ngspice decks in benches/ around the top level. Supply, pins a
 | lo | swing_pct, quad_error_deg, power_mw, f_ghz | vtune 0.6 V, both bands, start from 2 to 42 ns, read from 68 to 80 ns |
 | mismatch | quad_error_deg | as lo, ten fixed seeds at tt, with the core from its schematic (spice/fagilequad_schematic.spice) |
 | startup | t_swing_ns, lead_deg, quad_error_deg, fixed_oxide_v, varactor_oxide_v, pair_oxide_v | vtune 0 and 1.2 V, both bands, a 3 mV wrong-order seed on both tanks before start (about fifty times their thermal noise); quadrature read 26 ns after the starter stopped; peak oxide voltages over 50 to 80 ns; also at ss_cold with 85 C |
+| model | freq_error_pct, the model's and the transistors' f_min, f_max and Kvco ratio | a command bench (scripts/model.tcl): block simulations of the core and of its loads, the fit (model/fit.tcl), the model at the fourteen tuning points and the same points on the transistors |
+| tank_match | mismatch_pct, the capacitance and conductance of each tank | the core with its starter and buffers, each tank driven at 1 V in quadrature at vtune 0.6 V, both bands, the capacitance that the model is fitted from |
 | tuning | f_min_ghz, f_max_ghz, overlap_mhz, kvco_ratio, settle_ppm | 7 vtune points in each band, each 40 ns from its own operating point; a command bench (scripts/tuning.tcl) that runs the body benches/tuning_band.spice as two single-threaded ngspice runs side by side, one a band |
 | held | held_error_pct | the low-range point at vtune 0.6 V fresh, and reached by a held 0.2 V step and read 90 ns later |
 | band_toggle | lead_deg, quad_error_deg | the band pin changes at 40 ns while oscillating, in both directions, read 28 ns later |
@@ -137,7 +142,7 @@ Benches are plain ngspice decks in benches/ around the top level. Supply, pins a
 | core_alone | quad_error_deg | the extracted core with its lumped inductors and no starter or buffers, in signoff/core.toml, row core_quadrature at 1 degree, the layout's share of the quadrature budget |
 | start_sequence | lead_deg, t_swing_ns | outside CI: iref ahead of start, and a 200 ns iref ramp under a high start (`make start-sequence`) |
 
-The planted faults are tests/faults/starter_reversed.patch (the Q kick buffers of the starter take the other ring output, caught by starter_order) and tests/faults/qp_spine_low_metal.patch (the qp tank spine of the layout drawn on a lower metal than its mirror image, which passes DRC and LVS and is caught by core_quadrature).
+The planted faults are tests/faults/starter_reversed.patch (the Q kick buffers of the starter take the other ring output, caught by starter_order) tests/faults/qp_spine_low_metal.patch (the qp tank spine of the layout drawn on a lower metal than its mirror image, which passes DRC and LVS and is caught by core_quadrature) and tests/faults/qp_kick_cap_wide.patch (the starter's kick capacitor on qp drawn at twice the side of its siblings, which detunes the Q tank that the model is fitted from, caught by tank_match).
 
 Phase is taken between rising zero crossings of differential I and Q at the loads, as the lag of the next Q crossing in each I period, from 0 to 360 degrees, averaged on the circle over at least 20 cycles. lead_deg reads 90 in the I-leads-Q mode and 270 in the other one, and quad_error_deg is its distance from 90 degrees.
 
