@@ -2,7 +2,7 @@
 * ramped to 1.0 V over t_chirp and held
 * body of make fmcw: scripts/fmcw.tcl writes the deck that loads the compiled
 * model, gives a corner's fitted .model card, and sets band, t_hold, t_chirp,
-* band_value and stop, the end of the run
+* band_value, stop (the end of the run) and wave, the waveform file's name
 .param t_on=1n t_off=21n
 
 nmodel ip in qp qn vtune band start fagilequad
@@ -22,7 +22,7 @@ set wr_vecnames
 option interp
 tran 20p $stop 50n 5p
 let i_diff = v(ip) - v(in)
-wrdata $inputdir/fmcw_b{$band_value}.dat i_diff
+wrdata $inputdir/{$wave}.dat i_diff
 echo "chirp band $band_value done"
 quit
 .endc

@@ -110,6 +110,7 @@ proc fmcw::deck {folder corner band card vdd} {
     puts $out ".control"
     puts $out "pre_osdi [file normalize [file join $::root $osdi]]"
     puts $out "set band_value = $band"
+    puts $out "set wave = fmcw_${corner}_b$band"
     puts $out "set stop = [format %.6g [expr {$t_hold + $t_chirp + 40e-9}]]"
     puts $out ".endc"
     puts $out ".param vdd=$vdd band=$band t_hold=[format %.6g $t_hold] t_chirp=[format %.6g $t_chirp]"
@@ -167,8 +168,6 @@ proc fmcw::main {rundir outdir record} {
                 if {![regexp -line "^chirp band $band done\$" $text] || [regexp -line {^.*[Ee]rror.*$} $text line]} {
                     error "the chirp did not finish (see $log)"
                 }
-                set wave [file join $outdir fmcw_b$band.dat]
-                file rename -force $wave [file join $outdir fmcw_${corner}_b$band.dat]
                 set samples [frequencies [crossings [file join $outdir fmcw_${corner}_b$band.dat]] $block]
                 set from [expr {$t_hold + 50e-9}]
                 set to [expr {$t_hold + $t_chirp - 50e-9}]
