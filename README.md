@@ -21,9 +21,11 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 31d579d, 2026-12-23, with an empty HOME on an 8-core machine: it ended SIGNOFF OPEN with pair_oxide and model_agreement open in signoff/pending, and signoff/core.toml ended SIGNOFF PASS. It took 1001 s of wall time, and make check used 116.4 CPU-minutes in all, as .ci/run printed. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
+The datasheet (doc/datasheet.md) is the reference manual of the IP: ports, operation and start sequence, the electrical table with limits and margins, the model, the FMCW chirp, the crossings and the misses, with its plots in doc/plots (`make plots`).
 
-The From column gives the view that each bench ran on. signoff writes 'schematic' in the netlist column of values.csv for every row of this configuration, although the core is simulated from its merged extracted netlist; the view was therefore read from each run folder's cells.spice: the 35 runs of lo, startup, tuning, held, band_toggle and noise hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. The starter, buffers and pin inverters are schematic in every run.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit e043423, 2026-12-23, with an empty HOME on an 8-core machine: it ended SIGNOFF OPEN with pair_oxide open in signoff/pending, and signoff/core.toml ended SIGNOFF PASS. It took 1499 s of wall time, and make check used 185.3 CPU-minutes in all, as .ci/run printed. Later commits change only the FMCW script's waveform names, documents, plots and signoff/pending. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
+
+The From column gives the view that each bench ran on. signoff writes 'schematic' in the netlist column of values.csv for every row of this configuration, although the core is simulated from its merged extracted netlist; the view was therefore read from each run folder's cells.spice: the runs of lo, startup, tuning, held, band_toggle, noise, model and tank_match hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. The starter, buffers and pin inverters are schematic in every run. model_agreement compares the model with the extracted core.
 
 | Row | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -38,6 +40,7 @@ The From column gives the view that each bench ran on. signoff writes 'schematic
 | coverage_high | GHz | 2.587 | 2.624 | 2.557 | extracted core |
 | band_overlap | MHz | 198.5 | 217.8 | 174.9 | extracted core |
 | chirp_linearity |  | 1.51 | 1.414 | 1.514 | extracted core |
+| model_agreement | % | 0.2098 | 0.3183 | 0.1319 | model against extracted core |
 | phase_noise | dBc/Hz | -119.7 | not run | not run | extracted core |
 | tuning_held_point | % | 0.04839 | 0.05886 | 0.01934 | extracted core |
 | starter_ring | GHz | 3.7 | 2.432 | 4.981 | starter alone, schematic |
@@ -49,8 +52,9 @@ The From column gives the view that each bench ran on. signoff writes 'schematic
 | band_toggle_order | deg | 89.99 | 89.95 to 89.97 | 89.97 | extracted core |
 | band_toggle_quadrature | deg | 0.006082 to 0.0099 | 0.02813 to 0.0469 | 0.02767 to 0.02838 | extracted core |
 | startup_order_slow_hot | deg | not run | 88.48 to 89.98 | not run | extracted core |
+| tank_match | % | 0.001507 to 0.002829 | 0.001942 to 0.002327 | 0.002141 to 0.002373 | extracted core |
 
-Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature and startup_order_slow_hot, which are the project's own. pair_oxide is missed at every corner (gate to bulk, vdd plus the swing) and stands in signoff/pending with three recorded attempts. model_agreement has no bench yet and was not measured. phase_noise is a stretch row: its figure is a Leeson estimate from .noise, not a simulated spectrum. The planted fault starter_reversed was caught by starter_order in the same run, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml (the core alone, extracted: core_quadrature met, DRC, LVS and extraction passed).
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature, startup_order_slow_hot and tank_match, which are the project's own. pair_oxide is missed at every corner (gate to bulk, vdd plus the swing) and stands in signoff/pending with three recorded attempts. model_agreement is met at every corner, at most 0.32% (ss_cold). phase_noise is a stretch row: its figure is a Leeson estimate from .noise, not a simulated spectrum. The planted faults starter_reversed and qp_kick_cap_wide were caught in the same run, by starter_order and by tank_match (0.14 to 0.41% against 0.1%), and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml (the core alone, extracted: core_quadrature met, DRC, LVS and extraction passed).
 
 The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 8e1fb0a, whose extracted core still held its floating metal (folded since, which moved a driven tank's capacitance by 5 ppm) and whose oxide figures came from an oxide bench of their own. Two rows are missed there and listed in signoff/pending: coverage_high at ff_wcs (2.4954 GHz) and fixed_cap_oxide at ss_high_cold (1.3335 V); see doc/notes/crossings-misses.md.
 
@@ -148,7 +152,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate from .noise and a Leeson fit, and is labelled so.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench (two runs of 100 ns, 157 CPU-seconds in all, signoff's own start-up included), against the 1.5 CPU-minutes that the plan allows; it was not measured again on the extracted core. The whole of make check used 116.4 CPU-minutes in the run named under Results, of which the spec group of signoff/fagilequad.toml took 894 s and its fault 22 s of wall time on 8 cores. On two cores, CI of commit 8e1fb0a took 6109 s and 201.2 CPU-minutes, before the floating metal of the drawn core was folded (doc/notes/ci-time-tuning-split.md); it was not run on two cores since.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench (two runs of 100 ns, 157 CPU-seconds in all, signoff's own start-up included), against the 1.5 CPU-minutes that the plan allows; it was not measured again on the extracted core. The whole of make check used 185.3 CPU-minutes in the run named under Results, of which the spec group of signoff/fagilequad.toml took 1360 s and its two faults 68 s of wall time on 8 cores. On two cores, CI of commit 8e1fb0a took 6109 s and 201.2 CPU-minutes, before the floating metal of the drawn core was folded (doc/notes/ci-time-tuning-split.md); it was not run on two cores since.
 
 ## Open items
 
