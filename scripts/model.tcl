@@ -77,20 +77,7 @@ proc model::block_deck {folder prefix body band points} {
 }
 
 proc model::check_block_log {log prefix count} {
-    if {![file exists $log]} {
-        return "no log $log"
-    }
-    set in [open $log r]
-    set text [read $in]
-    close $in
-    if {[regexp -line {^.*[Ee]rror.*$} $text line]} {
-        return "$log: $line"
-    }
-    set done [regexp -all -line "^point $prefix \[0-9\]+ done\$" $text]
-    if {$done != $count} {
-        return "$log: $done of $count points done"
-    }
-    return ""
+    return [tuning::check_done $log "point $prefix \[0-9\]+ done" $count]
 }
 
 # the points of a block deck, each {g_i c_i amp_i g_q c_q amp_q}

@@ -80,8 +80,7 @@ proc tuning::drain {pipe log} {
 }
 
 # a run counts only when its log has a done line for every point and no error
-proc tuning::check_log {log band} {
-    variable points
+proc tuning::check_done {log pattern expected} {
     if {![file exists $log]} {
         return "no log $log"
     }
@@ -91,11 +90,16 @@ proc tuning::check_log {log band} {
     if {[regexp -line {^.*[Ee]rror.*$} $text line]} {
         return "$log: $line"
     }
-    set count [regexp -all -line "^point band $band vtune \[0-9.\]+ done\$" $text]
-    if {$count != $points} {
-        return "$log: $count of $points points done"
+    set count [regexp -all -line "^$pattern\$" $text]
+    if {$count != $expected} {
+        return "$log: $count of $expected points done"
     }
     return ""
+}
+
+proc tuning::check_log {log band} {
+    variable points
+    return [check_done $log "point band $band vtune \[0-9.\]+ done" $points]
 }
 
 proc tuning::main {root} {

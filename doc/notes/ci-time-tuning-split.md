@@ -8,7 +8,7 @@ The points cannot be shortened (doc/notes/tuning-point-settling.md). The tuning 
 
 The split alone did not bring CI within 30 minutes. `.ci/run` on a clean clone of f894b23 with all 8 cores took 2154 s and 247.1 CPU-minutes: with six tuning processes beside signoff's eight workers every run slowed, and the spec group took 1682 s. Three changes followed.
 
-- The drawn core's extracted netlist held 54 nets of floating metal, each joined to the nets around it only by capacitors of a few aF, with signoff's 1e15 ohm to ground. They made every transient of the extracted core about 2.5 times slower than the schematic core (the lo bench at tt took 198 and 245 s against 81 s for a mismatch run of the same deck). scripts/merge_fingers.tcl now removes each such net by the star-mesh transform, which is exact for a node of capacitors, so the coupling that the metal carries stays between the nets around it. A driven block simulation of the core read 0.92259 pF and -1.5841 mS per tank with and without the floating nets (5 ppm apart) in 7.9 s against 19.1 s, and `signoff sim signoff/fagilequad.toml lo --corner tt` gave the same swing, quadrature error and power to every printed digit in 1 min 45 s on two cores.
+- The drawn core's extracted netlist held 54 nets of floating metal, each joined to the nets around it only by capacitors of a few aF, with signoff's 1e15 ohm to ground. They made every transient of the extracted core about 2.5 times slower than the schematic core (the lo bench at tt took 198 and 245 s against 81 s for a mismatch run of the same deck). scripts/merge_fingers.tcl now removes each such net by the star-mesh transform, which is exact for a node of capacitors, so the coupling that the metal carries stays between the nets around it. A scratch script that applies the same transform (and sums parallel capacitors, which the committed script leaves apart) gave a netlist on which a driven block simulation of the core read 0.92259 pF and -1.5841 mS per tank, against the same with the floating nets (5 ppm apart), in 7.9 s against 19.1 s. With the committed script, `signoff sim signoff/fagilequad.toml lo --corner tt` gave the same swing, quadrature error and power to every printed digit in 1 min 45 s on two cores.
 - The oxide figures come from the startup runs, which have the same points (vtune 0 and 1.2 V, both bands), read over 50 to 80 ns, 8 ns after the starter stops. At tt and ff_hot, band 0, vtune 0, the startup bench read 1.21283 and 1.28385 V on the fixed capacitors, 1.00836 and 1.05807 V on the varactors and 1.67574 and 1.80033 V on the pairs, against 1.21294, 1.28406, 1.00782, 1.05764, 1.6763 and 1.80047 V from the oxide bench of the CI run of f894b23. The oxide bench and its twelve runs were removed.
 - The planted fault starter_reversed is caught by starter_order on the starter_alone bench (three runs of 20 ns) in place of startup_order (twelve whole-circuit starts), since a fault reruns its row at every corner.
 
