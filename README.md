@@ -23,7 +23,7 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 The datasheet (doc/datasheet.md) is the reference manual of the IP: ports, operation and start sequence, the electrical table with limits and margins, the model, the FMCW chirp, the crossings and the misses, with its plots in doc/plots (`make plots`).
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit e043423, 2026-12-23, with an empty HOME on an 8-core machine: it ended SIGNOFF OPEN with pair_oxide open in signoff/pending, and signoff/core.toml ended SIGNOFF PASS. It took 1499 s of wall time, and make check used 185.3 CPU-minutes in all, as .ci/run printed. Later commits change only the FMCW script's waveform names, documents, plots and signoff/pending. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit e043423, 2026-12-23, with an empty HOME on an 8-core machine: it ended SIGNOFF OPEN with pair_oxide open in signoff/pending, and signoff/core.toml ended SIGNOFF PASS. It took 1499 s of wall time, and make check used 185.3 CPU-minutes in all, as .ci/run printed. Later commits change the FMCW script's waveform names, documents, plots, signoff/pending and the tank match row's description, and share one run-log check between the tuning and model scripts; `.ci/run` on a clean clone of 45b056b, the same way, printed the same values to every digit in values.csv, the same verdicts, 1356 s of wall time and 166.1 CPU-minutes. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
 
 The From column gives the view that each bench ran on. signoff writes 'schematic' in the netlist column of values.csv for every row of this configuration, although the core is simulated from its merged extracted netlist; the view was therefore read from each run folder's cells.spice: the runs of lo, startup, tuning, held, band_toggle, noise, model and tank_match hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. The starter, buffers and pin inverters are schematic in every run. model_agreement compares the model with the extracted core.
 

@@ -1,6 +1,6 @@
 # fagilequad datasheet
 
-fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores are joined at their common-source nodes through a centre-tapped tail transformer tuned to twice the oscillation frequency. The second harmonics of the cores lock in antiphase, so the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Two bands cover 2.13 to 2.62 GHz over vtune 0 to 1.2 V. The quadrature error is untrimmed.
+fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores are joined at their common-source nodes through a centre-tapped tail transformer tuned to twice the oscillation frequency. The second harmonics of the cores lock in antiphase, so the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Two bands cover 2.13 to 2.62 GHz over vtune 0 to 1.2 V at the three sign-off corners (extracted core, the CI run named under Electrical characteristics). The quadrature error is untrimmed.
 
 ## Ports
 
@@ -13,7 +13,7 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 | start | input | 1 runs the starter, 0 stops it and removes its current |
 | lo_ip, lo_in, lo_qp, lo_qn | output | Rail-to-rail LO at 0, 180, 90 and 270 degrees (Q lags I), each into 100 fF |
 
-The drawn core (qvco_core: both pairs, the varactors, band switches, fixed capacitors, tail capacitor, tail mirror and bias) measures 31609 um2. The two tank inductors (4.4 nH) and the tail transformer (1.5 nH) are lumped models with a Q of 10, outside the drawn core. The starter and the buffers are schematics.
+The drawn core (qvco_core: both pairs, the varactors, band switches, fixed capacitors, tail capacitor, tail mirror and bias) measures 31609 um2 (figure qvco_core.area_um2 of the signoff/core.toml run in the same CI run). The two tank inductors (4.4 nH) and the tail transformer (1.5 nH) are lumped models with a Q of 10, outside the drawn core. The starter and the buffers are schematics.
 
 ![qvco_core layout](qvco_core_layout.png)
 
@@ -100,7 +100,7 @@ The tuning curves are the fourteen points of the tuning bench, each from its own
 
 ## Quadrature
 
-The quadrature error is untrimmed. On the extracted core it is at most 0.044 degrees at vtune 0.6 V and 0.39 degrees at the ends of the tuning range. Over the ten fixed mismatch seeds at tt on the schematic core, both bands, it reads 1.49 degrees rms and 2.60 degrees in the worst seed (band 0, seed 7), against the 8 degree limit. The split of that spread between the cores and the buffers is recorded in the design note Quadrature under mismatch, split per block.
+The quadrature error is untrimmed. On the extracted core, in the run named above, it is at most 0.044 degrees at vtune 0.6 V and 0.39 degrees at the ends of the tuning range. Over the ten fixed mismatch seeds at tt on the schematic core, both bands, it reads 1.49 degrees rms and 2.60 degrees in the worst seed (band 0, seed 7), against the 8 degree limit. The split of that spread between the cores and the buffers is recorded in the design note Quadrature under mismatch, split per block.
 
 ![mismatch seeds](plots/mismatch.png)
 
