@@ -52,6 +52,13 @@ buffer-corners: netlists
 crossings: netlists layout extracted
 	tclsh scripts/crossings.tcl
 
+# outside CI: the core alone at its band ends on every view of the core,
+# recorded in doc/views.md
+.PHONY: views
+
+views: netlists layout extracted
+	tclsh scripts/views.tcl
+
 cpu: netlists
 	tclsh scripts/cpucost.tcl $(CONFIG)
 

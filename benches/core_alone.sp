@@ -10,10 +10,15 @@ rtune tune_source vtune 1k
 vband_source band_low 0 0
 xband band band_low vdd vss sg13g2_inv_1
 
-xcore vdd vss iref vtune band ip in qp qn si sq tail qvco_core
+* start high with iref from the operating point, so that the tail is on
+vstart_source start_low 0 0
+xstart start start_low vdd vss sg13g2_inv_1
+
+xcore vdd vss iref vtune band start ip in qp qn si sq tail qvco_core
 xtank_i ip in vdd tank_inductor
 xtank_q qp qn vdd tank_inductor
-xtail si sq tail tail_transformer
+xtail si sq centre tail_transformer
+xchoke centre tail tail_choke
 
 * buffer, starter and wires on each tank node
 cload_ip ip vss 70f

@@ -10,8 +10,10 @@ vsense_ip ip core_ip 0
 vsense_in in core_in 0
 vsense_qp qp core_qp 0
 vsense_qn qn core_qn 0
-xcore vdd vss iref vtune band core_ip core_in core_qp core_qn si sq tail qvco_core
-xtail si sq tail tail_transformer
+vstart start 0 {vdd}
+xcore vdd vss iref vtune band start core_ip core_in core_qp core_qn si sq tail qvco_core
+xtail si sq centre tail_transformer
+xchoke centre tail tail_choke
 
 .save v(ip) v(in) v(qp) v(qn) i(vsense_ip) i(vsense_in) i(vsense_qp) i(vsense_qn)
 

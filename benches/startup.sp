@@ -3,6 +3,10 @@ fagilequad start-up from rest, against a small wrong-order seed, and the peak ox
 .param t_on=2n t_off=42n seed_current=15u
 .include benches/fixture.spice
 
+* the run latch starts reset, as it is with iref absent at power-up; with
+* iref on at the operating point the latch could rest either way
+.nodeset v(xdut.xcore.run)=0 v(xdut.xcore.run_b)=1.0
+
 * bench stimulus, not part of the IP: a 15 uA burst at 2.45 GHz into each
 * tank before start, Q ahead of I, which leaves both tanks ringing about
 * 3 mV the wrong way round when start and iref rise; that is some fifty

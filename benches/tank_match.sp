@@ -1,6 +1,7 @@
 fagilequad tank match: the core with its starter, buffers and loads, each tank driven
 .include spice/tank_inductor.spice
 .include spice/tail_transformer.spice
+.include spice/tail_choke.spice
 .param amp=1.0 lag_q=90 f_drive='band > 0.5 ? 2.30e9 : 2.45e9'
 .include benches/model_drive.spice
 
@@ -9,8 +10,11 @@ vsense_ip ip port_ip 0
 vsense_in in port_in 0
 vsense_qp qp port_qp 0
 vsense_qn qn port_qn 0
-xcore vdd vss iref vtune band port_ip port_in port_qp port_qn si sq tail qvco_core
-xtail si sq tail tail_transformer
+* the core's tail on from the operating point, the starter off
+vcore_start core_start 0 {vdd}
+xcore vdd vss iref vtune band core_start port_ip port_in port_qp port_qn si sq tail qvco_core
+xtail si sq centre tail_transformer
+xchoke centre tail tail_choke
 vstart start 0 0
 xstarter vdd vss start port_ip port_in port_qp port_qn starter
 xbuffer_i vdd vss port_ip port_in lo_ip lo_in lo_buffer

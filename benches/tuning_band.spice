@@ -4,6 +4,9 @@
 * sets band and band_value; the two bands run side by side as two ngspice processes
 .param t_on=1n t_off=21n vtune=0
 .include fixture.spice
+* iref settled before start, as in operation, so that the tail follows
+* start by the core's own driver delay and every point settles in time
+.param iref_rest=100u
 
 .save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 
@@ -11,11 +14,12 @@
 set wr_singlescale
 set wr_vecnames
 
-* each point: new operating point, starter pulse, 7 ns settle, 12 ns read
+* each point: new operating point with iref settled, starter pulse from 1
+* to 21 ns, 17 ns settle behind the core's tail turn-on, 12 ns read
 foreach vtune_value 0.0 0.2 0.4 0.6 0.8 1.0 1.2
   alterparam vtune = $vtune_value
   reset
-  tran 5p 40n 28n 5p
+  tran 5p 50n 38n 5p
   let i_diff = v(lo_ip) - v(lo_in)
   let q_diff = v(lo_qp) - v(lo_qn)
   wrdata $inputdir/tuning_b{$band_value}_v{$vtune_value}.dat i_diff q_diff

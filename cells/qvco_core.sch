@@ -9,13 +9,14 @@ C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=iref}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=vtune}
 C {ipin.sym} -400 -520 0 0 {name=p5 lab=band}
-C {iopin.sym} -400 -500 0 0 {name=p6 lab=ip}
-C {iopin.sym} -400 -480 0 0 {name=p7 lab=in}
-C {iopin.sym} -400 -460 0 0 {name=p8 lab=qp}
-C {iopin.sym} -400 -440 0 0 {name=p9 lab=qn}
-C {iopin.sym} -400 -420 0 0 {name=p10 lab=si}
-C {iopin.sym} -400 -400 0 0 {name=p11 lab=sq}
-C {iopin.sym} -400 -380 0 0 {name=p12 lab=tail}
+C {ipin.sym} -400 -500 0 0 {name=p6 lab=start}
+C {iopin.sym} -400 -480 0 0 {name=p7 lab=ip}
+C {iopin.sym} -400 -460 0 0 {name=p8 lab=in}
+C {iopin.sym} -400 -440 0 0 {name=p9 lab=qp}
+C {iopin.sym} -400 -420 0 0 {name=p10 lab=qn}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=si}
+C {iopin.sym} -400 -380 0 0 {name=p12 lab=sq}
+C {iopin.sym} -400 -360 0 0 {name=p13 lab=tail}
 T {cross-coupled pairs} -40 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MI1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l13 lab=ip}
@@ -102,7 +103,7 @@ C {lab_pin.sym} 960 20 0 0 {name=l54 lab=capbias}
 T {cf 2 x mos cap in four mim units: oxide sees
 2/3 of swing, peak 1.29 V ff_hot
 (oxide bench, sign-off run)} 860 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1150 -250 0 0 {name=CBip model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1150 -250 0 0 {name=CBip model=cap_cmim w=13.38e-6 l=13.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -280 0 0 {name=l55 lab=ip}
 C {lab_pin.sym} 1150 -220 0 0 {name=l56 lab=ipb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1190 -130 0 0 {name=MBip l=0.13u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -117,7 +118,8 @@ C {sg13g2_pr/rhigh.sym} 1310 -10 0 0 {name=RBDip w=0.50e-6 l=33.72e-6 model=rhig
 C {lab_pin.sym} 1310 -40 0 0 {name=l63 lab=ipb}
 C {lab_pin.sym} 1310 20 0 0 {name=l64 lab=vss}
 T {ron 13 ohm} 1210 -160 0 0 0.2 0.2 {}
-T {0.24 pF band step} 1190 -290 0 0 0.2 0.2 {}
+T {0.27 pF band step; 13.38 um is the
+largest plate beside the fixed capacitor} 1190 -290 0 0 0.2 0.2 {}
 T {off: plate at vdd/2} 1350 -90 0 0 0.2 0.2 {}
 T {in tank} -40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CV0in1 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
@@ -168,7 +170,7 @@ C {lab_pin.sym} 860 520 0 1 {name=l86 lab=vss}
 C {sg13g2_pr/rhigh.sym} 960 640 0 0 {name=RFin w=0.50e-6 l=15.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 610 0 0 {name=l87 lab=inf}
 C {lab_pin.sym} 960 670 0 0 {name=l88 lab=capbias}
-C {sg13g2_pr/cap_cmim.sym} 1150 400 0 0 {name=CBin model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1150 400 0 0 {name=CBin model=cap_cmim w=13.38e-6 l=13.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 370 0 0 {name=l89 lab=in}
 C {lab_pin.sym} 1150 430 0 0 {name=l90 lab=inb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1190 520 0 0 {name=MBin l=0.13u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -231,7 +233,7 @@ C {lab_pin.sym} 860 1170 0 1 {name=l120 lab=vss}
 C {sg13g2_pr/rhigh.sym} 960 1290 0 0 {name=RFqp w=0.50e-6 l=15.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1260 0 0 {name=l121 lab=qpf}
 C {lab_pin.sym} 960 1320 0 0 {name=l122 lab=capbias}
-C {sg13g2_pr/cap_cmim.sym} 1150 1050 0 0 {name=CBqp model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1150 1050 0 0 {name=CBqp model=cap_cmim w=13.38e-6 l=13.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 1020 0 0 {name=l123 lab=qp}
 C {lab_pin.sym} 1150 1080 0 0 {name=l124 lab=qpb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1190 1170 0 0 {name=MBqp l=0.13u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -294,7 +296,7 @@ C {lab_pin.sym} 860 1820 0 1 {name=l154 lab=vss}
 C {sg13g2_pr/rhigh.sym} 960 1940 0 0 {name=RFqn w=0.50e-6 l=15.00e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1910 0 0 {name=l155 lab=qnf}
 C {lab_pin.sym} 960 1970 0 0 {name=l156 lab=capbias}
-C {sg13g2_pr/cap_cmim.sym} 1150 1700 0 0 {name=CBqn model=cap_cmim w=12.60e-6 l=12.60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1150 1700 0 0 {name=CBqn model=cap_cmim w=13.38e-6 l=13.38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1150 1670 0 0 {name=l157 lab=qn}
 C {lab_pin.sym} 1150 1730 0 0 {name=l158 lab=qnb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1190 1820 0 0 {name=MBqn l=0.13u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -316,20 +318,148 @@ C {lab_pin.sym} 1720 -570 0 1 {name=l169 lab=nref}
 C {lab_pin.sym} 1720 -600 0 1 {name=l170 lab=vss}
 C {sg13g2_pr/rsil.sym} 1720 -490 0 0 {name=RREF w=0.50e-6 l=56.97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 -520 0 0 {name=l171 lab=nref}
-C {lab_pin.sym} 1720 -460 0 0 {name=l172 lab=vss}
-T {1:50, 100 uA in} 1550 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -600 0 0 {name=MTAIL l=0.5u w=500u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -460 0 0 {name=l172 lab=ref_foot}
+T {1:46, 100 uA in; more current lets the
+cores lock in phase at ff_hot, less bends
+quadrature at ss_cold in band 1} 1550 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -600 0 0 {name=MTAIL l=0.5u w=460u ng=92 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -630 0 1 {name=l173 lab=tail}
 C {lab_pin.sym} 1880 -600 0 0 {name=l174 lab=iref}
 C {lab_pin.sym} 1920 -570 0 1 {name=l175 lab=ntail}
 C {lab_pin.sym} 1920 -600 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/rsil.sym} 1920 -490 0 0 {name=RTAIL w=10.00e-6 l=21.59e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1920 -490 0 0 {name=RTAIL w=9.20e-6 l=21.59e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -520 0 0 {name=l177 lab=ntail}
-C {lab_pin.sym} 1920 -460 0 0 {name=l178 lab=vss}
-T {5 mA, saturated at 0.3 V
+C {lab_pin.sym} 1920 -460 0 0 {name=l178 lab=tail_foot}
+T {4.6 mA, saturated at 0.3 V
 80 mV on rsil} 1960 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -380 0 0 {name=MSR l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -410 0 1 {name=l240 lab=ref_foot}
+C {lab_pin.sym} 1680 -380 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 1720 -350 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 1720 -380 0 1 {name=l243 lab=vss}
+T {always on: msw scaled by
+1/46 (120 / 46 = 2.6 um), the
+same drop at 1/46 of its
+current, so the 1:46 ratio of
+the plain mirror holds} 1480 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -380 0 0 {name=MSW l=0.13u w=120u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -410 0 1 {name=l244 lab=tail_foot}
+C {lab_pin.sym} 1880 -380 0 0 {name=l245 lab=tail_on}
+C {lab_pin.sym} 1920 -350 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 1920 -380 0 1 {name=l247 lab=vss}
+T {tail switch at the foot, not in the gate:
+mtail's gate stays settled on iref, so the
+tail is on within 3 ns of start and the iref
+node never discharges into a 3 pF gate;
+25 to 30 mV read at 5 mA, tail full from 0.22 V} 1960 -420 0 0 0.2 0.2 {}
+T {start gate} 2660 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -600 0 0 {name=MDET l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -630 0 1 {name=l301 lab=sense}
+C {lab_pin.sym} 2680 -600 0 0 {name=l302 lab=iref}
+C {lab_pin.sym} 2720 -570 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 2720 -600 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2800 -620 0 0 {name=RDET w=0.50e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -650 0 0 {name=l305 lab=vdd}
+C {lab_pin.sym} 2800 -590 0 0 {name=l306 lab=sense}
+T {detector: mdet sees the iref node as mref
+does, about 20 uA at full iref; rdet and
+the trip of mokp set ok at 53 to 55 uA
+(tt, ss_cold, ff_hot, dc sweep, schematic)} 2840 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -480 0 0 {name=MOKP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -510 0 1 {name=l307 lab=vdd}
+C {lab_pin.sym} 2680 -480 0 0 {name=l308 lab=sense}
+C {lab_pin.sym} 2720 -450 0 1 {name=l309 lab=ok}
+C {lab_pin.sym} 2720 -480 0 1 {name=l310 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -380 0 0 {name=MOKN l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -410 0 1 {name=l311 lab=ok}
+C {lab_pin.sym} 2680 -380 0 0 {name=l312 lab=ok}
+C {lab_pin.sym} 2720 -350 0 1 {name=l313 lab=vss}
+C {lab_pin.sym} 2720 -380 0 1 {name=l314 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3020 -380 0 0 {name=MOKS l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3040 -410 0 1 {name=l400 lab=ok}
+C {lab_pin.sym} 3000 -380 0 0 {name=l401 lab=run_b}
+C {lab_pin.sym} 3040 -350 0 1 {name=l402 lab=vss}
+C {lab_pin.sym} 3040 -380 0 1 {name=l403 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 -380 0 0 {name=MOKC l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 -410 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 2840 -380 0 0 {name=l316 lab=ok}
+C {lab_pin.sym} 2880 -350 0 1 {name=l317 lab=vss}
+C {lab_pin.sym} 2880 -380 0 1 {name=l318 lab=vss}
+T {moks (run_b on) sinks about 8 uA at every
+corner while run is low, so mokp trips near
+vdd less its threshold, which tracks rdet over
+process and temperature; once run is high only
+the mokn diode is left, so ok rises clear of
+the latch and iref may drop by a third before
+it falls: hysteresis against the dip that
+mtail couples onto iref when the tail switches
+on. mokn and mokc (0.5 pF) then hold ok for
+50 to 100 ns after iref is lost} 2920 -560 0 0 0.2 0.2 {}
+T {latch: run = ok and (start or run)} 3260 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -600 0 0 {name=MLN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 -630 0 1 {name=l319 lab=run_b}
+C {lab_pin.sym} 3280 -600 0 0 {name=l320 lab=ok}
+C {lab_pin.sym} 3320 -570 0 1 {name=l321 lab=latch_n}
+C {lab_pin.sym} 3320 -600 0 1 {name=l322 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -500 0 0 {name=MLN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 -530 0 1 {name=l323 lab=latch_n}
+C {lab_pin.sym} 3280 -500 0 0 {name=l324 lab=start}
+C {lab_pin.sym} 3320 -470 0 1 {name=l325 lab=vss}
+C {lab_pin.sym} 3320 -500 0 1 {name=l326 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -500 0 0 {name=MLN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 -530 0 1 {name=l327 lab=latch_n}
+C {lab_pin.sym} 3380 -500 0 0 {name=l328 lab=run}
+C {lab_pin.sym} 3420 -470 0 1 {name=l329 lab=vss}
+C {lab_pin.sym} 3420 -500 0 1 {name=l330 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 -600 0 0 {name=MLP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3540 -630 0 1 {name=l331 lab=vdd}
+C {lab_pin.sym} 3500 -600 0 0 {name=l332 lab=ok}
+C {lab_pin.sym} 3540 -570 0 1 {name=l333 lab=run_b}
+C {lab_pin.sym} 3540 -600 0 1 {name=l334 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -520 0 0 {name=MLP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3640 -550 0 1 {name=l335 lab=latch_p}
+C {lab_pin.sym} 3600 -520 0 0 {name=l336 lab=start}
+C {lab_pin.sym} 3640 -490 0 1 {name=l337 lab=run_b}
+C {lab_pin.sym} 3640 -520 0 1 {name=l338 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -620 0 0 {name=MLP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3640 -650 0 1 {name=l339 lab=vdd}
+C {lab_pin.sym} 3600 -620 0 0 {name=l340 lab=run}
+C {lab_pin.sym} 3640 -590 0 1 {name=l341 lab=latch_p}
+C {lab_pin.sym} 3640 -620 0 1 {name=l342 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -500 0 0 {name=MRUNN l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -530 0 1 {name=l343 lab=run}
+C {lab_pin.sym} 3780 -500 0 0 {name=l344 lab=run_b}
+C {lab_pin.sym} 3820 -470 0 1 {name=l345 lab=vss}
+C {lab_pin.sym} 3820 -500 0 1 {name=l346 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -600 0 0 {name=MRUNP l=0.8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -630 0 1 {name=l347 lab=vdd}
+C {lab_pin.sym} 3780 -600 0 0 {name=l348 lab=run_b}
+C {lab_pin.sym} 3820 -570 0 1 {name=l349 lab=run}
+C {lab_pin.sym} 3820 -600 0 1 {name=l350 lab=vdd}
+T {mrunp weak against the 2 um stack,
+so run comes up low when vdd rises
+with start low, and the operating point
+lands there too} 3860 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -380 0 0 {name=MDRN l=0.13u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -410 0 1 {name=l351 lab=tail_on}
+C {lab_pin.sym} 3780 -380 0 0 {name=l352 lab=run_b}
+C {lab_pin.sym} 3820 -350 0 1 {name=l353 lab=vss}
+C {lab_pin.sym} 3820 -380 0 1 {name=l354 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -460 0 0 {name=MDRP l=1.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -490 0 1 {name=l355 lab=vdd}
+C {lab_pin.sym} 3780 -460 0 0 {name=l356 lab=run_b}
+C {lab_pin.sym} 3820 -430 0 1 {name=l357 lab=tail_on}
+C {lab_pin.sym} 3820 -460 0 1 {name=l358 lab=vdd}
+T {mdrn turns the tail off in 0.3 ns; mdrp is
+weak on purpose, so that the gate of msw
+reaches 0.5 V 10 to 13.5 ns after start
+(ss_cold, ss 85 C, iref settled): the
+starter's ring reaches the tank band
+before the tail current does. A 4 um
+driver lost the order there with iref
+200 ns ahead (doc/start-sequence.md)} 3860 -400 0 0 0.2 0.2 {}
 T {mos cap gate bias} 1660 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2070 -250 0 0 {name=RBC w=0.50e-6 l=10.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2070 -250 0 0 {name=RBC w=0.50e-6 l=12.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2070 -280 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} 2070 -220 0 0 {name=l191 lab=capbias}
 C {sg13g2_pr/rhigh.sym} 2200 -130 0 0 {name=RBN w=0.50e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -339,9 +469,10 @@ C {sg13g2_pr/cap_cmim.sym} 2350 -130 0 0 {name=CDB model=cap_cmim w=18.30e-6 l=1
 C {lab_pin.sym} 2350 -160 0 0 {name=l197 lab=capbias}
 C {lab_pin.sym} 2350 -100 0 0 {name=l198 lab=vss}
 T {fed from vdd, settled at rest before iref} 1550 -300 0 0 0.2 0.2 {}
-T {0.74 vdd, 0.88 V at tt, 10 uA
-a ratio of vdd keeps the ff_hot peak
-under 1.32 V and the ss_cold trough
+T {0.70 vdd, 0.84 V at tt, 9 uA
+a ratio of vdd keeps the peak under
+1.32 V at ss 1.32 V -40 C, where 0.74 vdd
+read 1.33 V, and the ss_cold trough
 above threshold} 2240 -180 0 0 0.2 0.2 {}
 T {varactor gate levels} 1660 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MCL l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -390,7 +521,8 @@ part                        fF        ss_cold  ff_hot
 pair (drain, other gate)    50        0.94     1.05
 lower varactor section      916       0.98     0.99
 upper varactor section      218       0.98     1.02
-band cap, on / off          239 / 28  1.10     0.90
+band cap, on / off          270 / 28  1.10     0.90
 fixed branch, mos and mim   677       1.00     0.99
-total, band on / off        2099 / 1888   1.00 / 0.99   0.98 / 0.99
+total, band on / off        2130 / 1888   1.00 / 0.99   0.98 / 0.99
+band cap on scaled by plate area from the 12.6 um cut
 buffer, starter and wiring load the nodes from outside the cell} -400 2400 0 0 0.2 0.2 {}

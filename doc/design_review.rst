@@ -87,7 +87,8 @@ or run that now covers the finding; a row whose cover is not built yet says so.
        start into a quiet circuit passes falsely.
      - high
      - iref is applied with start or after it, never before, so the cores
-       stay unbiased at rest. The start-up bench raises iref with start and
+       stay unbiased at rest (since row 28, the core's start gate keeps
+       them unbiased until start whenever iref arrives). The start-up bench raises iref with start and
        first leaves both tanks ringing the wrong way round by a small seed.
      - Bench ``startup`` at all twelve points, with the wrong-order seed.
    * - 8
@@ -189,8 +190,7 @@ pin inverters from their schematics.
      - Measured outside CI by ``make start-sequence``
        (doc/start-sequence.md); the tolerated lead and ramp are stated in
        the README's operation section.
-     - doc/start-sequence.md. A 200 ns iref ramp under a high start loses
-       the order at ss_cold and ss_hot in band 0 at vtune 0; it is listed in signoff/pending.
+     - Superseded by row 28: the core now gates its own tail current.
    * - 16
      - The quadrature row held vtune 0.6 V only, and the band top is the
        weakest point of the tail resonance. On the extracted core with the
@@ -238,8 +238,8 @@ pin inverters from their schematics.
      - medium
      - None in the core: the range rows need it. The noise bench includes
        the gate resistors' FM noise in its estimate.
-     - Bench ``noise``: kvco_mhz_per_v 363.7 at tt, band 1, vtune 0.6 V
-       (signoff sim at commit fa83a7f, extracted core); stretch row
+     - Bench ``noise``: kvco_mhz_per_v 384.9 at tt, band 1, vtune 0.6 V
+       (signoff sim at dd537ba, extracted core); stretch row
        ``phase_noise``.
    * - 22
      - Mismatch spread beyond the 2.7 degree rms aim.
@@ -269,4 +269,121 @@ pin inverters from their schematics.
        -114 dBc/Hz once the gate resistors' FM noise is counted.
      - low
      - None; it is a stretch row.
-     - Stretch row ``phase_noise`` (-119.7 dBc/Hz at tt).
+     - Stretch row ``phase_noise``; the estimate was rebuilt in row 31.
+
+Review of the landing of a359a86
+--------------------------------
+
+The landing of a359a86 was read again with its schematics, the layout script,
+the benches, the measurement and model scripts and the records, and short
+probes were run on the extracted core of its sign-off run. Rows 27 to 34 are
+the findings and their repairs; each row names the run behind its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - With the starter off and both tanks seeded 17 degrees from in phase,
+       the cores pulled into phase at the top of the range (band 0, vtune 0)
+       at tt, ss_cold and ff_hot and stayed there at full swing: no
+       quadrature at all. Every bench started from the starter's placement,
+       so no row saw it.
+     - high
+     - A 4 nH choke between the transformer's centre tap and the tail
+       mirror, and the mirror at 1:46 (4.6 mA), so that the common-mode
+       current at twice the frequency finds no path and the cores no
+       longer run voltage-limited; the 3.9 nH tank (row 29) lowers the tank
+       impedance as well (note qvco_core-in-phase-state, with the runs that
+       decided it). The model's coupling is fitted at vtune 0, 0.6 and
+       1.2 V in each band.
+     - Rows ``mode_unique_top`` and ``mode_unique_bottom`` (bench
+       ``inphase``) at every CI corner: 0.093 and 0.010 degrees at tt (signoff sim of dd537ba); met at tt, ss_cold and ff_hot in the CI run of eed649a, whose core is the final one (its spec line: 25 of 27 items passed, the misses tuning_held_point and pair_oxide). Not yet run at the
+       crossings: ``make crossings`` now includes the bench but was not run
+       on the final core (signoff/pending).
+   * - 28
+     - The start order held only when iref rose within a nanosecond of
+       start: 1 ns of lead lost it at ss_cold and ss 1.08 V 85 C, and so
+       did a 200 ns iref ramp under a high start.
+     - high
+     - A tail switch at the foot of the mirror's resistor, held open until
+       start rises with iref present and kept closed after start falls by a
+       latch on an iref detector, and turned on through a weak driver so
+       that the starter's ring reaches the tank band first; no new pin
+       (note qvco_core-start-gate, which records the fast driver that lost
+       the order at ss with iref settled 200 ns ahead).
+     - Rows ``startup_order_iref_settled_top`` and
+       ``startup_order_iref_settled_bottom`` at every CI corner: 89.857 to 89.913 and 89.881 to 89.991 degrees at tt, ss_cold and ff_hot (signoff sim of the startup bench at b3f0c05), and met at the same corners in the CI run of eed649a.
+       doc/start-sequence.md (``make start-sequence``, every corner and
+       crossing) holds the run of the first cut, which lost the order at
+       three ss corners with iref 200 ns ahead; on the final core that
+       case held 89.19 to 90.05 degrees at all eight corners and crossings
+       (signoff sim at cebccac), and so did the 200 ns ramp (89.18 to
+       90.01 degrees), but band 1 was not run again, so the record is not
+       yet of the final core
+       (signoff/pending).
+   * - 29
+     - The band top rested on the view that reads highest: Magic's merged
+       netlist with pre_layout = 0 read 5 to 6% above the same netlist with
+       pre_layout = 1, and coverage_high kept 1.5% at ff_hot and was missed
+       at ff 1.32 V 85 C with wcs passives.
+     - high
+     - ``make views`` runs the core alone at its band ends on four views;
+       the note extraction-views says which view the project believes. The
+       tank is 3.9 nH and the band plates 13.38 um, which raise the top of
+       the range at tt from 2.587 GHz (CI run of e043423) to 2.758 GHz
+       (signoff sim of the tuning bench at dd537ba), about the 5 to 6%
+       spread that the views showed.
+     - Rows ``coverage_low`` and ``coverage_high`` at every CI corner:
+       at tt, 2.267 and 2.758 GHz (signoff sim of the tuning bench at dd537ba, 40 ns points). doc/views.md still holds the run of a359a86 (4.4 nH
+       tank); the rerun on the final core stopped when the schematic
+       changed under it and was not repeated (signoff/pending).
+   * - 30
+     - CI ended after 6 s on a machine without gnuplot: the plot test
+       needs it and .ci/run did not install it.
+     - medium
+     - .ci/run installs gnuplot-nox with tcl, make and patch.
+     - ``.ci/run`` on a clean clone of eed649a on a machine without
+       gnuplot: make test passed (208 passed, 0 failed) with gnuplot-nox
+       installed by .ci/run. The run of 0e56c53, after gnuplot-nox was
+       removed again, had not finished at this commit.
+   * - 31
+     - The phase-noise estimate was optimistic by construction: .noise at
+       rest, varactor noise to ground, no flicker, shared bias noise
+       counted as uncorrelated and halved, and an unloaded Q of 10.
+     - medium
+     - Measured sensitivities (five short transients), .noise at 1 MHz
+       with flicker and the tail on, shared sources summed coherently, the
+       loaded Q from an .ac run; the estimate prints what it leaves out
+       (note phase-noise-estimate).
+     - Stretch row ``phase_noise``: -112.52 dBc/Hz at tt (signoff sim at dd537ba). Known-answer tests in
+       tests/phasenoise.test.
+   * - 32
+     - fixed_cap_oxide read 1.3335 V at ss 1.32 V -40 C with wcs passives.
+     - medium
+     - The fixed capacitors' gate divider at 0.70 vdd instead of 0.74 vdd.
+     - Row ``fixed_cap_oxide`` at every CI corner (at most 1.206 V at ff_hot, band 0, vtune 0, signoff sim of the startup bench at b3f0c05). Not run
+       again at the crossing that missed (signoff/pending).
+   * - 33
+     - pair_oxide holds gate to bulk, which for an NMOS pair with its centre
+       taps at vdd is vdd plus the swing whatever the sizing.
+     - medium
+     - Three attempts, each in its own note
+       (qvco_core-pair-oxide-attempt-1 to -3); the row and its limit stay.
+     - Row ``pair_oxide``, missed (1.754 V at ff_hot, band 0, vtune 0, same run) and listed in
+       signoff/pending with its best figure.
+   * - 34
+     - signoff/pending listed the 'on the schematic' wording of the
+       whole-circuit rows as a fault of the tool, but each such bench does
+       simulate the starter, buffers and pin inverters from their
+       schematics, as signoff's spec-group note says.
+     - low
+     - The entry was taken off signoff/pending; the README's Results
+       section says which view of the core each bench ran, read from each
+       run folder's cells.spice.
+     - README, Results.

@@ -15,7 +15,7 @@ set pair {width 3.75 l 0.13 units {A B B A A B B A A B B A A B B A}}
 # band capacitor and switch, 20 fingers of 2.5 um against the schematic's
 # 25 of 2 um; the plate bias resistors are drawn as four straight segments
 # in series
-set band {cap 12.60 width 2.5 fingers 20 res_w 0.5 res_l 33.72 segments 4}
+set band {cap 13.38 width 2.5 fingers 20 res_w 0.5 res_l 33.72 segments 4}
 
 # fixed capacitor, four mim units over two rows; 2.98 um is the grid's
 # nearest finger to the schematic's 164/55 um
@@ -23,12 +23,21 @@ set fixed {cap 18.6 width 2.98 l 0.5 rows {28 27} res_w 0.5 res_l 15.0}
 
 # tail mirror; rref is drawn as two straight segments in series, and the
 # mirror's 10 um fingers are two of the schematic's 5 um ones
-set mirror {width 10.0 l 0.5 out_fingers 25 ref_fingers 1 rtail {10.0 21.59} rref {0.5 56.97} rref_segments 2}
+set mirror {width 10.0 l 0.5 out_fingers 23 ref_fingers 1 rtail {9.2 21.59} rref {0.5 56.97} rref_segments 2}
 
 # gate levels and capacitor bias; rbn is drawn as three segments
-set capbias {rbc {0.5 10.4} rbn {0.5 30.0} rbn_segments 3 cdb 18.30}
+set capbias {rbc {0.5 12.6} rbn {0.5 30.0} rbn_segments 3 cdb 18.30}
 set gatebias {mcl {width 6.0 l 2.0 fingers 4} rcl {4.0 10.0} rdb1 {1.0 5.7} rdb2 {1.0 5.7} cdb2 28.0}
 set inverter {wp 1.0 wn 0.5 l 0.13}
+
+# start gate, in the centre's side strips: the tail switch at the foot of
+# rtail on the left, its replica at the foot of rref and the detector and
+# latch on the right
+set tail_switch {width 7.5 l 0.13 fingers 16 replica 2.6}
+set start_gate {
+    detector {1.0 0.5} rdet {0.5 15.0} rdet_segments 2 hold {0.5 10.0} hold_cap {6.0 6.0}
+    pmos {2.0 0.13} nmos {0.5 0.13} run_pmos {0.5 0.8} drive_pmos {0.5 1.6}
+}
 set tailcap 6.00
 
 # floorplan
@@ -626,7 +635,7 @@ proc mirror_cell {} {
 # centre
 
 set trunk_nets {vss vdd vtune band bandb capbias vgb vga iref}
-set centre_width 40.0
+set centre_width 76.0
 
 # metal3 trunks along both edges of the centre, outermost first; every net
 # has one on each side, so that the halves stay mirror images
@@ -802,6 +811,248 @@ proc bias_mim {name side x top net side_cap plate_tap vss_tap} {
     return [expr {$top - $plate}]
 }
 
+# start gate
+
+# a row of the start gate with its top left corner at (xLeft, yTop); buses
+# in absolute coordinates
+proc gate_row {name device size gates strips gatebus stripbus bulk xLeft yTop {widths {}}} {
+    lassign $size w l
+    set row [mos_row $name $device $w $l $gates $strips $gatebus $stripbus $bulk $widths]
+    load qvco_core
+    lassign [dict get $row bbox] bx1 by1 bx2 by2
+    set x [expr {$xLeft - $bx1}]
+    set y [expr {$yTop - $by2}]
+    place $name $name $x $y
+    set bus {}
+    dict for {key yb} [dict get $row bus] { dict set bus $key [expr {$y + $yb}] }
+    return [dict create bus $bus x1 [expr {$x + [dict get $row x1]}] x2 [expr {$x + [dict get $row x2]}] \
+        bottom [expr {$y + $by1}] right [expr {$x + $bx2}]]
+}
+
+# the signal nets of the right strip run on metal2 columns in a channel
+# beside the rows; a bus reaches its column on metal3
+set columns {}
+proc to_column {net y x0} {
+    global columns
+    set x [dict get $columns $net x]
+    rect m3 $x0 [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    viav 2 $x $y
+    dict set columns $net low [expr {min([dict get $columns $net low], $y)}]
+    dict set columns $net high [expr {max([dict get $columns $net high], $y)}]
+}
+
+proc channel {row nets} {
+    foreach net $nets {
+        foreach key [list g:$net s:$net] {
+            if {[dict exists $row bus $key]} {
+                to_column $net [dict get $row bus $key] [dict get $row x2]
+            }
+        }
+    }
+}
+
+# supplies and iref on metal2 columns left of the rows, each joined to its
+# trunk where metal4 is free
+set supply_columns {}
+proc supplies {row nets} {
+    global supply_columns
+    foreach net $nets {
+        set x [dict get $supply_columns $net x]
+        foreach key [list g:$net s:$net] {
+            if {![dict exists $row bus $key]} continue
+            set y [dict get $row bus $key]
+            rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [dict get $row x1] [expr {$y + 0.2}]
+            viav 2 $x $y
+            dict set supply_columns $net low [expr {min([dict get $supply_columns $net low], $y)}]
+            dict set supply_columns $net high [expr {max([dict get $supply_columns $net high], $y)}]
+        }
+    }
+}
+
+# the highest y at or below yHigh where a hop on this side clears every
+# other hop and full-width bus
+proc free_y {side yHigh yLow allBuses} {
+    global hops
+    for {set y $yHigh} {$y >= $yLow} {set y [expr {$y - 0.05}]} {
+        set clear 1
+        foreach hop $hops {
+            lassign $hop s yh
+            if {$s == $side && abs($yh - $y) < 0.7} { set clear 0; break }
+        }
+        foreach bus $allBuses {
+            lassign $bus net yb hb
+            if {abs($yb - $y) < $hb + 0.5} { set clear 0; break }
+        }
+        if {$clear} { return $y }
+    }
+    error "no free metal4 row between $yLow and $yHigh"
+}
+
+# tail switch left of rtail, its tail_foot bus level with the via row at
+# the foot of rtail and its vss bus taken to the vss trunk with a wide strap
+proc tail_switch_block {xRight yBot xFoot allBuses} {
+    global tail_switch hops
+    dict with tail_switch {}
+    set strips [concat [alternate $fingers vss tail_foot]]
+    set row [mos_row tail_switch sg13_lv_nmos $width $l [repeat $fingers tail_on] $strips \
+        {tail_on} {vss tail_foot} vss {s:tail_foot 1.2 s:vss 1.2}]
+    load qvco_core
+    set x [expr {$xRight - [dict get $row x2]}]
+    set y [expr {$yBot - [dict get $row bus s:tail_foot]}]
+    place tail_switch tail_switch $x $y
+    set x1 [expr {$x + [dict get $row x1]}]
+    set x2 [expr {$x + [dict get $row x2]}]
+
+    wide_via 3 [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] $yBot
+    rect m4 [expr {$x1 + 0.2}] [expr {$yBot - 0.5}] $xFoot [expr {$yBot + 0.5}]
+    reserve_pad [expr {($x1 + $xFoot) / 2.0}] $yBot 0.5
+
+    set yVss [expr {$y + [dict get $row bus s:vss]}]
+    set xv [trunk_x vss -1]
+    wide_via 3 [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] $yVss
+    rect m4 [expr {$xv - 0.2}] [expr {$yVss - 0.5}] [expr {$x2 - 0.2}] [expr {$yVss + 0.5}]
+    set onBus 0
+    foreach bus $allBuses {
+        lassign $bus net yb hb
+        if {$net eq "vss" && abs($yb - $yVss) < $hb + 0.5} { set onBus 1 }
+    }
+    if {!$onBus} {
+        via 3 $xv [expr {$yVss - 0.25}]
+        via 3 $xv [expr {$yVss + 0.25}]
+    }
+    lappend hops [list -1 $yVss vss]
+    reserve_pad [expr {($x1 + $x2) / 2.0}] $yVss 0.5
+    return [list $x2 [expr {$y + [dict get $row bus g:tail_on]}] [expr {$y + [lindex [dict get $row bbox] 1]}]]
+}
+
+# detector, latch and driver stacked in the right strip, the replica at the
+# foot of rref; returns the lowest point and the columns that leave the strip
+proc start_gate_block {xLeft yTop foot tailOn allBuses} {
+    global start_gate tail_switch columns hops supply_columns
+    set gap 0.6
+    set x [expr {$xLeft - 0.5}]
+    foreach net {vdd vss iref} {
+        dict set supply_columns $net [dict create x $x low 1e9 high -1e9]
+        set x [expr {$x - 0.65}]
+    }
+    set y $yTop
+    set rows {}
+
+    # replica first, its ref_foot taken down to the foot of rref on metal3
+    # beside rref
+    lassign $foot xf yf
+    set rep [list [dict get $tail_switch replica] [dict get $tail_switch l]]
+    set row [gate_row gate_replica sg13_lv_nmos $rep {vdd} {ref_foot vss} {vdd} {ref_foot vss} vss $xLeft $y]
+    set replica $row
+    set yRep [dict get $row bus s:ref_foot]
+    set xr [expr {$xf + 0.6}]
+    rect m3 [expr {$xr - 0.2}] [expr {$yRep - 0.2}] [dict get $row x1] [expr {$yRep + 0.2}]
+    rect m3 [expr {$xr - 0.2}] $yf [expr {$xr + 0.2}] $yRep
+    viav 2 $xr $yf
+    rect m2 [expr {$xf - 0.1}] [expr {$yf - 0.2}] $xr [expr {$yf + 0.2}]
+    set y [expr {[dict get $row bottom] - 1.6}]
+
+    lappend rows [gate_row gate_p1 sg13_lv_pmos [dict get $start_gate pmos] {ok start run} \
+        {vdd run_b latch_p vdd} {ok start run} {run_b latch_p vdd} vdd $xLeft $y]
+    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
+    lappend rows [gate_row gate_p2 sg13_lv_pmos [dict get $start_gate pmos] {sense} \
+        {ok vdd} {sense} {ok vdd} vdd $xLeft $y]
+    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
+    lappend rows [gate_row gate_p3 sg13_lv_pmos [dict get $start_gate run_pmos] {run_b} \
+        {run vdd} {run_b} {run vdd} vdd $xLeft $y]
+    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
+    lappend rows [gate_row gate_p4 sg13_lv_pmos [dict get $start_gate drive_pmos] {run_b} \
+        {tail_on vdd} {run_b} {tail_on vdd} vdd $xLeft $y]
+    set y [expr {[dict get [lindex $rows end] bottom] - 1.6}]
+    lappend rows [gate_row gate_n1 sg13_lv_nmos [dict get $start_gate nmos] \
+        {start run_b run_b run_b run_b run_b run_b run ok} \
+        {latch_n vss run vss tail_on vss tail_on vss latch_n run_b} \
+        {start run_b run ok} {latch_n run tail_on run_b vss} vss $xLeft $y]
+    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
+    lappend rows [gate_row gate_det sg13_lv_nmos [dict get $start_gate detector] {iref} \
+        {sense vss} {iref} {sense vss} vss $xLeft $y]
+    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
+    lappend rows [gate_row gate_cap sg13_lv_nmos [dict get $start_gate hold_cap] {ok} \
+        {vss vss} {ok} {vss} vss $xLeft $y]
+    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
+    lappend rows [gate_row gate_hold sg13_lv_nmos [dict get $start_gate hold] {ok} \
+        {ok vss} {ok} {ok vss} vss $xLeft $y]
+    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
+    lappend rows [gate_row gate_set sg13_lv_nmos [dict get $start_gate hold] {run_b} \
+        {ok vss} {run_b} {ok vss} vss $xLeft $y]
+    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
+
+    # channel right of the widest row
+    set right 0
+    foreach row $rows { set right [expr {max($right, [dict get $row x2])}] }
+    set x [expr {$right + 0.7}]
+    foreach net {ok start run run_b tail_on sense} {
+        dict set columns $net [dict create x $x low 1e9 high -1e9]
+        set x [expr {$x + 0.65}]
+    }
+    if {$x - 0.65 > [trunk_x iref 1] - 0.65} {
+        error "start gate channel reaches the trunks"
+    }
+    foreach row $rows {
+        channel $row {ok start run run_b tail_on sense}
+        supplies $row {vdd vss iref}
+    }
+
+    supplies $replica {vdd vss}
+
+    # rdet as straight segments in series; the first top to vdd, the last
+    # to sense
+    lassign [dict get $start_gate rdet] w l
+    set segments [dict get $start_gate rdet_segments]
+    set rc [resistor rhigh $w [expr {$l / $segments}]]
+    set yres [expr {$y - 0.9 - [lindex [dict get $rc top] 3]}]
+    set ends {}
+    for {set k 0} {$k < $segments} {incr k} {
+        lappend ends [place_res $rc rdet_$k [expr {$xLeft + 1.0 + 1.8 * $k}] $yres]
+    }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set end [expr {1 - $k % 2}]
+        jumper [lindex $ends $k $end] [lindex $ends $k+1 $end]
+    }
+    lassign [lindex $ends 0 0] xs ys
+    set ys [expr {$ys + 0.7}]
+    rect m2 [expr {$xs - 0.1}] [lindex $ends 0 0 1] [expr {$xs + 0.1}] $ys
+    viav 2 $xs $ys
+    supplies [dict create bus [dict create s:vdd $ys] x1 $xs] vdd
+    set end [expr {$segments % 2 ? 1 : 0}]
+    lassign [lindex $ends end $end] xs ys
+    set ys [expr {$end ? $ys - 0.7 : $ys + 0.7}]
+    rect m2 [expr {$xs - 0.1}] [expr {min($ys, [lindex $ends end $end 1])}] [expr {$xs + 0.1}] [expr {max($ys, [lindex $ends end $end 1])}]
+    viav 2 $xs $ys
+    to_column sense $ys $xs
+    set lowest [expr {min($ys, [lindex $ends 0 1 1]) - 1.0}]
+
+    # tail_on across the centre on metal5 to the switch's gate bus
+    lassign $tailOn xg yg
+    to_column tail_on $yg [expr {[dict get $columns tail_on x] - 0.3}]
+    set xt [dict get $columns tail_on x]
+    stack 3 5 $xt $yg
+    stack 3 5 $xg $yg
+    rect m5 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xt + 0.2}] [expr {$yg + 0.2}]
+    lappend hops [list -1 $yg tail_on] [list 1 $yg tail_on]
+    reserve_pad $xt $yg 0.2
+    reserve_pad $xg $yg 0.2
+
+    dict for {net column} $columns {
+        dict with column {}
+        if {$high > $low} {
+            rect m2 [expr {$x - 0.1}] [expr {$low - 0.2}] [expr {$x + 0.1}] [expr {$high + 0.2}]
+        }
+    }
+    dict for {net column} $supply_columns {
+        dict with column {}
+        set yHop [free_y 1 [expr {$high + 3.0}] [expr {$low - 3.0}] $allBuses]
+        rect m2 [expr {$x - 0.1}] [expr {min($low, $yHop) - 0.2}] [expr {$x + 0.1}] [expr {max($high, $yHop) + 0.2}]
+        hop4 $net 1 2 $x $yHop
+    }
+    return $lowest
+}
+
 # top cell
 
 proc check_metal4 {allBuses allPads} {
@@ -841,7 +1092,7 @@ proc tank_spine {x points} {
 }
 
 proc qvco_core {} {
-    global column_width tank_gap centre_width buses pads4 trunk_nets mirror tailcap hops capbias gatebias
+    global column_width tank_gap centre_width buses pads4 trunk_nets mirror tailcap hops capbias gatebias columns
     set W $column_width
     set g $tank_gap
     set xI [expr {-($centre_width / 2.0 + 1.0 + $W + $g / 2.0)}]
@@ -930,12 +1181,7 @@ proc qvco_core {} {
     set yBot [lindex $bottom 1]
     wide_via 2 [expr {$xNtail - 4.5}] [expr {$xNtail + 4.5}] $yBot
     wide_via 3 [expr {$xNtail - 4.5}] [expr {$xNtail + 4.5}] $yBot
-    rect m4 [expr {[trunk_x vss -1] - 0.2}] [expr {$yBot - 0.5}] [expr {[trunk_x vss 1] + 0.2}] [expr {$yBot + 0.5}]
-    foreach side {-1 1} {
-        via 3 [trunk_x vss $side] [expr {$yBot - 0.25}]
-        via 3 [trunk_x vss $side] [expr {$yBot + 0.25}]
-        lappend hops [list $side $yBot vss]
-    }
+    rect m4 [expr {$xNtail - 4.6}] [expr {$yBot - 0.5}] [expr {$xNtail + 4.6}] [expr {$yBot + 0.5}]
     reserve_pad 0 $yBot 0.5
 
     # rref beside the mirror, where the bias mims cover it
@@ -951,7 +1197,6 @@ proc qvco_core {} {
     viav 2 $xNref $yJog
     rect m2 $xNref [expr {$yJog - 0.2}] [expr {[lindex $ab 0] + 0.2}] [expr {$yJog + 0.2}]
     jumper $at $bt
-    hop4 vss 1 2 {*}$bb
 
     set yIref [expr {$yM - [dict get $mirrorInfo xj]}]
     hop4 iref -1 2 [dict get $bus s:iref] $yIref
@@ -961,10 +1206,6 @@ proc qvco_core {} {
     set yt [expr {$yBot - 1.2}]
     set lowest [capbias_block $yt]
     set lowest [expr {min($lowest, [gatebias_block [expr {$yJog - 1.0}]])}]
-    load qvco_core
-    set bottom [bias_mim cdb2 1 2.0 -21.8 vgb [dict get $gatebias cdb2] above below]
-    bias_mim cdb -1 -9.0 [expr {$bottom - 2.0}] capbias [dict get $capbias cdb] below above
-    set yBottom [expr {min($yCol + $sideBottom, $lowest)}]
 
     # vdd has no full-width bus, so its trunks meet here
     set yVdd -56.0
@@ -974,6 +1215,15 @@ proc qvco_core {} {
         lappend hops [list $side $yVdd vdd]
     }
     reserve_pad 0 $yVdd 0.2
+
+    # start gate in the strips beside the bias
+    set tailOn [tail_switch_block [expr {$xNtail - 5.8}] $yBot [expr {$xNtail - 4.6}] $allBuses]
+    set lowest [expr {min($lowest, [lindex $tailOn 2])}]
+    set lowest [expr {min($lowest, [start_gate_block 14.0 -19.6 $bb [lrange $tailOn 0 1] $allBuses])}]
+    load qvco_core
+    set bottom [bias_mim cdb2 1 2.0 -21.8 vgb [dict get $gatebias cdb2] above below]
+    bias_mim cdb -1 -9.0 [expr {$bottom - 2.0}] capbias [dict get $capbias cdb] below above
+    set yBottom [expr {min($yCol + $sideBottom, $lowest)}]
 
     # full-width buses
     foreach bus $allBuses {
@@ -1000,6 +1250,9 @@ proc qvco_core {} {
         set x [trunk_x $net -1]
         label_port $net m3 [expr {$x - 0.2}] $yBottom [expr {$x + 0.2}] [expr {$yBottom + 1.0}]
     }
+    set x [dict get $columns start x]
+    rect m2 [expr {$x - 0.1}] $yBottom [expr {$x + 0.1}] [dict get $columns start low]
+    label_port start m2 [expr {$x - 0.1}] $yBottom [expr {$x + 0.1}] [expr {$yBottom + 1.0}]
     foreach net {ip in qp qn} {
         set x [dict get $spines $net]
         label_port $net m7 [expr {$x - 1.5}] -3.0 [expr {$x + 1.5}] 0.0

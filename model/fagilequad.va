@@ -5,13 +5,14 @@
 //   iL + d(c(vtune, band) v)/dt - g1 v + g3 v^3 + kc v (w^2 - v^2) = 0
 //
 // the coupling adds -kc A^2 / 2 to the conductance at quadrature and nothing
-// in phase, and turns the lag phi at kc A^2 sin(2 phi) / (4 c), so for
-// kc > 0 both quadrature modes are stable and the in-phase mode is not
+// in phase, and turns the lag phi at kc A^2 sin(2 phi) / (4 c), so where
+// kc > 0 both quadrature modes are stable and the in-phase mode is not, and
+// where kc < 0 the in-phase mode is the stable one
 //
-// c is a quartic in u = vtune - 0.6 V for each band, blended by the band pin,
-// with vtune held within the fitted 0 to 1.2 V; model/fit.tcl fits every
-// parameter from block simulations of the core at one corner; the
-// defaults only let the model run alone
+// c is a quartic and kc a quadratic in u = vtune - 0.6 V for each band,
+// blended by the band pin, with vtune held within the fitted 0 to 1.2 V;
+// model/fit.tcl fits every parameter from block simulations of the core at
+// one corner; the defaults only let the model run alone
 
 `include "disciplines.vams"
 
@@ -49,12 +50,18 @@ module fagilequad_model(ip, in, qp, qn, vtune, band, start);
     parameter real g3_0 = 5e-3;
     parameter real g1_1 = 10e-3;
     parameter real g3_1 = 5e-3;
-    parameter real kc = 2e-3;                        // coupling, S/V^2
+    // coupling, S/V^2, coefficients of u^0 .. u^2, band 0 and 1
+    parameter real kc0_0 = 2e-3;
+    parameter real kc0_1 = 0;
+    parameter real kc0_2 = 0;
+    parameter real kc1_0 = 2e-3;
+    parameter real kc1_1 = 0;
+    parameter real kc1_2 = 0;
     parameter real vdd = 1.2 from (0:inf);           // pin high level, V
     parameter real i_kick = 1e-3;                    // start kick into the I tank, A
     parameter real g_kick = 0.5;                     // Q drive from the I inductor current
 
-    real u, b, s, vi, vq, c_i, c_q, g1, g3;
+    real u, b, s, vi, vq, c_i, c_q, g1, g3, kc;
 
     analog begin
         u = min(max(V(vtune), 0.0), 1.2) - 0.6;
@@ -69,6 +76,8 @@ module fagilequad_model(ip, in, qp, qn, vtune, band, start);
             + b * ((((cq1_4 * u + cq1_3) * u + cq1_2) * u + cq1_1) * u + cq1_0);
         g1 = (1 - b) * g1_0 + b * g1_1;
         g3 = (1 - b) * g3_0 + b * g3_1;
+        kc = (1 - b) * ((kc0_2 * u + kc0_1) * u + kc0_0)
+            + b * ((kc1_2 * u + kc1_1) * u + kc1_0);
 
         // inductances
         I(li) <+ l_tank * ddt(V(li)) + r_tank * V(li) - vi;

@@ -1,6 +1,6 @@
 # fit of the model's parameters from the block simulations of one corner:
 # the tank capacitance and conductance of each driven point, the inductor's
-# impedance, and the coupling
+# impedance, and the coupling against vtune
 
 source [file join [file dirname [info script]] .. scripts lomeas.tcl]
 
@@ -206,6 +206,53 @@ proc fit::resonance {inductance resistance capacitance} {
 # the model's kc adds -kc A^2 / 2 at quadrature and nothing in phase
 proc fit::coupling {g_quadrature g_in_phase amplitude} {
     return [expr {-2.0 * ($g_quadrature - $g_in_phase) / ($amplitude * $amplitude)}]
+}
+
+# quadratic through three {x y} points: coefficients of x^0 .. x^2
+proc fit::quadratic {points} {
+    if {[llength $points] != 3} {
+        error "[llength $points] points for a quadratic through three"
+    }
+    foreach point $points {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]]
+                || ![string is double -strict [lindex $point 1]]} {
+            error "'$point' is no {x y} point"
+        }
+    }
+    lassign $points p0 p1 p2
+    lassign $p0 x0 y0
+    lassign $p1 x1 y1
+    lassign $p2 x2 y2
+    if {$x0 == $x1 || $x1 == $x2 || $x0 == $x2} {
+        error "the quadratic's points share an x ($x0, $x1, $x2)"
+    }
+
+    # divided differences, then the Newton form multiplied out
+    set d01 [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set d12 [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set c2 [expr {($d12 - $d01) / ($x2 - $x0)}]
+    set c1 [expr {$d01 - $c2 * ($x0 + $x1)}]
+    set c0 [expr {$y0 - $d01 * $x0 + $c2 * $x0 * $x1}]
+    return [list $c0 $c1 $c2]
+}
+
+# lowest value of a quadratic over from .. to, at an end or at its vertex
+proc fit::quadratic_minimum {coefficients from to} {
+    lassign $coefficients c0 c1 c2
+    set low [expr {min($from, $to)}]
+    set high [expr {max($from, $to)}]
+    set candidates [list $low $high]
+    if {$c2 != 0.0} {
+        set vertex [expr {-$c1 / (2.0 * $c2)}]
+        if {$vertex > $low && $vertex < $high} {
+            lappend candidates $vertex
+        }
+    }
+    set lowest Inf
+    foreach x $candidates {
+        set lowest [expr {min($lowest, [evaluate $coefficients $x])}]
+    }
+    return $lowest
 }
 
 # worst relative error in percent of model against transistor frequencies

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] results_table.tcl]
 
 set config benches/crossings.toml
 set corners {ss_hot ff_low_hot ss_bcs ff_wcs ss_high_cold}
-set benches {starter_alone startup tuning lo}
+set benches {starter_alone startup tuning lo inphase}
 set record doc/crossings.md
 
 # a missed row makes signoff sim exit 1 with its table written: that is a

@@ -9,10 +9,6 @@ namespace eval lofigures {
     variable vtunes {0 0.2 0.4 0.6 0.8 1.0 1.2}
     variable kvco_from 0.2
     variable kvco_to 1.0
-
-    # lumped tank inductor of the top level
-    variable tank_inductance 4e-9
-    variable tank_q 10.0
 }
 
 proc lofigures::load_phases {path} {
@@ -86,6 +82,17 @@ proc lofigures::startup {path vdd} {
     set phases [phase_figures $times $i_diff $q_diff [expr {$to - $lead_window}] $to]
     return [dict create t_swing_ns $t_swing lead_deg [dict get $phases lead_deg] \
         quad_error_deg [dict get $phases quad_error_deg]]
+}
+
+# inphase: the lag at the loads over the last lead_window of a run whose
+# tanks were seeded near in phase, and its distance from either quadrature mode
+proc lofigures::inphase {path} {
+    variable lead_window
+    lassign [load_phases $path] table times i_diff q_diff
+    set to [lindex $times end]
+    set phases [phase_figures $times $i_diff $q_diff [expr {$to - $lead_window}] $to]
+    set lag [dict get $phases lead_deg]
+    return [dict create lead_deg $lag mode_distance_deg [lomeas::mode_distance $lag]]
 }
 
 proc lofigures::point_frequency {path} {
@@ -162,73 +169,10 @@ proc lofigures::held {folder} {
         settle_ppm [expr {max($fresh_drift, $held_drift)}]]
 }
 
-# Leeson estimate of one core, tank and active noise through the noise
-# factor, plus FM noise of its varactor gates; an approximation: the gate
-# noise is taken at one lower-section gate, and the four gates of the two
-# sections are counted as two gates that each move the frequency by half
-# of Kvco. The two locked cores average the result down by 3 dB
-proc lofigures::leeson {f0 amplitude r_parallel q noise_factor offset s_gate kvco temperature} {
-    foreach {name value} [list f0 $f0 amplitude $amplitude r_parallel $r_parallel q $q \
-            noise_factor $noise_factor offset $offset temperature $temperature] {
-        if {![string is double -strict $value] || $value <= 0.0} {
-            error "$name must be a positive number, not '$value'"
-        }
-    }
-    if {$noise_factor < 1.0} {
-        error "noise factor $noise_factor is below 1"
-    }
-    set boltzmann 1.380649e-23
-    set signal_power [expr {$amplitude * $amplitude / (2.0 * $r_parallel)}]
-    set tank [expr {2.0 * $noise_factor * $boltzmann * $temperature / $signal_power \
-        * pow($f0 / (2.0 * $q * $offset), 2)}]
-    set frequency_noise [expr {$kvco * $kvco * $s_gate / 2.0}]
-    set modulation [expr {$frequency_noise / (2.0 * $offset * $offset)}]
-    return [expr {10.0 * log10(($tank + $modulation) / 2.0)}]
-}
-
-# noise: the deck writes "name value" lines of its raw figures
-proc lofigures::noise {path temperature} {
-    if {![file readable $path]} {
-        error "no noise figures in $path"
-    }
-    set channel [open $path r]
-    set raw [dict create]
-    foreach line [split [string trim [read $channel]] "\n"] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            close $channel
-            error "unreadable line in $path: '$line'"
-        }
-        dict set raw {*}$line
-    }
-    close $channel
-    foreach name {f0 f0_up vtune_up amplitude s_total s_tank s_gate z_gate} {
-        if {![dict exists $raw $name]} {
-            error "$path has no $name"
-        }
-    }
-    dict with raw {}
-
-    # a passive node shows 4kT Re(Z); the bias resistor must at least do that
-    set boltzmann 1.380649e-23
-    set s_gate_expected [expr {4.0 * $boltzmann * $temperature * $z_gate}]
-    set ratio [expr {$s_gate / $s_gate_expected}]
-    if {$ratio < 0.5} {
-        error [format "the varactor bias resistors give %.3g of their 4kTR, so .noise misses them" $ratio]
-    }
-    set kvco [expr {abs($f0 - $f0_up) / $vtune_up}]
-    set factor [expr {$s_total / $s_tank}]
-    variable tank_q
-    variable tank_inductance
-    set r_parallel [expr {$tank_q * 2.0 * acos(-1.0) * $f0 * $tank_inductance}]
-    return [dict create \
-        pn_1mhz_dbc [leeson $f0 $amplitude $r_parallel $tank_q $factor 1e6 $s_gate $kvco $temperature] \
-        noise_factor $factor kvco_mhz_per_v [expr {$kvco / 1e6}] gate_noise_ratio $ratio]
-}
-
 proc lofigures::main {argv} {
     global env
     if {[llength $argv] != 1} {
-        error "usage: lofigures.tcl lo|startup|tuning|held|core|noise"
+        error "usage: lofigures.tcl lo|startup|tuning|held|core|inphase"
     }
     foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
@@ -243,12 +187,7 @@ proc lofigures::main {argv} {
         tuning {set figures [tuning $folder]}
         held {set figures [held $folder]}
         core {set figures [core [file join $folder core.dat]]}
-        noise {
-            if {![info exists env(SIGNOFF_TEMP)]} {
-                error "SIGNOFF_TEMP is not set"
-            }
-            set figures [noise [file join $folder noise.txt] [expr {$env(SIGNOFF_TEMP) + 273.15}]]
-        }
+        inphase {set figures [inphase [file join $folder inphase.dat]]}
         default {error "unknown bench [lindex $argv 0]"}
     }
     dict for {name value} $figures {

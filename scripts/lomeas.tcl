@@ -166,6 +166,16 @@ proc lomeas::quadrature_error {lag} {
     return $distance
 }
 
+# distance of a lag from the nearer quadrature mode, 90 or 270 degrees
+proc lomeas::mode_distance {lag} {
+    if {![string is double -strict $lag]} {
+        error "lag '$lag' is not a number"
+    }
+    set from_lag [quadrature_error $lag]
+    set from_lead [quadrature_error [expr {$lag + 180.0}]]
+    return [expr {min($from_lag, $from_lead)}]
+}
+
 # peak-to-peak of a signal in each interval between successive crossings
 proc lomeas::cycle_swings {times values crossings} {
     set swings {}

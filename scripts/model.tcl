@@ -11,7 +11,7 @@ namespace eval model {
     variable osdi build/model/fagilequad.osdi
     variable vtunes {0.0 0.2 0.4 0.6 0.8 1.0 1.2}
     variable amps {0.5 0.8 1.1}
-    variable coupling_amp 0.8
+    variable coupling_vtunes {0.0 0.6 1.2}
     # first guesses of each band's frequency, for the amplitude sweep
     variable guess {0 2.45e9 1 2.30e9}
 }
@@ -64,6 +64,7 @@ proc model::block_deck {folder prefix body band points} {
         ".include \"$env(SIGNOFF_NETLIST)\"" \
         ".include \"[file join $::root spice tank_inductor.spice]\"" \
         ".include \"[file join $::root spice tail_transformer.spice]\"" \
+        ".include \"[file join $::root spice tail_choke.spice]\"" \
         ".param band=$band" \
         ".control" \
         "set prefix = $prefix" \
@@ -100,6 +101,57 @@ proc model::wait {pipes checks} {
     if {[llength $errors]} {
         error [join $errors "\n"]
     }
+}
+
+proc model::point_index {points vtune} {
+    set index 0
+    foreach point $points {
+        if {abs([lindex $point 0] - $vtune) < 1e-9} {
+            return $index
+        }
+        incr index
+    }
+    error "no tank point at vtune $vtune V for the coupling"
+}
+
+# in-phase copies of the tank points at the coupling's vtunes
+proc model::in_phase_points {points} {
+    variable coupling_vtunes
+    return [lmap vtune $coupling_vtunes {
+        lassign [lindex $points [point_index $points $vtune]] - amp - frequency
+        list $vtune $amp 0 $frequency
+    }]
+}
+
+# coupling of one tuning point from its point in quadrature and in phase,
+# each {g_i c_i amp_i g_q c_q amp_q}; the loads do not depend on the lag
+proc model::point_coupling {quadrature in_phase} {
+    lassign $quadrature g_i90 - a_i90 g_q90 - a_q90
+    lassign $in_phase g_i0 - a_i0 g_q0 - a_q0
+    return [fit::coupling [expr {0.5 * ($g_i90 + $g_q90)}] [expr {0.5 * ($g_i0 + $g_q0)}] \
+        [expr {0.25 * ($a_i90 + $a_q90 + $a_i0 + $a_q0)}]]
+}
+
+# couplings of one band's second pass, whose deck drove the tank points and
+# then their in-phase copies; returns vtune and coupling pairs
+proc model::band_couplings {folder prefix points} {
+    set result {}
+    set k [llength $points]
+    foreach point [in_phase_points $points] {
+        incr k
+        lassign $point vtune - - frequency
+        set index [expr {[point_index $points $vtune] + 1}]
+        set quadrature [fit::driven_point [file join $folder ${prefix}_$index.dat] $frequency]
+        set in_phase [fit::driven_point [file join $folder ${prefix}_$k.dat] $frequency]
+        lappend result $vtune [point_coupling $quadrature $in_phase]
+    }
+    return $result
+}
+
+# figure name of a coupling point: coupling_b0_v0p6_s_per_v2 at band 0, vtune 0.6 V
+proc model::coupling_name {band vtune} {
+    set volts [string map {. p} [string trimright [string trimright [format %.3f $vtune] 0] .]]
+    return coupling_b${band}_v${volts}_s_per_v2
 }
 
 proc model::mean {values} {
@@ -174,12 +226,11 @@ proc model::curve_figures {curves} {
 proc model::blocks {folder vdd} {
     variable vtunes
     variable amps
-    variable coupling_amp
     variable guess
 
     lassign [inductor $folder $::root 2.4e9] inductance resistance
 
-    # amplitude sweep and coupling at vtune 0.6 V, loads against amplitude
+    # amplitude sweep at vtune 0.6 V, loads against amplitude
     set pipes {}
     set checks {}
     foreach band {0 1} {
@@ -187,7 +238,6 @@ proc model::blocks {folder vdd} {
         foreach amp $amps {
             lappend points [list 0.6 $amp 90 [dict get $guess $band]]
         }
-        lappend points [list 0.6 $coupling_amp 0 [dict get $guess $band]]
         lappend pipes [tuning::start [block_deck $folder sweep_b$band model_core.spice $band $points]]
         lappend checks [list [file join $folder sweep_b$band.log] sweep_b$band [llength $points]]
     }
@@ -213,17 +263,16 @@ proc model::blocks {folder vdd} {
         dict set load_c $tank [lsort -real -index 0 [dict get $load_c $tank]]
     }
 
-    # per band: conductance against amplitude, swing, frequency, coupling
+    # per band: conductance against amplitude, swing, frequency
     set parameters [dict create l_tank $inductance r_tank $resistance]
-    set couplings {}
     set bands [dict create]
     foreach band {0 1} {
         set frequency [dict get $guess $band]
-        set results [block_results $folder sweep_b$band [expr {[llength $amps] + 1}] $frequency]
+        set results [block_results $folder sweep_b$band [llength $amps] $frequency]
         set swings {}
         set conductances {}
         set capacitances {}
-        foreach result [lrange $results 0 end-1] {
+        foreach result $results {
             lassign $result g_i c_i a_i g_q c_q a_q
             lappend swings [expr {0.5 * ($a_i + $a_q)}]
             lappend conductances [expr {0.5 * ($g_i + $g_q \
@@ -237,36 +286,31 @@ proc model::blocks {folder vdd} {
         set swing [fit::amplitude $g_zero $g_square \
             [fit::inductor_conductance $inductance $resistance $f_band]]
 
-        lassign [lindex $results $middle] g_i90 - a_i90 g_q90 - a_q90
-        lassign [lindex $results end] g_i0 - a_i0 g_q0 - a_q0
-        set coupling [fit::coupling [expr {0.5 * ($g_i90 + $g_q90)}] [expr {0.5 * ($g_i0 + $g_q0)}] \
-            [expr {0.25 * ($a_i90 + $a_q90 + $a_i0 + $a_q0)}]]
-        lappend couplings $coupling
-
         dict set bands $band [dict create g_zero $g_zero g_square $g_square swing $swing frequency $f_band]
-        puts [format "band %d: g0 %.4g S, g2 %.4g S/V2, swing %.4f V, f %.5g GHz, coupling %.4g S/V2" \
-            $band $g_zero $g_square $swing [expr {$f_band / 1e9}] $coupling]
-    }
-    set kc [mean $couplings]
-    dict set parameters kc $kc
-    foreach band {0 1} {
-        dict set parameters g1_$band [expr {-[dict get $bands $band g_zero]}]
-        dict set parameters g3_$band [expr {([dict get $bands $band g_square] + $kc / 2.0) / 0.75}]
+        puts [format "band %d: g0 %.4g S, g2 %.4g S/V2, swing %.4f V, f %.5g GHz" \
+            $band $g_zero $g_square $swing [expr {$f_band / 1e9}]]
     }
 
     # tank capacitance against vtune: first at the band's swing and frequency,
-    # then again at each point's own, as the first pass gives them
+    # then again at each point's own, as the first pass gives them; the
+    # second pass also drives the coupling's vtunes in phase
     set passes [dict create]
     foreach band {0 1} {
         dict set passes $band [lmap vtune $vtunes {
             list $vtune [dict get $bands $band swing] 90 [dict get $bands $band frequency]}]
     }
+    set couplings [dict create]
+    set centre {}
+    set kc_lowest Inf
     foreach pass {1 2} {
         set pipes {}
         set checks {}
         foreach band {0 1} {
             set prefix tank${pass}_b$band
             set points [dict get $passes $band]
+            if {$pass == 2} {
+                lappend points {*}[in_phase_points $points]
+            }
             lappend pipes [tuning::start [block_deck $folder $prefix model_core.spice $band $points]]
             lappend checks [list [file join $folder $prefix.log] $prefix [llength $points]]
         }
@@ -299,7 +343,6 @@ proc model::blocks {folder vdd} {
                     [fit::inductor_conductance $inductance $resistance $f_point]]
                 lappend next [list $vtune $a_point 90 $f_point]
             }
-            dict set passes $band $next
             if {$pass == 2} {
                 set us [lmap vtune $vtunes {expr {$vtune - $fit::u_centre}}]
                 foreach tank {i q} {
@@ -308,7 +351,27 @@ proc model::blocks {folder vdd} {
                         dict set parameters c$tank${band}_$k [lindex $coefficients $k]
                     }
                 }
+
+                # coupling at its vtunes, and the quadratic through them
+                set through {}
+                foreach {vtune coupling} [band_couplings $folder $prefix [dict get $passes $band]] {
+                    dict set couplings [coupling_name $band $vtune] $coupling
+                    lappend through [list [expr {$vtune - $fit::u_centre}] $coupling]
+                }
+                set kc [fit::quadratic $through]
+                for {set k 0} {$k <= 2} {incr k} {
+                    dict set parameters kc${band}_$k [lindex $kc $k]
+                }
+                set kc_lowest [expr {min($kc_lowest, [fit::quadratic_minimum $kc \
+                    [expr {[lindex $vtunes 0] - $fit::u_centre}] [expr {[lindex $vtunes end] - $fit::u_centre}]])}]
+
+                # the sweep's conductance holds the coupling at quadrature
+                set kc_centre [fit::evaluate $kc 0.0]
+                lappend centre $kc_centre
+                dict set parameters g1_$band [expr {-[dict get $bands $band g_zero]}]
+                dict set parameters g3_$band [expr {([dict get $bands $band g_square] + $kc_centre / 2.0) / 0.75}]
             }
+            dict set passes $band $next
             puts [format "pass %d band %d: C %s pF" $pass $band \
                 [join [lmap c [dict get $tank_c i] {format %.5f [expr {$c * 1e12}]}] " "]]
             puts [format "pass %d band %d: next swing %s V" $pass $band \
@@ -316,7 +379,8 @@ proc model::blocks {folder vdd} {
         }
     }
     dict set parameters vdd $vdd
-    return [dict create parameters $parameters mismatch $mismatch kc $kc \
+    return [dict create parameters $parameters mismatch $mismatch kc [mean $centre] \
+        kc_lowest $kc_lowest couplings $couplings \
         swing_b0 [dict get $bands 0 swing] swing_b1 [dict get $bands 1 swing]]
 }
 
@@ -388,7 +452,8 @@ proc model::main {} {
         transistor_kvco_ratio $transistor_ratio \
         tank_mismatch_pct [dict get $fitted mismatch] \
         swing_b0_v [dict get $fitted swing_b0] swing_b1_v [dict get $fitted swing_b1] \
-        coupling_s_per_v2 [dict get $fitted kc]]
+        coupling_s_per_v2 [dict get $fitted kc] coupling_min_s_per_v2 [dict get $fitted kc_lowest]]
+    set figures [dict merge $figures [dict get $fitted couplings]]
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }

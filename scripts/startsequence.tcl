@@ -1,21 +1,23 @@
-# start order when iref comes up ahead of start, and when iref ramps slowly
-# under a start that is already high: runs the start_sequence bench and
-# writes a markdown report
+# start order when iref is settled long before start, and when iref ramps
+# slowly under a start that is already high: runs the start_sequence bench
+# and writes a markdown report
 
 source [file join [file dirname [info script]] startorder.tcl]
 
 namespace eval startsequence {
-    variable corners {tt ss_cold ss_hot}
+    variable corners {tt ss_cold ff_hot ss_hot ff_low_hot ss_bcs ff_wcs ss_high_cold}
     variable points {{0 0} {1 1.2}}
-    variable leads_ns {0 1 2 3 4 6 8 10}
+    variable leads_ns {200}
 
     # slow ramp: start rises with the ramp and is held 60 ns past its end
     variable ramp_ns 200
     variable hold_ns 60
 
-    # start rise and read window of benches/start_sequence.sp
-    variable t_on_ns 22
+    # start pulse and read window of benches/start_sequence.sp; start rises
+    # 10 ns after the longest lead
+    variable hold_after_lead_ns 10
     variable read_ns 18
+    variable jobs 8
 }
 
 proc startsequence::configuration {path} {
@@ -29,8 +31,10 @@ post = \"tclsh scripts/lofigures.tcl startup\""
     close $channel
 }
 
-proc startsequence::run {config corner folder arguments} {
-    set command [list signoff sim $config start_sequence {*}$arguments --corner $corner -j 2 --out $folder]
+proc startsequence::run {config folder arguments} {
+    variable corners
+    variable jobs
+    set command [list signoff sim $config start_sequence {*}$arguments --corner [join $corners ,] -j $jobs --out $folder]
     # a lost order is a missed row, on which signoff sim exits 1
     if {[catch {exec {*}$command 2>@1} output options]
             && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
@@ -39,28 +43,32 @@ proc startsequence::run {config corner folder arguments} {
     return $output
 }
 
+# one signoff run a case and tuning point, every corner side by side
 proc startsequence::simulate {config folder} {
-    variable corners
     variable points
     variable leads_ns
     variable ramp_ns
     variable hold_ns
-    variable t_on_ns
+    variable hold_after_lead_ns
     variable read_ns
-    set leads [join [lmap lead $leads_ns {format %gn $lead}] ,]
-    set t_off [expr {$t_on_ns + $ramp_ns + $hold_ns}]
     set text ""
-    foreach corner $corners {
-        puts "start sequence at $corner"
-        foreach point $points {
-            lassign $point band vtune
-            set where [list --at band=$band --at vtune=$vtune]
-            append text [run $config $corner [file join $folder $corner lead_b${band}_v$vtune] \
-                [concat $where [list --at iref_lead=$leads]]] "\n"
-            append text [run $config $corner [file join $folder $corner ramp_b${band}_v$vtune] \
-                [concat $where [list --at iref_rise=${ramp_ns}n --at t_off=${t_off}n \
+    foreach point $points {
+        lassign $point band vtune
+        set where [list --at band=$band --at vtune=$vtune]
+        foreach lead $leads_ns {
+            set t_on [expr {$lead + $hold_after_lead_ns}]
+            set t_off [expr {$t_on + $hold_ns}]
+            puts "start sequence, iref $lead ns ahead, band $band, vtune $vtune"
+            append text [run $config [file join $folder lead${lead}_b${band}_v$vtune] \
+                [concat $where [list --at iref_lead=${lead}n --at t_on=${t_on}n --at t_off=${t_off}n \
                     --at t_stop=[expr {$t_off + $read_ns}]n]]] "\n"
         }
+        set t_on $hold_after_lead_ns
+        set t_off [expr {$t_on + $ramp_ns + $hold_ns}]
+        puts "start sequence, iref ramp of $ramp_ns ns, band $band, vtune $vtune"
+        append text [run $config [file join $folder ramp_b${band}_v$vtune] \
+            [concat $where [list --at iref_rise=${ramp_ns}n --at t_on=${t_on}n --at t_off=${t_off}n \
+                --at t_stop=[expr {$t_off + $read_ns}]n]]] "\n"
     }
     return $text
 }
@@ -82,7 +90,6 @@ proc startsequence::report {lead_runs ramp_runs commit folder} {
     variable leads_ns
     variable ramp_ns
     variable hold_ns
-    variable t_on_ns
 
     set header "| Corner | Band | vtune (V) |"
     set rule "|---|---|---|"
@@ -95,7 +102,6 @@ proc startsequence::report {lead_runs ramp_runs commit folder} {
     set leads "$header\n$rule\n"
 
     set ramp "| Corner | Band | vtune (V) | Lag (deg) | Start (ns) |\n|---|---|---|---|---|\n"
-    set t_off [expr {$t_on_ns + $ramp_ns + $hold_ns}]
 
     foreach corner $corners {
         foreach point $points {
@@ -113,7 +119,7 @@ proc startsequence::report {lead_runs ramp_runs commit folder} {
             }
             append leads "| $corner | $band | $vtune | [join $cells { | }] | $largest |\n"
 
-            set where [list band $band vtune $vtune iref_rise [expr {$ramp_ns * 1e-9}] t_off [expr {$t_off * 1e-9}]]
+            set where [list band $band vtune $vtune iref_rise [expr {$ramp_ns * 1e-9}]]
             set lag [startorder::figure $ramp_runs $corner $where lead_deg]
             set start [startorder::figure $ramp_runs $corner $where t_swing_ns]
             append ramp "| $corner | $band | $vtune | [format %.1f $lag] | [format %.1f $start] |\n"
@@ -124,11 +130,11 @@ proc startsequence::report {lead_runs ramp_runs commit folder} {
 
 This file is generated by `make start-sequence` (scripts/startsequence.tcl). Do not edit it by hand.
 
-Every figure comes from `signoff sim` of the start_sequence bench at commit $commit, the core from its merged extracted netlist and the starter, buffers and inverters from their schematics, with the run folders in $folder/CORNER/. The bench leaves both tanks ringing about 3 mV the wrong way round, as the startup bench does, but ends the burst when iref begins to rise rather than when start rises. The lag of Q behind I at the loads is read over the last 10 ns of each run, and the order holds where it lies between [format %g $startorder::lead_min] and [format %g $startorder::lead_max] degrees.
+The core holds its tail mirror off until start rises and keeps it on after start falls, so the time at which iref arrives should not matter. Every figure comes from `signoff sim` of the start_sequence bench at commit $commit, the core from its merged extracted netlist and the starter, buffers and inverters from their schematics, with the run folders in $folder/. The bench leaves both tanks ringing about 3 mV the wrong way round until start rises, as the startup bench does. The lag of Q behind I at the loads is read over the last 10 ns of each run, and the order holds where it lies between [format %g $startorder::lead_min] and [format %g $startorder::lead_max] degrees.
 
 ## iref ahead of start
 
-iref rises in 100 ps the given time before start, and start is held for 60 ns. The cores are biased during the lead and grow from the seed, so a long lead leaves the starter a mode that it can no longer reverse. The last column gives the largest lead at which the order holds together with every shorter lead.
+iref rises in 100 ps the given time before start, and start is held for $hold_ns ns. The last column gives the largest lead at which the order holds together with every shorter lead.
 
 $leads
 ## Slow iref ramp

@@ -4,7 +4,7 @@
 .include periphery.spice
 
 .subckt fagilequad vdd vss iref vtune band start lo_ip lo_in lo_qp lo_qn
-xcore vdd vss iref vtune band ip in qp qn si sq tail qvco_core_schematic
+xcore vdd vss iref vtune band start ip in qp qn si sq tail qvco_core_schematic
 xperiphery vdd vss start ip in qp qn si sq tail lo_ip lo_in lo_qp lo_qn fagilequad_periphery
 
 * wire loads of the drawn core, from its capacitance-only extraction

@@ -140,6 +140,43 @@ test coupling-sign {more gain at quadrature than in phase is a positive coupling
         [expr {[fit::coupling -7e-3 -8e-3 0.8] < 0}]
 } -result {1 1}
 
+test quadratic-through {the quadratic through three points of 3 - 2u + 5u^2 is found in any order} -body {
+    set points {}
+    foreach u {-0.6 0.0 0.6} {
+        lappend points [list $u [expr {3e-3 - 2e-3 * $u + 5e-3 * $u * $u}]]
+    }
+    set result {}
+    foreach order [list $points [lreverse $points] [list [lindex $points 1] [lindex $points 2] [lindex $points 0]]] {
+        foreach coefficient [fit::quadratic $order] expected {3e-3 -2e-3 5e-3} {
+            lappend result [near $coefficient $expected 1e-15]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1}
+
+test quadratic-shared-x {two points at one x fail} -body {
+    fit::quadratic {{0.0 1.0} {0.6 2.0} {0.0 3.0}}
+} -returnCodes error -match glob -result {the quadratic's points share an x*}
+
+test quadratic-garbled {a point that is no number fails} -body {
+    fit::quadratic {{-0.6 1e-3} {0.0 2e-3?} {0.6 1e-3}}
+} -returnCodes error -result {'0.0 2e-3?' is no {x y} point}
+
+test quadratic-count {two points are no quadratic} -body {
+    fit::quadratic {{-0.6 1e-3} {0.6 1e-3}}
+} -returnCodes error -result {2 points for a quadratic through three}
+
+test quadratic-minimum-ends {a rising and a falling line each read their own low end, given either way round} -body {
+    lmap line {{1.0 2.0 0.0} {1.0 -3.0 0.0}} {
+        list [format %.6f [fit::quadratic_minimum $line -0.6 0.6]] [format %.6f [fit::quadratic_minimum $line 0.6 -0.6]]
+    }
+} -result {{-0.200000 -0.200000} {-0.800000 -0.800000}}
+
+test quadratic-minimum-vertex {a dip between the ends reads at its vertex, a vertex outside does not count} -body {
+    list [format %.6f [fit::quadratic_minimum {1.0 -1.0 2.5} -0.6 0.6]] \
+        [format %.6f [fit::quadratic_minimum {1.0 -2.0 1.0} -0.6 0.6]]
+} -result {0.900000 0.160000}
+
 test worst-error-orders {the worst point is found whichever comes first} -body {
     list [format %.3f [fit::worst_error {2.40 2.55} {2.41 2.50}]] \
         [format %.3f [fit::worst_error {2.55 2.40} {2.50 2.41}]]

@@ -169,57 +169,6 @@ test missing-vector {a file without the Q vector fails} -body {
     lofigures::lo $path 1.2
 } -returnCodes error -match glob -result {no vector 'q_diff'*}
 
-# 1 V peak on 616 ohm, F 1.5, Q 10, 5 kohm gate noise and 150 MHz/V at 300 K:
-# tank term 2.296e-13, FM term 4.658e-13, two cores -124.59 dBc/Hz
-test leeson-known {Leeson and FM terms of a worked example} -body {
-    near [lofigures::leeson 2.45e9 1.0 616 10 1.5 1e6 [expr {4 * 1.380649e-23 * 300 * 5e3}] 150e6 300] -124.59 0.05
-} -result 1
-
-test leeson-amplitude {twice the amplitude lowers the tank term by 6 dB} -body {
-    set one [lofigures::leeson 2.45e9 1.0 616 10 1.5 1e6 0 150e6 300]
-    set two [lofigures::leeson 2.45e9 2.0 616 10 1.5 1e6 0 150e6 300]
-    near [expr {$one - $two}] 6.02 0.01
-} -result 1
-
-test leeson-offset {twice the offset lowers the estimate by 6 dB} -body {
-    set near_offset [lofigures::leeson 2.45e9 1.0 616 10 1.5 1e6 1e-16 150e6 300]
-    set far_offset [lofigures::leeson 2.45e9 1.0 616 10 1.5 2e6 1e-16 150e6 300]
-    near [expr {$near_offset - $far_offset}] 6.02 0.01
-} -result 1
-
-test leeson-bad-factor {a noise factor below 1 is refused} -body {
-    lofigures::leeson 2.45e9 1.0 616 10 0.5 1e6 0 150e6 300
-} -returnCodes error -match glob -result {noise factor*below 1}
-
-proc write_noise {lines} {
-    global scratch
-    set path [file join $scratch noise.txt]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-    return $path
-}
-
-test noise-silent-resistors {gate noise far below 4kTR is refused} -body {
-    lofigures::noise [write_noise {{f0 2.45e9} {f0_up 2.435e9} {vtune_up 0.1} {amplitude 1.0}
-        {s_total 3e-15} {s_tank 2e-15} {s_gate 1e-20} {z_gate 5e3}}] 300.0
-} -returnCodes error -match glob -result {*bias resistors give*}
-
-test noise-missing-figure {a noise file without the gate noise is refused} -body {
-    lofigures::noise [write_noise {{f0 2.45e9} {f0_up 2.435e9} {vtune_up 0.1} {amplitude 1.0}
-        {s_total 3e-15} {s_tank 2e-15} {z_gate 5e3}}] 300.0
-} -returnCodes error -match glob -result {*has no s_gate}
-
-test noise-garbled {a garbled noise line is refused} -body {
-    lofigures::noise [write_noise {{f0 2.45e9} {f0_up two}}] 300.0
-} -returnCodes error -match glob -result {unreadable line*}
-
-test noise-kvco {Kvco comes from the two frequencies and the vtune step} -body {
-    set figures [lofigures::noise [write_noise {{f0 2.45e9} {f0_up 2.435e9} {vtune_up 0.1} {amplitude 1.0}
-        {s_total 3e-15} {s_tank 2e-15} {s_gate 8.28e-17} {z_gate 5e3}}] 300.0]
-    list [near [dict get $figures kvco_mhz_per_v] 150 1e-6] [near [dict get $figures noise_factor] 1.5 1e-9]
-} -result {1 1}
-
 # start-up record: start rises at 2 ns, both tanks grow linearly to 1 V
 # amplitude over 10 ns, and the load pair has Q lagging I by q_shift
 proc write_startup {path q_shift} {
@@ -295,6 +244,48 @@ test held-missing {a held run without its step file fails} -body {
     file mkdir $folder
     write_pair [file join $folder held_fresh.dat] 2.45e9 90
     lofigures::held $folder
+} -returnCodes error -match glob -result {no waveform file*}
+
+proc inphase_case {q_shift} {
+    global scratch
+    set path [file join $scratch inphase.dat]
+    write_pair $path 2.45e9 $q_shift
+    return [lofigures::inphase $path]
+}
+
+test mode-distance-lag {a lag of 95 degrees is 5 degrees from the nearer mode} -body {
+    near [lomeas::mode_distance 95] 5 1e-9
+} -result 1
+
+test mode-distance-lead {a lag of 265 degrees is also 5 degrees from the nearer mode} -body {
+    near [lomeas::mode_distance 265] 5 1e-9
+} -result 1
+
+test mode-distance-in-phase {in phase, either side of 0, is 90 degrees from both modes} -body {
+    list [near [lomeas::mode_distance 0] 90 1e-9] [near [lomeas::mode_distance 359] 89 1e-9] \
+        [near [lomeas::mode_distance 180] 90 1e-9]
+} -result {1 1 1}
+
+test mode-distance-garbled {a lag that is not a number fails} -body {
+    lomeas::mode_distance 9O
+} -returnCodes error -match glob -result {*not a number*}
+
+test inphase-lag {Q lagging I by 84 degrees at the loads reads 6 degrees from quadrature} -body {
+    set figures [inphase_case 84]
+    list [near [dict get $figures lead_deg] 84 0.5] [near [dict get $figures mode_distance_deg] 6 0.5]
+} -result {1 1}
+
+test inphase-other-mode {Q leading I by 84 degrees reads 276, also 6 degrees from quadrature} -body {
+    set figures [inphase_case -84]
+    list [near [dict get $figures lead_deg] 276 0.5] [near [dict get $figures mode_distance_deg] 6 0.5]
+} -result {1 1}
+
+test inphase-locked {a pair 10 degrees from in phase reads 80 degrees from quadrature} -body {
+    near [dict get [inphase_case 10] mode_distance_deg] 80 0.5
+} -result 1
+
+test inphase-missing {a missing in-phase waveform fails} -body {
+    lofigures::inphase [file join $scratch no_such_inphase.dat]
 } -returnCodes error -match glob -result {no waveform file*}
 
 removeDirectory lomeas_scratch

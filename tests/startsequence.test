@@ -4,6 +4,10 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts startsequence.tcl]
 
+# a finer lead sweep than the report's own, so that a lost lead in the
+# middle shows
+set startsequence::leads_ns {0 1 2 3 4 6 8 10}
+
 # lead sweep lines for one point, lead_deg given per lead of leads_ns
 proc lead_lines {corner band vtune lags} {
     set text ""

@@ -23,9 +23,9 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 The datasheet (doc/datasheet.md) is the reference manual of the IP: ports, operation and start sequence, the electrical table with limits and margins, the model, the FMCW chirp, the crossings and the misses, with its plots in doc/plots (`make plots`).
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit e043423, 2026-12-23, with an empty HOME on an 8-core machine: it ended SIGNOFF OPEN with pair_oxide open in signoff/pending, and signoff/core.toml ended SIGNOFF PASS. It took 1499 s of wall time, and make check used 185.3 CPU-minutes in all, as .ci/run printed. Later commits change the FMCW script's waveform names, documents, plots, signoff/pending and the tank match row's description, and share one run-log check between the tuning and model scripts; `.ci/run` on a clean clone of 45b056b, the same way, printed the same values to every digit in values.csv, the same verdicts, 1356 s of wall time and 166.1 CPU-minutes. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
+The table below still comes from the sign-off run of `.ci/run` on a clean clone of commit e043423 (2026-12-23, empty HOME, 8 cores, 1499 s of wall time, 185.3 CPU-minutes), before the changes of this issue (3.9 nH tank, tail choke, 1:46 mirror, start gate, 0.70 vdd capacitor bias), so it does not describe the final core. `.ci/run` on a clean clone of 0e56c53, with an empty HOME on an 8-core machine from which gnuplot-nox had been removed first, had printed 208 passed, 0 failed for make test and SIGNOFF PASS for signoff/core.toml (area 36388 um2), and was still running the spec group of signoff/fagilequad.toml when this was committed; its figures are not here. The run before it, on eed649a, whose core is the final one, met every row at tt, ss_cold and ff_hot but two, as its spec line printed (25 of 27 items passed; the stretch row phase_noise gates nothing): pair_oxide, which stands in signoff/pending, and tuning_held_point (0.347% at ss_cold, 0.329% at tt), missed because the tuning and held points were read before the later tail turn-on had settled, and its spec group took 3390 s; 0e56c53 reads those points 10 ns later (signoff sim of held at tt and ss_cold: 0.045 and 0.067%). The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
 
-The From column gives the view that each bench ran on. signoff writes 'schematic' in the netlist column of values.csv for every row of this configuration, although the core is simulated from its merged extracted netlist; the view was therefore read from each run folder's cells.spice: the runs of lo, startup, tuning, held, band_toggle, noise, model and tank_match hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. The starter, buffers and pin inverters are schematic in every run. model_agreement compares the model with the extracted core.
+The From column gives the view that each bench ran on. signoff words a row 'on the schematic' whenever any cell of its bench is simulated from its schematic, and its spec-group note names those cells (sg13g2_inv_1, starter, lo_buffer). Every whole-circuit bench simulates the starter, the buffers and the pin inverters from their SPICE netlists, so the label is true and is no fault of the tool. The view of the core was read from each run folder's cells.spice: the runs of lo, startup, tuning, held, band_toggle, inphase, noise, model and tank_match hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. model_agreement compares the model with the extracted core.
 
 | Row | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -54,9 +54,9 @@ The From column gives the view that each bench ran on. signoff writes 'schematic
 | startup_order_slow_hot | deg | not run | 88.48 to 89.98 | not run | extracted core |
 | tank_match | % | 0.001507 to 0.002829 | 0.001942 to 0.002327 | 0.002141 to 0.002373 | extracted core |
 
-Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature, startup_order_slow_hot and tank_match, which are the project's own. pair_oxide is missed at every corner (gate to bulk, vdd plus the swing) and stands in signoff/pending with three recorded attempts. model_agreement is met at every corner, at most 0.32% (ss_cold). phase_noise is a stretch row: its figure is a Leeson estimate from .noise, not a simulated spectrum. The planted faults starter_reversed and qp_kick_cap_wide were caught in the same run, by starter_order and by tank_match (0.14 to 0.41% against 0.1%), and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml (the core alone, extracted: core_quadrature met, DRC, LVS and extraction passed).
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature, startup_order_slow_hot, startup_order_iref_settled_top, startup_order_iref_settled_bottom, mode_unique_top, mode_unique_bottom and tank_match, which are the project's own. pair_oxide is missed at every corner (gate to bulk, vdd plus the swing) and stands in signoff/pending with three recorded attempts. model_agreement is met at every corner in that run, at most 0.32% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum; signoff sim of the noise bench at tt on dd537ba read -112.52 dBc/Hz against the specification's -112 dBc/Hz, and the CI run of eed649a read -110.80 dBc/Hz, before the noise bench settled iref ahead of start; the cause of the difference was not looked into. The planted faults starter_reversed and qp_kick_cap_wide were caught in the run of e043423, by starter_order and by tank_match (0.14 to 0.41% against 0.1%), and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml (the core alone, extracted: core_quadrature met, DRC, LVS and extraction passed).
 
-The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 8e1fb0a, whose extracted core still held its floating metal (folded since, which moved a driven tank's capacitance by 5 ppm) and whose oxide figures came from an oxide bench of their own. Two rows are missed there and listed in signoff/pending: coverage_high at ff_wcs (2.4954 GHz) and fixed_cap_oxide at ss_high_cold (1.3335 V); see doc/notes/crossings-misses.md.
+The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 8e1fb0a, before the 3.9 nH tank, the tail choke, the 1:46 mirror, the 0.70 vdd capacitor bias and the start gate. `make crossings` was not run on the final core: its run on dd537ba was stopped to leave the machine to CI, and the crossings stand in signoff/pending. The extraction views (`make views`, doc/views.md) were last recorded on a359a86, with the 4.4 nH tank; doc/notes/extraction-views.md says which view the project believes and why.
 
 ## Setting up and running
 
@@ -80,9 +80,10 @@ make sim            # the lo bench at tt, the main job while designing
 | `make test` | the known-answer tests of the scripts |
 | `make starter-corners` | the starter alone at tt, ss_cold and ff_hot |
 | `make buffer-corners` | one LO buffer alone at tt, ss_cold and ff_hot |
-| `make crossings` | the shortest benches of each block at the five crossing corners, recorded in doc/crossings.md |
+| `make crossings` | the shortest benches of each block (starter_alone, startup, tuning, lo, inphase) at the five crossing corners, recorded in doc/crossings.md |
 | `make seed-margin` | the largest wrong-order seed that the starter beats at every corner and crossing, recorded in doc/starter-margin.md |
-| `make start-sequence` | the start order with iref ahead of start and under a slow iref ramp, recorded in doc/start-sequence.md |
+| `make start-sequence` | the start order with iref settled 200 ns ahead of start and under a 200 ns iref ramp, at every corner and crossing, recorded in doc/start-sequence.md |
+| `make views` | the core alone at its four band ends at tt and ff_hot on the schematic, Magic's per-finger netlist, the merged netlist and the merged netlist with pre_layout = 1, recorded in doc/views.md |
 | `make cpu` | the CPU cost of the lo bench at tt |
 | `make model` | model/fagilequad.va compiled by OpenVAF to build/model/fagilequad.osdi |
 | `make fmcw` | after a sign-off run, a 10 us chirp on the model fitted at each corner in each band, recorded in doc/fmcw.md |
@@ -93,42 +94,43 @@ make sim            # the lo bench at tt, the main job while designing
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
-| iref | input | 100 uA reference current into the pin, applied with or after start |
+| iref | input | 100 uA reference current into the pin; may settle at any time before start, and its removal powers the core down |
 | vtune | input | 0 to 1.2 V from the loop filter; frequency falls as vtune rises |
 | band | input | 1 connects the band capacitors (low range), 0 opens them (high range) |
-| start | input | 1 runs the starter, 0 stops it and removes its current |
+| start | input | 1 runs the starter and, with iref present, turns the tail current on; 0 stops the starter and removes its current, and the tail stays on |
 | lo_ip, lo_in, lo_qp, lo_qn | output | Rail-to-rail LO at 0, 180, 90 and 270 degrees (Q lags I), each into 100 fF |
 
 ## Blocks
 
 | Block | Source | Contents |
 |---|---|---|
-| qvco_core | cells/qvco_core.sch, layout/qvco_core.tcl | Both cross-coupled pairs (60 um), two AC-coupled pMOS varactor sections per node with their wells on vtune, MIM band capacitors with NMOS switches, fixed MOS capacitors coupled through MIM, the tail cap_cmim, the 1:50 tail mirror, the vga source follower and the vgb divider |
+| qvco_core | cells/qvco_core.sch, layout/qvco_core.tcl | Both cross-coupled pairs (60 um), two AC-coupled pMOS varactor sections per node with their wells on vtune, MIM band capacitors with NMOS switches, fixed MOS capacitors coupled through MIM, the tail cap_cmim, the 1:46 tail mirror with its tail switch, the iref detector and start latch that gate it, the vga source follower and the vgb divider |
 | starter | cells/starter.sch | Two-stage pseudo-differential ring of tri-state inverters with a crossover and stage latches, whose enables charge through 36 kohm rppd so that the ring sweeps up through the tank band after start; coupled to the tanks through 19 fF cap_cmim |
 | lo_buffer | cells/lo_buffer.sch | AC-coupled self-biased input inverters, two four-inverter chains with cross-coupled latches on stages 2 and 3 |
-| tank_inductor | spice/tank_inductor.spice | Lumped centre-tapped 4.4 nH inductor, Q of 10 at 2.45 GHz |
+| tank_inductor | spice/tank_inductor.spice | Lumped centre-tapped 3.9 nH inductor, Q of 10 at 2.45 GHz |
 | tail_transformer | spice/tail_transformer.spice | Lumped centre-tapped 1.5 nH transformer, Q of 10 at 4.9 GHz |
-| fagilequad_periphery | spice/periphery.spice | The two tank inductors, the tail transformer, the starter and both buffers |
+| tail_choke | spice/tail_choke.spice | Lumped 4 nH choke, Q of 10 at 4.9 GHz, from the transformer's centre tap to the tail mirror, so that the in-phase state finds no common-mode path at twice the frequency |
+| fagilequad_periphery | spice/periphery.spice | The two tank inductors, the tail transformer and choke, the starter and both buffers |
 | fagilequad | spice/fagilequad.spice | Top level: qvco_core and the periphery, for every bench but mismatch |
 | fagilequad (schematic core) | spice/fagilequad_schematic.spice | The same top level with qvco_core_schematic and the core's wire loads from its extraction, for the mismatch bench alone |
 
-The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv devices and the kit's resistors and capacitors are used inside the IP. The two inductors have no kit model and stay lumped outside the core.
+The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv devices and the kit's resistors and capacitors are used inside the IP. The inductors have no kit model and stay lumped outside the core.
 
-The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror and the bias on that axis; each pair is interdigitated in common centroid with dummies, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 31609 um2 (signoff run of signoff/core.toml, the figure qvco_core.area_um2). doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md.
+The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror, the bias and the start gate (tail switch on the left of the centre, detector and latch on the right) on that axis; each pair is interdigitated in common centroid with dummies, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 36388 um2 (signoff run of signoff/core.toml in the CI run of 0e56c53, the figure qvco_core.area_um2), 4779 um2 more than before the start gate, whose rows widened the centre from 40 to 76 um. doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md.
 
 ![qvco_core layout](doc/qvco_core_layout.png)
 
 ## Operation
 
-With vdd present and iref and start low, the cores are unbiased and the circuit rests. The capacitor biases (fixed MOS capacitor gates, the vgb level, band plate bias) are fed from vdd, so they are settled at rest. Start and iref are raised together and start is held high for at least 60 ns after iref has settled. The starter then seeds the I-leads-Q mode, which persists after start falls because both quadrature modes are stable.
+With vdd present, the capacitor biases (fixed MOS capacitor gates, the vgb level, band plate bias) are fed from vdd and settle at rest. iref may be applied at any time before start and left on: the core's detector sees it, but the tail switch at the foot of the tail mirror stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode; start is held high for at least 60 ns after that. When start falls the starter stops and draws no current, while the latch keeps the tail on. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. To power down, remove iref: the detector drops within 50 to 100 ns (the figure noted beside its devices in the schematic; no bench checks it), the latch resets and the tail turns off; the next start needs iref again and then a new start pulse. The latch is sized to come up reset when vdd rises with start low, and the operating point of the start-up benches lands there; the in-phase and noise benches hold it set.
 
-The start sequence was measured outside CI by `make start-sequence` (doc/start-sequence.md, commit fa83a7f, extracted core, 3 mV wrong-order seed). iref must not lead start. At tt the order holds with iref up to 4 ns ahead of start (band 0, vtune 0) and 6 ns (band 1, vtune 1.2 V), but at ss_cold and at ss 1.08 V 85 C a lead of 1 ns already loses it in band 0 at vtune 0, so the tolerated skew is zero: the chip's controller must raise iref together with start or after it. iref must also reach its value quickly: with iref ramping over 200 ns under a high start, the order holds at tt in both bands and at ss in band 1 at vtune 1.2 V, but is lost at ss_cold (268.1 degrees) and at ss 1.08 V 85 C (179.5 degrees) in band 0 at vtune 0. A slow iref is a case that this cut does not tolerate; it is listed in signoff/pending.
+The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md) was last run on commit dd537ba, the first cut of the start gate, whose tail switch turned on in 0.3 ns: with iref ramping over 200 ns under a high start and with iref 2 ns ahead, the order held at every corner and crossing, but with iref settled 200 ns ahead it was lost at ss_cold, ss 1.08 V 85 C and ss with bcs passives in band 0 at vtune 0. The tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md); on the final core the failing case (iref settled 200 ns ahead, band 0, vtune 0) held the order at 89.19 to 90.05 degrees at all eight corners and crossings (signoff sim of the same bench, commit cebccac), and so did the 200 ns ramp (89.18 to 90.01 degrees); band 1 was not run again, so the record stays in signoff/pending. The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 20 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees.
 
 The varactor wells follow vtune. Section A of each node (522/0.3 um) has its gate through 2 kohm rppd on vga, the source of an nMOS follower whose gate is vtune and whose load is 650 ohm of rppd: by the schematic's operating point vga stays near 0 V below vtune 0.3 V and rises to about 0.45 V at vtune 1.2 V at tt, so that section A's gate-to-well voltage stays within the oxide rating at the top of the range. Section B (183/0.3 um) has its gate through 3 kohm rppd on vgb, half of vdd from a divider of two 1.5 kohm rppd with 28 um MIM decoupling. Each section is coupled to the tank through two 26 um MIM units. The gate time constants, worked out from the sizes, are about 8 ns and are stated beside the devices. band and vtune may change while oscillating, which is how the chirp is made; the band_toggle bench changes band while running at every corner.
 
 ## Verification
 
-Benches are plain ngspice decks in benches/ around the top level. Supply, pins and loads come from benches/fixture.spice: vdd through 0.5 ohm, vtune through 1 kohm, band and start through two sg13g2_inv_1 each, iref from a 100 uA source that rises with start, and 100 fF on each output. Waveforms are reduced by scripts/lofigures.tcl, whose known-answer tests run with `make test`.
+Benches are plain ngspice decks in benches/ around the top level. Supply, pins and loads come from benches/fixture.spice: vdd through 0.5 ohm, vtune through 1 kohm, band and start through two sg13g2_inv_1 each, iref from a 100 uA source that rises with start unless the deck sets iref_rest (iref at its value from time 0) or iref_lead, and 100 fF on each output. Waveforms are reduced by scripts/lofigures.tcl, whose known-answer tests run with `make test`.
 
 | Bench | Figures | Conditions |
 |---|---|---|
@@ -137,22 +139,23 @@ Benches are plain ngspice decks in benches/ around the top level. Supply, pins a
 | startup | t_swing_ns, lead_deg, quad_error_deg, fixed_oxide_v, varactor_oxide_v, pair_oxide_v | vtune 0 and 1.2 V, both bands, a 3 mV wrong-order seed on both tanks before start (about fifty times their thermal noise); quadrature read 26 ns after the starter stopped; peak oxide voltages over 50 to 80 ns; also at ss_cold with 85 C |
 | model | freq_error_pct, the model's and the transistors' f_min, f_max and Kvco ratio | a command bench (scripts/model.tcl): block simulations of the core and of its loads, the fit (model/fit.tcl), the model at the fourteen tuning points and the same points on the transistors |
 | tank_match | mismatch_pct, the capacitance and conductance of each tank | the core with its starter and buffers, each tank driven at 1 V in quadrature at vtune 0.6 V, both bands, the capacitance that the model is fitted from |
-| tuning | f_min_ghz, f_max_ghz, overlap_mhz, kvco_ratio, settle_ppm | 7 vtune points in each band, each 40 ns from its own operating point; a command bench (scripts/tuning.tcl) that runs the body benches/tuning_band.spice as two single-threaded ngspice runs side by side, one a band |
-| held | held_error_pct | the low-range point at vtune 0.6 V fresh, and reached by a held 0.2 V step and read 90 ns later |
+| tuning | f_min_ghz, f_max_ghz, overlap_mhz, kvco_ratio, settle_ppm | 7 vtune points in each band, each 50 ns from its own operating point with iref settled, read from 38 to 50 ns; a command bench (scripts/tuning.tcl) that runs the body benches/tuning_band.spice as two single-threaded ngspice runs side by side, one a band |
+| held | held_error_pct | the low-range point at vtune 0.6 V fresh (as a tuning point), and reached by a held 0.2 V step and read 90 ns later |
 | band_toggle | lead_deg, quad_error_deg | the band pin changes at 40 ns while oscillating, in both directions, read 28 ns later |
-| noise | pn_1mhz_dbc (stretch) | .noise at rest with iref on, then a Leeson estimate with the varactor bias resistors' FM noise |
+| noise | pn_1mhz_dbc (stretch) | five 40 ns transients for df/dI_tail and df/dV of vga, vgb and vtune, an .ac run for the loaded tank Q, and .noise at 1 MHz with flicker at the operating point with the tail on; scripts/phasenoise.tcl sums the shared bias sources coherently and prints what the estimate leaves out |
+| inphase | lead_deg, mode_distance_deg | both tanks seeded 20 degrees from in phase for 2 ns with the starter off and the run latch set, band 0 vtune 0 and band 1 vtune 1.2 V, read at the end of 100 ns |
 | starter_alone | ring_ghz, order_ok | starter into stand-in tanks (4 nH, 2.1 pF per node, the tank of the first cut) |
 | buffer_alone | swing_pct, duty_pct, delay_ps, idd_ma | one buffer from a 2.45 GHz sine through 300 ohm into 100 fF; no row reads it (`make buffer-corners`) |
 | core_alone | quad_error_deg | the extracted core with its lumped inductors and no starter or buffers, in signoff/core.toml, row core_quadrature at 1 degree, the layout's share of the quadrature budget |
-| start_sequence | lead_deg, t_swing_ns | outside CI: iref ahead of start, and a 200 ns iref ramp under a high start (`make start-sequence`) |
+| start_sequence | lead_deg, t_swing_ns | outside CI: iref settled 200 ns ahead of start (and 2 ns in the run of dd537ba), and a 200 ns iref ramp under a high start, at every corner and crossing (`make start-sequence`) |
 
 The planted faults are tests/faults/starter_reversed.patch (the Q kick buffers of the starter take the other ring output, caught by starter_order) tests/faults/qp_spine_low_metal.patch (the qp tank spine of the layout drawn on a lower metal than its mirror image, which passes DRC and LVS and is caught by core_quadrature) and tests/faults/qp_kick_cap_wide.patch (the starter's kick capacitor on qp drawn at twice the side of its siblings, which detunes the Q tank that the model is fitted from, caught by tank_match).
 
 Phase is taken between rising zero crossings of differential I and Q at the loads, as the lag of the next Q crossing in each I period, from 0 to 360 degrees, averaged on the circle over at least 20 cycles. lead_deg reads 90 in the I-leads-Q mode and 270 in the other one, and quad_error_deg is its distance from 90 degrees.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate from .noise and a Leeson fit, and is labelled so.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate: the noise at the nodes that move the frequency (the tail current, vga, vgb, vtune), taken from .noise at 1 MHz with flicker, times the frequency sensitivities measured by transients, plus the tank's own noise from its loaded Q (doc/notes/phase-noise-estimate.md). It is labelled so, and scripts/phasenoise.tcl prints what it leaves out.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench (two runs of 100 ns, 157 CPU-seconds in all, signoff's own start-up included), against the 1.5 CPU-minutes that the plan allows; it was not measured again on the extracted core. The whole of make check used 185.3 CPU-minutes in the run named under Results, of which the spec group of signoff/fagilequad.toml took 1360 s and its two faults 68 s of wall time on 8 cores. On two cores, CI of commit 8e1fb0a took 6109 s and 201.2 CPU-minutes, before the floating metal of the drawn core was folded (doc/notes/ci-time-tuning-split.md); it was not run on two cores since.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench (two runs of 100 ns, 157 CPU-seconds in all, signoff's own start-up included), against the 1.5 CPU-minutes that the plan allows; it was not measured again on the extracted core. The whole of make check used 185.3 CPU-minutes in the run of e043423 named under Results, of which the spec group of signoff/fagilequad.toml took 1360 s and its two faults 68 s of wall time on 8 cores; the spec group of the run of eed649a took 3390 s. On two cores, CI of commit 8e1fb0a took 6109 s and 201.2 CPU-minutes, before the floating metal of the drawn core was folded (doc/notes/ci-time-tuning-split.md); it was not run on two cores since.
 
 ## Open items
 

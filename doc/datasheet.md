@@ -2,32 +2,34 @@
 
 fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores are joined at their common-source nodes through a centre-tapped tail transformer tuned to twice the oscillation frequency. The second harmonics of the cores lock in antiphase, so the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Two bands cover 2.13 to 2.62 GHz over vtune 0 to 1.2 V at the three sign-off corners (extracted core, the CI run named under Electrical characteristics). The quadrature error is untrimmed.
 
+The plots in doc/plots were drawn by `make plots` from the CI run of e043423 and the FMCW record named under FMCW chirp; they were not redrawn for the final core, whose figures are in the tables.
+
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V, -40 to 85 C |
-| iref | input | 100 uA reference current into the pin, applied with or after start |
+| iref | input | 100 uA reference current into the pin; may settle at any time before start, and its removal powers the core down |
 | vtune | input | 0 to 1.2 V from the loop filter; frequency falls as vtune rises |
 | band | input | 1 connects the band capacitors (low range), 0 opens them (high range) |
-| start | input | 1 runs the starter, 0 stops it and removes its current |
+| start | input | 1 runs the starter and, with iref present, turns the tail current on; 0 stops the starter and removes its current, and the tail stays on |
 | lo_ip, lo_in, lo_qp, lo_qn | output | Rail-to-rail LO at 0, 180, 90 and 270 degrees (Q lags I), each into 100 fF |
 
-The drawn core (qvco_core: both pairs, the varactors, band switches, fixed capacitors, tail capacitor, tail mirror and bias) measures 31609 um2 (figure qvco_core.area_um2 of the signoff/core.toml run in the same CI run). The two tank inductors (4.4 nH) and the tail transformer (1.5 nH) are lumped models with a Q of 10, outside the drawn core. The starter and the buffers are schematics.
+The drawn core (qvco_core: both pairs, the varactors, band switches, fixed capacitors, tail capacitor, tail mirror with its tail switch, the iref detector and start latch, and the bias) measures 36388 um2 (figure qvco_core.area_um2 of the signoff/core.toml run in the CI run of 0e56c53). The two tank inductors (3.9 nH), the tail transformer (1.5 nH) and the tail choke (4 nH, from the transformer's centre tap to the tail mirror) are lumped models with a Q of 10, outside the drawn core. The starter and the buffers are schematics.
 
 ![qvco_core layout](qvco_core_layout.png)
 
 ## Operation
 
-With vdd present and iref and start low, the cores are unbiased and the circuit rests. Start and iref are raised together, and start is held high for at least 60 ns after iref has settled. The starter then seeds the I-leads-Q mode, which persists after start falls because both quadrature modes are stable. band and vtune may change while the circuit oscillates, which is how the chirp is made.
+With vdd present, the capacitor biases settle at rest. iref may be applied at any time before start and left on: the core detects it, but its tail switch stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode; start is held high for at least 60 ns after that. When start falls the starter stops and draws no current, while the latch keeps the tail on. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. To power down, remove iref: the latch resets within 50 to 100 ns (the figure noted beside the detector in the schematic; no bench checks it) and the tail turns off; the next start needs iref and a new start pulse. band and vtune may change while the circuit oscillates, which is how the chirp is made.
 
-The start sequence has no tolerated skew of iref ahead of start. At tt the order holds with iref up to 4 ns ahead of start, but at ss_cold and at ss 1.08 V 85 C a lead of 1 ns already loses it in band 0 at vtune 0. iref must also rise quickly: a 200 ns iref ramp under a high start loses the order at ss_cold (268.1 degrees) and at ss 1.08 V 85 C (179.5 degrees) in band 0 at vtune 0. These figures come from `make start-sequence` on the extracted core at commit fa83a7f, recorded in the project's Start sequence record.
+With iref at its value from time 0, the order holds at every sign-off corner in both bands (rows startup_order_iref_settled_top and startup_order_iref_settled_bottom: 89.86 to 89.99 degrees in signoff sim of the startup bench at b3f0c05 at tt, ss_cold and ff_hot, extracted core, and met at the same corners in the CI run of eed649a, whose core is the final one). The project's Start sequence record holds `make start-sequence` on the first cut of the start gate (commit dd537ba, extracted core): a 200 ns iref ramp under a high start held the order at every corner and crossing, and so did iref 2 ns ahead of start, but iref settled 200 ns ahead lost it at ss_cold, ss 1.08 V 85 C and ss with bcs passives in band 0 at vtune 0. The tail switch's driver was then made weak, so that the tail follows start by some 10 ns; on the final core the failing case held the order at 89.19 to 90.05 degrees at all eight corners and crossings (signoff sim of the same bench, commit cebccac, extracted core), and so did the 200 ns ramp (89.18 to 90.01 degrees); band 1 was not run again, so the record is not yet of the final core (design note qvco_core: the start order depended on when iref arrived).
 
 ![start-up](plots/startup.png)
 
 ## Electrical characteristics
 
-Every figure in this section comes from the sign-off run of `.ci/run` on a clean clone of commit e043423, 2026-12-23, with an empty HOME on an 8-core machine (1499 s of wall time, 185.3 CPU-minutes). The core is simulated from its extracted layout with its floating metal folded into the capacitance around it, and the starter, buffers and pin inverters from their schematics; the mismatch row is held on the schematic core, and the starter rows on the starter alone. signoff labels every row 'on the schematic', so the view was read from each run folder's cells.spice. model_agreement compares the model with the extracted core.
+The tables of this section still come from the sign-off run of `.ci/run` on a clean clone of commit e043423, 2026-12-23, with an empty HOME on an 8-core machine (1499 s of wall time, 185.3 CPU-minutes), before the 3.9 nH tank, the tail choke, the 1:46 mirror, the start gate and the 0.70 vdd capacitor bias; they do not describe the final core. The CI run of the final core (0e56c53) had not finished when this was committed. The core is simulated from its extracted layout with its floating metal folded into the capacitance around it, and the starter, buffers and pin inverters from their schematics; the mismatch row is held on the schematic core, and the starter rows on the starter alone. signoff labels every row 'on the schematic', so the view was read from each run folder's cells.spice. model_agreement compares the model with the extracted core.
 
 The first table gives each row's limit, its worst value over the three corners (tt; ss_cold at ss, 1.08 V, -40 C with wcs passives; ff_hot at ff, 1.32 V, 85 C with bcs passives) and its margin. A negative margin is a miss.
 
@@ -88,7 +90,7 @@ The second table gives the least and greatest value at each corner over the row'
 
 Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. Power is the supply power with the buffers and loads, the starter off. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature, startup_order_slow_hot and tank_match, which are the project's own.
 
-The phase noise is an estimate, not a simulation: ngspice has no periodic noise analysis, so the figure of -119.7 dBc/Hz at 1 MHz from 2.45 GHz comes from .noise at rest and a Leeson fit that counts the varactor bias resistors' FM noise. It is a stretch row and gates nothing.
+The phase noise is an estimate, not a simulation: ngspice has no periodic noise analysis, so the figure of -112.52 dBc/Hz at 1 MHz (signoff sim at tt on dd537ba) (tt, band 1, vtune 0.6 V) comes from .noise at 1 MHz with flicker, frequency sensitivities measured by short transients, and the tank's loaded Q (design note Phase-noise estimate at 1 MHz). It is a stretch row and gates nothing.
 
 ## Tuning
 
@@ -96,7 +98,7 @@ The phase noise is an estimate, not a simulation: ngspice has no periodic noise 
 
 ![Kvco](plots/kvco.png)
 
-The tuning curves are the fourteen points of the tuning bench, each from its own operating point and read 7 ns after a 20 ns starter pulse (extracted core, the run named above). Kvco is the difference between adjacent points. chirp_linearity takes the largest over the smallest Kvco between 0.2 and 1.0 V in each band. Between vtune 0 and 0.2 V the curve flattens to 37 to 88 MHz/V (mean slope), so the range 0 to 0.2 V is not meant for chirps.
+The tuning curves are the fourteen points of the tuning bench, each from its own operating point with iref settled, read from 38 to 50 ns, 17 ns after a 20 ns starter pulse (extracted core, the run named above). Kvco is the difference between adjacent points. chirp_linearity takes the largest over the smallest Kvco between 0.2 and 1.0 V in each band. Between vtune 0 and 0.2 V the curve flattens (Kvco plot), so the range 0 to 0.2 V is not meant for chirps.
 
 ## Quadrature
 
@@ -106,7 +108,7 @@ The quadrature error is untrimmed. On the extracted core, in the run named above
 
 ## Model
 
-model/fagilequad.va, compiled by OpenVAF (`make model`), holds two resonators, each an inductance with its series loss, a capacitance that depends on vtune and band, and a nonlinear negative conductance, coupled through a second-harmonic term. The model bench fits every parameter at each corner from block simulations of the extracted core and its loads: the inductor's impedance, the tank's conductance against swing at vtune 0.6 V, the coupling from the conductance at quadrature against in phase, and the tank capacitance at each of the fourteen tuning points, driven at that point's own swing and frequency. The fit never uses the whole circuit's frequency. The model then runs at the fourteen points beside the transistors.
+model/fagilequad.va, compiled by OpenVAF (`make model`), holds two resonators, each an inductance with its series loss, a capacitance that depends on vtune and band, and a nonlinear negative conductance, coupled through a second-harmonic term. The model bench fits every parameter at each corner from block simulations of the extracted core and its loads: the inductor's impedance, the tank's conductance against swing at vtune 0.6 V, the coupling from the conductance at quadrature against in phase, fitted in each band at vtune 0, 0.6 and 1.2 V and interpolated quadratically in vtune between them, and the tank capacitance at each of the fourteen tuning points, driven at that point's own swing and frequency. The fit never uses the whole circuit's frequency. The model then runs at the fourteen points beside the transistors.
 
 | Corner | Worst frequency error (%) | f_min model / transistors (GHz) | f_max model / transistors (GHz) | Kvco ratio model / transistors | Fitted swing, band 0 / 1 (V) |
 |---|---|---|---|---|---|
@@ -114,11 +116,17 @@ model/fagilequad.va, compiled by OpenVAF (`make model`), holds two resonators, e
 | ss_cold | 0.318 | 2.1361 / 2.1328 | 2.6228 / 2.6236 | 1.539 / 1.414 | 1.013 / 0.942 |
 | ff_hot | 0.132 | 2.1769 / 2.1757 | 2.5540 / 2.5572 | 1.480 / 1.514 | 1.020 / 0.969 |
 
+The fitted second-harmonic coupling at each point (mS/V², the model bench's coupling figures, signoff sim of the model bench at tt on dd537ba, extracted core) is below. It is weakest at the top of the range (band 0, vtune 0), where the in-phase state held in the design before the tail choke. The model was not run from an in-phase seed, so whether it predicts that state's stability point by point has not been checked.
+
+| Corner | Band 0, vtune 0 | Band 0, 0.6 V | Band 0, 1.2 V | Band 1, vtune 0 | Band 1, 0.6 V | Band 1, 1.2 V |
+|---|---|---|---|---|---|---|
+| tt | 0.166 | 0.429 | 0.557 | 0.532 | 0.703 | 0.910 |
+
 The model's frequency is within 0.32% of the extracted transistors at every point and corner, inside the 1% of model_agreement. Its Kvco ratio differs from the transistors' by up to 0.15, because a ratio of differences magnifies point errors of a few tenths of a per cent; chirp_linearity is therefore judged on the transistors only.
 
 ## FMCW chirp
 
-`make fmcw` ran a 10 us chirp on the model, vtune from 0.2 to 1.0 V, in each band at each corner, with the model cards fitted in the sign-off run named above; the record is FMCW chirp on the model, generated with scripts/fmcw.tcl at commit d01faa0, which changed only how the chirps name their waveform files. These figures come from the model. The residual is the frequency's distance from the least-squares straight line over the ramp; it is the curvature of the tuning curve, which a radar's chirp linearisation must take out.
+`make fmcw` last ran a 10 us chirp on the model, vtune from 0.2 to 1.0 V, in each band at each corner, with the model cards fitted in the CI run of e043423, before the 3.9 nH tank, the tail choke and the start gate; the record is FMCW chirp on the model, generated with scripts/fmcw.tcl at commit d01faa0. It was not run again on the model fitted in the run named above, so the table below describes the earlier design. These figures come from the model. The residual is the frequency's distance from the least-squares straight line over the ramp; it is the curvature of the tuning curve, which a radar's chirp linearisation must take out.
 
 | Corner | Band | Span (MHz) | Slope (MHz/us) | Worst residual (MHz) | RMS residual (MHz) | Worst, share of span (%) |
 |---|---|---|---|---|---|---|
@@ -133,11 +141,10 @@ The model's frequency is within 0.32% of the extracted transistors at every poin
 
 ## Crossings
 
-`make crossings` ran each block's shortest benches once at ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives and ss at 1.32 V and -40 C, on the extracted core at commit 8e1fb0a, recorded in the project's Crossings record. The start order held between 88.5 and 96.3 degrees in every start, and the quadrature error at the ends of the range stayed within 1.52 degrees. Two rows were missed there: coverage_high read 2.4954 GHz at ff 1.32 V 85 C with wcs passives, against 2.52 GHz, and fixed_cap_oxide read 1.3335 V at ss 1.32 V -40 C, against 1.32 V (design note Crossings: band top at ff_wcs and fixed capacitor oxide at ss_high_cold).
+`make crossings` last ran on commit 8e1fb0a, with the 4.4 nH tank, no tail choke, the 1:50 mirror and no start gate, recorded in the project's Crossings record. The start order held between 88.5 and 96.3 degrees in every start there, and the quadrature error at the ends of the range stayed within 1.52 degrees; coverage_high read 2.4954 GHz at ff 1.32 V 85 C with wcs passives, against 2.52 GHz, and fixed_cap_oxide 1.3335 V at ss 1.32 V -40 C, against 1.32 V. The core has changed since in tank, tail and bias, and the crossings, now with the in-phase seed bench among them, have not been run on it; they stand in signoff/pending.
 
 ## Misses
 
 - pair_oxide: the cross-coupled pairs see 1.80 V from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V. Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing; gate to source reads at most 1.09 V and gate to drain 1.04 V. Three attempts are recorded in the design note qvco_core: pair gates above vdd.
-- coverage_high at ff 1.32 V 85 C with wcs passives (2.4954 GHz) and fixed_cap_oxide at ss 1.32 V -40 C with wcs passives (1.3335 V), both crossings outside the sign-off corners.
-- The start order is lost with iref ahead of start at ss, or with a 200 ns iref ramp, as given under Operation.
-- signoff labels the rows of the whole circuit 'on the schematic' although the core is extracted; the view above was read from the run folders.
+- At the crossings, on commit 8e1fb0a: coverage_high at ff 1.32 V 85 C with wcs passives (2.4954 GHz) and fixed_cap_oxide at ss 1.32 V -40 C with wcs passives (1.3335 V). The tank and the capacitor bias have changed since for both, and the crossings were not run again.
+- The start sequence, the crossings and the extraction views were not run again on the final core, as given under Operation, Crossings and Model.

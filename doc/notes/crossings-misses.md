@@ -1,5 +1,7 @@
 # Crossings: band top at ff_wcs and fixed capacitor oxide at ss_high_cold
 
+Since this run, the tank is 3.9 nH, the fixed capacitors' gate divider 0.70 vdd, and the tail has a choke and a start gate; `make crossings` has not been run on that core, so both cases stay in signoff/pending as not run.
+
 The first run of `make crossings` on the drawn core (doc/crossings.md, extracted core, starter and buffers from their schematics) met every row at every crossing but two, besides pair_oxide, which is missed at the three sign-off corners too.
 
 ## Band top at ff with wcs passives

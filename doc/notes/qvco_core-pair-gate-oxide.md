@@ -1,15 +1,5 @@
 # qvco_core: pair gates above vdd
 
-The oxide bench now probes the cross-coupled pairs. Each pair device has its gate on the other tank node, its drain on its own and its source on si or sq, and its bulk on vss. Gate to drain is the tank's differential swing and reads at most 1.03 V, and gate to source at most 1.09 V, at tt, ss_cold and ff_hot in both bands at vtune 0 and 1.2 V (signoff sim of the oxide bench on the schematic). Gate to bulk is the tank node itself, centred on vdd because the inductor centre taps return to the supply, and reads 1.61 to 1.67 V at tt and up to 1.79 V at ff_hot (band 0, vtune 0), against the 1.32 V row.
+Each pair device has its gate on the other tank node, its drain on its own, its source on si or sq and its bulk on vss. Gate to drain is the tank's differential swing and gate to source stays near it, both within the 1.65 V VGS rating of the kit's SG13G2 Process Specification (section 2.1, at 125 C). Gate to bulk is the tank node itself, centred on vdd because the inductor centre taps return to the supply, so its peak is vdd plus the single-ended swing. At ff_hot (vdd 1.32 V) that exceeds the row's 1.32 V at any swing. When the gate is at its peak the device is strongly on and its channel sits between source and drain, so the oxide itself sees about the gate-to-source voltage. The row holds the terminal voltage nonetheless, and it stays as it is.
 
-With the gates DC-coupled to the tank nodes, the gate-to-bulk peak is vdd plus the single-ended swing, so at ff_hot (vdd 1.32 V) it exceeds 1.32 V at any swing. When the gate is at its peak the device is strongly on and its channel sits between source and drain, so the oxide itself sees about the gate-to-source voltage. The row holds the terminal voltage nonetheless.
-
-A fix needs the pair gates off the tank's common mode, for example coupled through capacitors and biased below vdd. The drain then swings against a lower gate, so gate to drain grows by the difference, and the source nodes fall with the gate bias, which takes headroom from the tail mirror at ss_cold.
-
-## Attempts
-
-1. The circuit as built (sign-off benches at tt, ss_cold and ff_hot, schematic): 1.79 V, listed in signoff/pending.
-2. Half the reference current (50 uA, so 2.5 mA into the tail), oxide bench at ff_hot, band 0, vtune 0, schematic: gate to bulk 1.61 V, gate to drain 0.63 V. The swing falls, but vdd alone is at the limit.
-3. AC-coupled pair gates, tried on a copy of the core netlist: each gate coupled from the other tank node through a 20 um cap_cmim (about 0.6 pF) and biased through 27 kohm rhigh from 0.8 vdd, the pairs widened to 90 um for the lost loop gain. At vtune 0, band 0: tt read 1.33 V gate to bulk and 1.18 V gate to drain, ff_hot 1.45 V and 1.24 V, and at ss_cold the tanks reached only 0.27 V differential peak, because the sources sit a Vgs below the lower gate bias and the tail mirror runs out of headroom. The gate bias would have to stay within about 0.95 to 1.05 V at every corner, and no vdd-derived or threshold-derived level does both.
-
-The row stays listed as missed with its best figure, 1.79 V at ff_hot for the circuit as built.
+Three attempts were made, each recorded in its own note: the circuit as built (qvco_core pair oxide, attempt 1), half the tail current (attempt 2) and AC-coupled pair gates (attempt 3). None reaches 1.32 V gate to bulk at every corner, so the row is listed as missed with its best figure, and out_of_reach is requested for it.

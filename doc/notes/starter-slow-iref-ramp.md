@@ -4,4 +4,6 @@
 
 Cause, as far as these runs show: the swept ring passes the tank frequency within the first few nanoseconds after start (note starter-ring-sweep). When the cores gain enough current to grow only later, as under a slow ramp, or are already growing before start, as under an early iref, the ring has settled away from the tank and its kicks no longer set the mode. The runs do not separate the two effects further.
 
-Fix in this cut: none in the circuit. The README's operation section states the condition that the runs support: iref rises together with start, or after it, and reaches its value quickly. The slow ramp stands in signoff/pending. A starter whose sweep is tied to the core's current (a ring stage delay set from iref) would address it and has not been tried.
+Fix at the time: none in the circuit; the README's operation section required iref to rise together with start, or after it, and quickly, and the slow ramp stood in signoff/pending.
+
+Later fix: the core now gates its own tail current, so the order no longer depends on when iref arrives (note qvco_core-start-gate). `make start-sequence` was run again on that core at every corner and crossing; its record is doc/start-sequence.md.
