@@ -303,9 +303,11 @@ the findings and their repairs; each row names the run behind its figures.
        decided it). The model's coupling is fitted at vtune 0, 0.6 and
        1.2 V in each band.
      - Rows ``mode_unique_top`` and ``mode_unique_bottom`` (bench
-       ``inphase``) at every CI corner: 0.093 and 0.010 degrees at tt (signoff sim of dd537ba); met at tt, ss_cold and ff_hot in the CI run of eed649a, whose core is the final one (its spec line: 25 of 27 items passed, the misses tuning_held_point and pair_oxide). Not yet run at the
-       crossings: ``make crossings`` now includes the bench but was not run
-       on the final core (signoff/pending).
+       ``inphase``) at every CI corner. In the CI run of 6908dab the lag
+       ended 0.103, 0.124 and 0.243 degrees from quadrature at the top of
+       the range (tt, ss_cold, ff_hot) and 0.008, 0.532 and 0.036 degrees
+       at the bottom. ``make crossings`` at 61fc7cc (doc/crossings.md)
+       ran the bench at every crossing: at most 0.257 degrees.
    * - 28
      - The start order held only when iref rose within a nanosecond of
        start: 1 ns of lead lost it at ss_cold and ss 1.08 V 85 C, and so
@@ -318,15 +320,12 @@ the findings and their repairs; each row names the run behind its figures.
        (note qvco_core-start-gate, which records the fast driver that lost
        the order at ss with iref settled 200 ns ahead).
      - Rows ``startup_order_iref_settled_top`` and
-       ``startup_order_iref_settled_bottom`` at every CI corner: 89.857 to 89.913 and 89.881 to 89.991 degrees at tt, ss_cold and ff_hot (signoff sim of the startup bench at b3f0c05), and met at the same corners in the CI run of eed649a.
-       doc/start-sequence.md (``make start-sequence``, every corner and
-       crossing) holds the run of the first cut, which lost the order at
-       three ss corners with iref 200 ns ahead; on the final core that
-       case held 89.19 to 90.05 degrees at all eight corners and crossings
-       (signoff sim at cebccac), and so did the 200 ns ramp (89.18 to
-       90.01 degrees), but band 1 was not run again, so the record is not
-       yet of the final core
-       (signoff/pending).
+       ``startup_order_iref_settled_bottom`` at every CI corner: 89.86 to
+       89.99 degrees in the CI run of 6908dab. doc/start-sequence.md
+       (``make start-sequence`` at 61fc7cc, every corner and crossing,
+       band 0 at vtune 0 and band 1 at vtune 1.2 V): 89.8 to 90.4 degrees
+       with iref settled 200 ns ahead of start, 89.8 to 91.1 degrees with
+       iref ramping over 200 ns under a high start.
    * - 29
      - The band top rested on the view that reads highest: Magic's merged
        netlist with pre_layout = 0 read 5 to 6% above the same netlist with
@@ -340,18 +339,20 @@ the findings and their repairs; each row names the run behind its figures.
        (signoff sim of the tuning bench at dd537ba), about the 5 to 6%
        spread that the views showed.
      - Rows ``coverage_low`` and ``coverage_high`` at every CI corner:
-       at tt, 2.267 and 2.758 GHz (signoff sim of the tuning bench at dd537ba, 40 ns points). doc/views.md still holds the run of a359a86 (4.4 nH
-       tank); the rerun on the final core stopped when the schematic
-       changed under it and was not repeated (signoff/pending).
+       2.269 and 2.760 GHz at tt in the CI run of 6908dab. doc/views.md
+       (``make views`` at 61fc7cc): coverage met in every view at tt and
+       ff_hot, the least margin 1.22% (pre_layout = 1, ff_hot, band top),
+       3.78% in the signed-off merged view. ``make crossings`` at 61fc7cc:
+       1.7% of margin at the low end (2.341 GHz, ss with bcs passives).
    * - 30
      - CI ended after 6 s on a machine without gnuplot: the plot test
        needs it and .ci/run did not install it.
      - medium
      - .ci/run installs gnuplot-nox with tcl, make and patch.
-     - ``.ci/run`` on a clean clone of eed649a on a machine without
-       gnuplot: make test passed (208 passed, 0 failed) with gnuplot-nox
-       installed by .ci/run. The run of 0e56c53, after gnuplot-nox was
-       removed again, had not finished at this commit.
+     - ``.ci/run`` on a clean clone of 6908dab with an empty HOME, on a
+       machine from which gnuplot-nox had been removed: exit 0 after
+       1299 s, 208 tests passed and 0 failed, gnuplot-nox installed by
+       .ci/run.
    * - 31
      - The phase-noise estimate was optimistic by construction: .noise at
        rest, varactor noise to ground, no flicker, shared bias noise
@@ -361,22 +362,25 @@ the findings and their repairs; each row names the run behind its figures.
        with flicker and the tail on, shared sources summed coherently, the
        loaded Q from an .ac run; the estimate prints what it leaves out
        (note phase-noise-estimate).
-     - Stretch row ``phase_noise``: -112.52 dBc/Hz at tt (signoff sim at dd537ba). Known-answer tests in
-       tests/phasenoise.test.
+     - Stretch row ``phase_noise``: -112.52 dBc/Hz at tt in the CI run of
+       6908dab. Known-answer tests in tests/phasenoise.test.
    * - 32
      - fixed_cap_oxide read 1.3335 V at ss 1.32 V -40 C with wcs passives.
      - medium
      - The fixed capacitors' gate divider at 0.70 vdd instead of 0.74 vdd.
-     - Row ``fixed_cap_oxide`` at every CI corner (at most 1.206 V at ff_hot, band 0, vtune 0, signoff sim of the startup bench at b3f0c05). Not run
-       again at the crossing that missed (signoff/pending).
+     - Row ``fixed_cap_oxide`` at every CI corner: at most 1.206 V in the
+       CI run of 6908dab. ``make crossings`` at 61fc7cc, which includes the
+       crossing that missed: at most 1.257 V.
    * - 33
      - pair_oxide holds gate to bulk, which for an NMOS pair with its centre
        taps at vdd is vdd plus the swing whatever the sizing.
      - medium
      - Three attempts, each in its own note
        (qvco_core-pair-oxide-attempt-1 to -3); the row and its limit stay.
-     - Row ``pair_oxide``, missed (1.754 V at ff_hot, band 0, vtune 0, same run) and listed in
-       signoff/pending with its best figure.
+     - Row ``pair_oxide``, missed: 1.754 V at ff_hot, band 0, vtune 0 in
+       the CI run of 6908dab, and 1.786 V at ss 1.32 V -40 C in ``make
+       crossings`` at 61fc7cc; listed in signoff/pending with its best
+       figure.
    * - 34
      - signoff/pending listed the 'on the schematic' wording of the
        whole-circuit rows as a fault of the tool, but each such bench does
@@ -387,3 +391,16 @@ the findings and their repairs; each row names the run behind its figures.
        section says which view of the core each bench ran, read from each
        run folder's cells.spice.
      - README, Results.
+   * - 35
+     - Found while repairing rows 27 to 33: the spec group of
+       signoff/fagilequad.toml took 3390 s in the CI run of eed649a, and
+       its benches ran gear integration at a 5 ps step, which read a
+       tuning point 0.13% below the finest step, as large as the 0.1%
+       limit of tuning_held_point.
+     - low
+     - Trapezoidal integration with reltol 1e-4 in both signoff files
+       (note time-step-check, a one-point table of method, reltol and
+       step): 0.04% below the finest step and 23% less time.
+     - CI run of 6908dab: spec group 1175 s, 1299 s of wall time and
+       159.4 CPU-minutes on 8 cores, against 1357 s and 164.5
+       CPU-minutes for a359a86.

@@ -23,40 +23,44 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 The datasheet (doc/datasheet.md) is the reference manual of the IP: ports, operation and start sequence, the electrical table with limits and margins, the model, the FMCW chirp, the crossings and the misses, with its plots in doc/plots (`make plots`).
 
-The table below still comes from the sign-off run of `.ci/run` on a clean clone of commit e043423 (2026-12-23, empty HOME, 8 cores, 1499 s of wall time, 185.3 CPU-minutes), before the changes of this issue (3.9 nH tank, tail choke, 1:46 mirror, start gate, 0.70 vdd capacitor bias), so it does not describe the final core. `.ci/run` on a clean clone of 0e56c53, with an empty HOME on an 8-core machine from which gnuplot-nox had been removed first, had printed 208 passed, 0 failed for make test and SIGNOFF PASS for signoff/core.toml (area 36388 um2), and was still running the spec group of signoff/fagilequad.toml when this was committed; its figures are not here. The run before it, on eed649a, whose core is the final one, met every row at tt, ss_cold and ff_hot but two, as its spec line printed (25 of 27 items passed; the stretch row phase_noise gates nothing): pair_oxide, which stands in signoff/pending, and tuning_held_point (0.347% at ss_cold, 0.329% at tt), missed because the tuning and held points were read before the later tail turn-on had settled, and its spec group took 3390 s; 0e56c53 reads those points 10 ns later (signoff sim of held at tt and ss_cold: 0.045 and 0.067%). The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
+The table below comes from the sign-off run of `.ci/run` on a clean clone of commit 6908dab (2026-12-24, empty HOME, 8 cores, gnuplot-nox removed from the machine first and installed again by .ci/run). It printed 208 passed, 0 failed for make test, SIGNOFF PASS for signoff/core.toml (area 36388 um2, core_quadrature at most 0.036 degrees, DRC, LVS and extraction passed, faults 1 of 1) and SIGNOFF OPEN for signoff/fagilequad.toml (spec 26 of 27 items passed, open only pair_oxide, which stands in signoff/pending; faults 2 of 2), in 1299 s of wall time and 159.4 CPU-minutes for make check. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
 
 The From column gives the view that each bench ran on. signoff words a row 'on the schematic' whenever any cell of its bench is simulated from its schematic, and its spec-group note names those cells (sg13g2_inv_1, starter, lo_buffer). Every whole-circuit bench simulates the starter, the buffers and the pin inverters from their SPICE netlists, so the label is true and is no fault of the tool. The view of the core was read from each run folder's cells.spice: the runs of lo, startup, tuning, held, band_toggle, inphase, noise, model and tank_match hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. model_agreement compares the model with the extracted core.
 
 | Row | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| lo_swing_typical | % | 107.2 | not run | not run | extracted core |
-| lo_swing | % | 107.2 | 109.5 | 105.3 | extracted core |
-| startup_time | ns | 6.274 to 8.739 | 6.455 to 7.812 | 6.601 to 8.646 | extracted core |
-| startup_order | deg | 89.65 to 89.98 | 89.78 to 89.99 | 89.61 to 89.97 | extracted core |
-| quadrature | deg | 0.004346 to 0.009741 | 0.03061 to 0.04394 | 0.02816 to 0.03032 | extracted core |
-| quadrature_mismatch | deg | 0.4322 to 2.6 | not run | not run | schematic core |
-| power | mW | 10.66 to 10.86 | not run | not run | extracted core |
-| coverage_low | GHz | 2.152 | 2.133 | 2.176 | extracted core |
-| coverage_high | GHz | 2.587 | 2.624 | 2.557 | extracted core |
-| band_overlap | MHz | 198.5 | 217.8 | 174.9 | extracted core |
-| chirp_linearity |  | 1.51 | 1.414 | 1.514 | extracted core |
-| model_agreement | % | 0.2098 | 0.3183 | 0.1319 | model against extracted core |
-| phase_noise | dBc/Hz | -119.7 | not run | not run | extracted core |
-| tuning_held_point | % | 0.04839 | 0.05886 | 0.01934 | extracted core |
+| lo_swing_typical | % | 107.1 | not run | not run | extracted core |
+| lo_swing | % | 107.1 | 109.3 to 109.5 | 105.3 to 105.4 | extracted core |
+| startup_time | ns | 22.13 to 27.96 | 23.3 to 26.71 | 24.5 to 31.43 | extracted core |
+| startup_order | deg | 89.89 to 89.99 | 89.75 to 89.95 | 89.85 to 89.97 | extracted core |
+| quadrature | deg | 0.001733 to 0.006428 | 0.005591 to 0.03395 | 0.0263 to 0.03458 | extracted core |
+| quadrature_mismatch | deg | 0.3271 to 3.425 | not run | not run | schematic core |
+| power | mW | 10.35 to 10.59 | not run | not run | extracted core |
+| coverage_low | GHz | 2.269 | 2.247 | 2.296 | extracted core |
+| coverage_high | GHz | 2.76 | 2.799 | 2.727 | extracted core |
+| band_overlap | MHz | 200.9 | 217.7 | 177.8 | extracted core |
+| chirp_linearity |  | 1.394 | 1.372 | 1.496 | extracted core |
+| model_agreement | % | 0.2044 | 0.2615 | 0.1762 | model against extracted core |
+| phase_noise | dBc/Hz | -112.5 | not run | not run | extracted core |
+| tuning_held_point | % | 0.04509 | 0.0656 | 0.01067 | extracted core |
 | starter_ring | GHz | 3.7 | 2.432 | 4.981 | starter alone, schematic |
 | starter_order |  | 1 | 1 | 1 | starter alone, schematic |
-| fixed_cap_oxide | V | 1.177 to 1.213 | 1.087 to 1.133 | 1.248 to 1.284 | extracted core |
-| varactor_oxide | V | 0.9761 to 1.067 | 0.9166 to 1.07 | 1.029 to 1.061 | extracted core |
-| pair_oxide | V | 1.622 to 1.676 | 1.484 to 1.549 | 1.745 to 1.8 | extracted core |
-| quadrature_extremes | deg | 0.01661 to 0.3475 | 0.009283 to 0.2197 | 0.03108 to 0.3947 | extracted core |
-| band_toggle_order | deg | 89.99 | 89.95 to 89.97 | 89.97 | extracted core |
-| band_toggle_quadrature | deg | 0.006082 to 0.0099 | 0.02813 to 0.0469 | 0.02767 to 0.02838 | extracted core |
-| startup_order_slow_hot | deg | not run | 88.48 to 89.98 | not run | extracted core |
-| tank_match | % | 0.001507 to 0.002829 | 0.001942 to 0.002327 | 0.002141 to 0.002373 | extracted core |
+| fixed_cap_oxide | V | 1.101 to 1.137 | 1.014 to 1.063 | 1.171 to 1.206 | extracted core |
+| varactor_oxide | V | 0.9384 to 1.051 | 0.8783 to 1.053 | 0.992 to 1.047 | extracted core |
+| pair_oxide | V | 1.577 to 1.631 | 1.44 to 1.508 | 1.7 to 1.754 | extracted core |
+| quadrature_extremes | deg | 0.005973 to 0.1069 | 0.04563 to 0.2463 | 0.03329 to 0.1473 | extracted core |
+| band_toggle_order | deg | 89.99 to 90 | 89.97 to 89.99 | 89.96 to 89.98 | extracted core |
+| band_toggle_quadrature | deg | 0.003965 to 0.005209 | 0.005069 to 0.03279 | 0.02182 to 0.03614 | extracted core |
+| startup_order_slow_hot | deg | not run | 89.9 to 90 | not run | extracted core |
+| startup_order_iref_settled_top | deg | 89.9 | 89.87 | 89.86 | extracted core |
+| startup_order_iref_settled_bottom | deg | 89.99 | 89.91 | 89.96 | extracted core |
+| mode_unique_top | deg | 0.103 | 0.1238 | 0.2432 | extracted core |
+| mode_unique_bottom | deg | 0.007899 | 0.5318 | 0.03585 | extracted core |
+| tank_match | % | 0.002138 to 0.002175 | 0.002061 to 0.002092 | 0.0008934 to 0.002303 | extracted core |
 
-Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature, startup_order_slow_hot, startup_order_iref_settled_top, startup_order_iref_settled_bottom, mode_unique_top, mode_unique_bottom and tank_match, which are the project's own. pair_oxide is missed at every corner (gate to bulk, vdd plus the swing) and stands in signoff/pending with three recorded attempts. model_agreement is met at every corner in that run, at most 0.32% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum; signoff sim of the noise bench at tt on dd537ba read -112.52 dBc/Hz against the specification's -112 dBc/Hz, and the CI run of eed649a read -110.80 dBc/Hz, before the noise bench settled iref ahead of start; the cause of the difference was not looked into. The planted faults starter_reversed and qp_kick_cap_wide were caught in the run of e043423, by starter_order and by tank_match (0.14 to 0.41% against 0.1%), and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml (the core alone, extracted: core_quadrature met, DRC, LVS and extraction passed).
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature, startup_order_slow_hot, startup_order_iref_settled_top, startup_order_iref_settled_bottom, mode_unique_top, mode_unique_bottom and tank_match, which are the project's own. pair_oxide is missed at every corner (gate to bulk, vdd plus the swing) and stands in signoff/pending with three recorded attempts. model_agreement is met at every corner, at most 0.26% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum: -112.52 dBc/Hz against the specification's -112 dBc/Hz. The planted faults were caught in the same run: starter_reversed by starter_order, qp_kick_cap_wide by tank_match (0.13 to 0.40% against 0.1%), and qp_spine_low_metal by core_quadrature (175.5 to 178.1 degrees against 1 degree) in the run of signoff/core.toml.
 
-The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 8e1fb0a, before the 3.9 nH tank, the tail choke, the 1:46 mirror, the 0.70 vdd capacitor bias and the start gate. `make crossings` was not run on the final core: its run on dd537ba was stopped to leave the machine to CI, and the crossings stand in signoff/pending. The extraction views (`make views`, doc/views.md) were last recorded on a359a86, with the 4.4 nH tank; doc/notes/extraction-views.md says which view the project believes and why.
+The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 61fc7cc, the final core: every row was met there but pair_oxide, with coverage_low at 2.341 GHz at ss with bcs passives (1.7% inside 2.38 GHz), coverage_high at 2.661 GHz at ff with wcs passives and fixed_cap_oxide at most 1.257 V. The extraction views (`make views`, doc/views.md, commit 61fc7cc) meet coverage in every view at tt and ff_hot, the least margin 1.22% at the band top at ff_hot in the merged view with pre_layout = 1; doc/notes/extraction-views.md says which view the project believes and why.
 
 ## Setting up and running
 
@@ -116,7 +120,7 @@ make sim            # the lo bench at tt, the main job while designing
 
 The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv devices and the kit's resistors and capacitors are used inside the IP. The inductors have no kit model and stay lumped outside the core.
 
-The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror, the bias and the start gate (tail switch on the left of the centre, detector and latch on the right) on that axis; each pair is interdigitated in common centroid with dummies, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 36388 um2 (signoff run of signoff/core.toml in the CI run of 0e56c53, the figure qvco_core.area_um2), 4779 um2 more than before the start gate, whose rows widened the centre from 40 to 76 um. doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md.
+The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror, the bias and the start gate (tail switch on the left of the centre, detector and latch on the right) on that axis; each pair is interdigitated in common centroid with dummies, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 36388 um2 (signoff run of signoff/core.toml in the CI run of 6908dab, the figure qvco_core.area_um2), 4779 um2 more than before the start gate, whose rows widened the centre from 40 to 76 um. doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md.
 
 ![qvco_core layout](doc/qvco_core_layout.png)
 
@@ -124,7 +128,7 @@ The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone th
 
 With vdd present, the capacitor biases (fixed MOS capacitor gates, the vgb level, band plate bias) are fed from vdd and settle at rest. iref may be applied at any time before start and left on: the core's detector sees it, but the tail switch at the foot of the tail mirror stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode; start is held high for at least 60 ns after that. When start falls the starter stops and draws no current, while the latch keeps the tail on. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. To power down, remove iref: the detector drops within 50 to 100 ns (the figure noted beside its devices in the schematic; no bench checks it), the latch resets and the tail turns off; the next start needs iref again and then a new start pulse. The latch is sized to come up reset when vdd rises with start low, and the operating point of the start-up benches lands there; the in-phase and noise benches hold it set.
 
-The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md) was last run on commit dd537ba, the first cut of the start gate, whose tail switch turned on in 0.3 ns: with iref ramping over 200 ns under a high start and with iref 2 ns ahead, the order held at every corner and crossing, but with iref settled 200 ns ahead it was lost at ss_cold, ss 1.08 V 85 C and ss with bcs passives in band 0 at vtune 0. The tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md); on the final core the failing case (iref settled 200 ns ahead, band 0, vtune 0) held the order at 89.19 to 90.05 degrees at all eight corners and crossings (signoff sim of the same bench, commit cebccac), and so did the 200 ns ramp (89.18 to 90.01 degrees); band 1 was not run again, so the record stays in signoff/pending. The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 20 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees.
+The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md, commit 61fc7cc, extracted core) held the order at every corner and crossing in both bands, band 0 at vtune 0 and band 1 at vtune 1.2 V: 89.8 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 91.1 degrees with iref ramping over 200 ns under a high start. The first cut of the start gate (dd537ba), whose tail switch turned on in 0.3 ns, had lost the order with iref 200 ns ahead at three ss corners; the tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md). The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 20 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees.
 
 The varactor wells follow vtune. Section A of each node (522/0.3 um) has its gate through 2 kohm rppd on vga, the source of an nMOS follower whose gate is vtune and whose load is 650 ohm of rppd: by the schematic's operating point vga stays near 0 V below vtune 0.3 V and rises to about 0.45 V at vtune 1.2 V at tt, so that section A's gate-to-well voltage stays within the oxide rating at the top of the range. Section B (183/0.3 um) has its gate through 3 kohm rppd on vgb, half of vdd from a divider of two 1.5 kohm rppd with 28 um MIM decoupling. Each section is coupled to the tank through two 26 um MIM units. The gate time constants, worked out from the sizes, are about 8 ns and are stated beside the devices. band and vtune may change while oscillating, which is how the chirp is made; the band_toggle bench changes band while running at every corner.
 
@@ -147,7 +151,7 @@ Benches are plain ngspice decks in benches/ around the top level. Supply, pins a
 | starter_alone | ring_ghz, order_ok | starter into stand-in tanks (4 nH, 2.1 pF per node, the tank of the first cut) |
 | buffer_alone | swing_pct, duty_pct, delay_ps, idd_ma | one buffer from a 2.45 GHz sine through 300 ohm into 100 fF; no row reads it (`make buffer-corners`) |
 | core_alone | quad_error_deg | the extracted core with its lumped inductors and no starter or buffers, in signoff/core.toml, row core_quadrature at 1 degree, the layout's share of the quadrature budget |
-| start_sequence | lead_deg, t_swing_ns | outside CI: iref settled 200 ns ahead of start (and 2 ns in the run of dd537ba), and a 200 ns iref ramp under a high start, at every corner and crossing (`make start-sequence`) |
+| start_sequence | lead_deg, t_swing_ns | outside CI: iref settled 200 ns ahead of start, and a 200 ns iref ramp under a high start, at every corner and crossing, band 0 at vtune 0 and band 1 at vtune 1.2 V (`make start-sequence`) |
 
 The planted faults are tests/faults/starter_reversed.patch (the Q kick buffers of the starter take the other ring output, caught by starter_order) tests/faults/qp_spine_low_metal.patch (the qp tank spine of the layout drawn on a lower metal than its mirror image, which passes DRC and LVS and is caught by core_quadrature) and tests/faults/qp_kick_cap_wide.patch (the starter's kick capacitor on qp drawn at twice the side of its siblings, which detunes the Q tank that the model is fitted from, caught by tank_match).
 
@@ -155,7 +159,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate: the noise at the nodes that move the frequency (the tail current, vga, vgb, vtune), taken from .noise at 1 MHz with flicker, times the frequency sensitivities measured by transients, plus the tank's own noise from its loaded Q (doc/notes/phase-noise-estimate.md). It is labelled so, and scripts/phasenoise.tcl prints what it leaves out.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench (two runs of 100 ns, 157 CPU-seconds in all, signoff's own start-up included), against the 1.5 CPU-minutes that the plan allows; it was not measured again on the extracted core. The whole of make check used 185.3 CPU-minutes in the run of e043423 named under Results, of which the spec group of signoff/fagilequad.toml took 1360 s and its two faults 68 s of wall time on 8 cores; the spec group of the run of eed649a took 3390 s. On two cores, CI of commit 8e1fb0a took 6109 s and 201.2 CPU-minutes, before the floating metal of the drawn core was folded (doc/notes/ci-time-tuning-split.md); it was not run on two cores since.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 159.4 CPU-minutes and 1299 s of wall time on 8 cores in the run of 6908dab named under Results, of which the spec group of signoff/fagilequad.toml took 1175 s and its two faults 54 s; the spec group of the run of eed649a, with gear, had taken 3390 s. On two cores, CI of commit 8e1fb0a took 6109 s and 201.2 CPU-minutes (doc/notes/ci-time-tuning-split.md); it was not run on two cores since, and 159.4 CPU-minutes on two cores would take some 80 minutes of simulation.
 
 ## Open items
 

@@ -1,8 +1,8 @@
 # Crossings: band top at ff_wcs and fixed capacitor oxide at ss_high_cold
 
-Since this run, the tank is 3.9 nH, the fixed capacitors' gate divider 0.70 vdd, and the tail has a choke and a start gate; `make crossings` has not been run on that core, so both cases stay in signoff/pending as not run.
+Outcome: the tank is now 3.9 nH with 13.38 um band plates, the fixed capacitors' gate divider 0.70 vdd, and the tail has a choke and a start gate. `make crossings` on that core (doc/crossings.md, commit 61fc7cc, extracted core) met both rows at every crossing: coverage_high reads 2.661 GHz at ff_wcs against 2.52 GHz (5.6% of margin), and fixed_cap_oxide 1.257 V at ss_high_cold against 1.32 V. The least margin of coverage_low at the crossings is 1.7% (2.341 GHz at ss_bcs against 2.38 GHz). Both cases are off signoff/pending. The record of the first run follows.
 
-The first run of `make crossings` on the drawn core (doc/crossings.md, extracted core, starter and buffers from their schematics) met every row at every crossing but two, besides pair_oxide, which is missed at the three sign-off corners too.
+The first run of `make crossings` on the drawn core (commit 8e1fb0a, extracted core, starter and buffers from their schematics; doc/crossings.md now holds the run of 61fc7cc) met every row at every crossing but two, besides pair_oxide, which is missed at the three sign-off corners too.
 
 ## Band top at ff with wcs passives
 

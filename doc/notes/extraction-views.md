@@ -19,16 +19,16 @@ pre_layout = 1 adds 65 to 334 fF to each varactor section and 84 fF to each fixe
 
 ## The four views
 
-`make views` ran the core alone at the four band ends at tt and ff_hot on each view, at a359a86 with the working tree's uncommitted changes, none of them in the core, its inductors or its tail network at the time. Its record, Frequency across extraction views, holds every point. At tt, band 0, vtune 0 V:
+`make views` ran the core alone at the four band ends at tt and ff_hot on each view, at commit 61fc7cc (3.9 nH tank, 13.38 um band plates, tail choke and start gate, the final core). Its record, Frequency across extraction views, holds every point. At tt, band 0, vtune 0 V:
 
 | View | What differs from the merged view | Frequency |
 |---|---|---|
-| Merged (signs off) | | 2.5821 GHz |
-| Schematic | no wiring, pre_layout = 1, the schematic's own finger counts | 2.5563 GHz |
-| Magic per finger | the fringe of ng single fingers | 2.4659 GHz |
-| Merged with pre_layout = 1 | overlap and charge length restored | 2.4312 GHz |
+| Merged (signs off) | | 2.7410 GHz |
+| Schematic | no wiring, pre_layout = 1, the schematic's own finger counts | 2.7126 GHz |
+| Magic per finger | the fringe of ng single fingers | 2.6125 GHz |
+| Merged with pre_layout = 1 | overlap and charge length restored | 2.5753 GHz |
 
-The views spread by 4.9 to 6.2% over the eight points. The merged netlist reads highest everywhere, and the merged netlist with pre_layout = 1 lowest.
+The views spread by 4.8 to 6.4% over the eight points. The merged netlist reads highest everywhere, and the merged netlist with pre_layout = 1 lowest. The run before, at a359a86 with the 4.4 nH tank, read 2.5821 GHz merged and 2.4312 GHz with pre_layout = 1 at the same point, and spread by 4.9 to 6.2%.
 
 ## The view the project believes
 
@@ -36,4 +36,4 @@ The merged netlist with pre_layout = 1 is taken as the best estimate of the draw
 
 The per-finger view is not believed. It holds the same wiring and the same pre_layout as the merged one, and its extra capacitance comes only from the model's cfrw convention applied to single fingers, whereas the merged devices carry the finger count that was drawn.
 
-Coverage must therefore hold in every view. In the record the low end keeps 8.9 to 14.2% of margin in every view at both corners, but the high end (band 0, vtune 0 V) misses 2.52 GHz in the believed view by 3.53% at tt and 4.71% at ff_hot, and keeps only 0.87% at ff_hot in the signed-off view. Note that ff_hot reads below tt at the top of the range in every view.
+Coverage must therefore hold in every view. At a359a86 the high end (band 0, vtune 0 V) missed 2.52 GHz in the believed view by 3.53% at tt and 4.71% at ff_hot. The bands were then centred on the spread: the 3.9 nH tank and the 13.38 um band plates raise the top of the range by about 6% and keep the bottom of the low band below 2.38 GHz. In the run of 61fc7cc coverage is met in every view at both corners: the least margin is 1.22% at the high end at ff_hot in the believed view (2.5508 GHz), and 3.78% at the low end at ff_hot in the signed-off view (2.2901 GHz against 2.38 GHz). ff_hot still reads below tt at the top of the range in every view. The whole circuit in the signed-off view keeps at least 1.7% at every corner and crossing (coverage_low 2.341 GHz at ss_bcs, make crossings at 61fc7cc), and the views were run at tt and ff_hot only.

@@ -43,4 +43,4 @@ Fix: the pull-up of the tail switch's driver is a weak pMOS (0.5/1.6 um), so the
 
 A `.nodeset` of run and run_b was lost on the extracted core: the operating point needs dynamic gmin stepping, and the solution landed with the latch reset whatever the nodeset said (probe on the in-phase deck at tt). The in-phase bench therefore holds the latch with `.ic` through the operating point and lets it go at time 0, and the noise bench, whose `.noise` point `.ic` does not reach, holds run with a voltage source at vdd, which carries no current because the latch drives run to the same level.
 
-On the final core, signoff sim of the start_sequence bench on the final core (commit cebccac, extracted core, the configuration that make start-sequence writes), iref settled 200 ns ahead of start, band 0, vtune 0, at all eight corners and crossings, held the order at 89.19 to 90.05 degrees (ff_hot lowest), with the tanks at 0.8 V pk-pk 12.0 to 22.2 ns after start. The 200 ns iref ramp under a high start, band 0, vtune 0, held 89.18 to 90.01 degrees at the same eight corners (same bench and commit). Band 1, vtune 1.2 V was not run again on the final core, so doc/start-sequence.md still holds the run of the first cut.
+signoff sim of the start_sequence bench on the final core (commit cebccac, extracted core, the configuration that make start-sequence writes), iref settled 200 ns ahead of start, band 0, vtune 0, at all eight corners and crossings, held the order at 89.19 to 90.05 degrees (ff_hot lowest), with the tanks at 0.8 V pk-pk 12.0 to 22.2 ns after start. The 200 ns iref ramp under a high start, band 0, vtune 0, held 89.18 to 90.01 degrees at the same eight corners (same bench and commit). `make start-sequence` on the final core (commit 61fc7cc, extracted core, recorded in the project's Start sequence record) then held the order at every corner and crossing in both bands: 89.8 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 91.1 degrees under the 200 ns iref ramp, band 0 at vtune 0 and band 1 at vtune 1.2 V.
