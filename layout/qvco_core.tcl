@@ -680,6 +680,26 @@ proc jumper {a b} {
     rect m2 [expr {min($xa, $xb) - 0.2}] [expr {min($ya, $yb) - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {max($ya, $yb) + 0.2}]
 }
 
+# a resistor of rhigh cut into KEY_segments straight segments side by side,
+# 1.8 um apart from x0, their tops 0.9 um below yt, joined end to end by
+# jumpers that start at end FIRST (0 top, 1 bottom) of the first segment;
+# returns the ends of each segment
+proc res_chain {params key x0 yt first} {
+    lassign [dict get $params $key] w l
+    set segments [dict get $params ${key}_segments]
+    set rc [resistor rhigh $w [expr {$l / $segments}]]
+    set y [expr {$yt - 0.9 - [lindex [dict get $rc top] 3]}]
+    set ends {}
+    for {set k 0} {$k < $segments} {incr k} {
+        lappend ends [place_res $rc ${key}_$k [expr {$x0 + 1.8 * $k}] $y]
+    }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set end [expr {($first + $k) % 2}]
+        jumper [lindex $ends $k $end] [lindex $ends $k+1 $end]
+    }
+    return $ends
+}
+
 # capacitor bias divider and band inverter, below rtail
 proc capbias_block {yt} {
     global capbias inverter
@@ -689,18 +709,8 @@ proc capbias_block {yt} {
     lassign [place_res $rbc rbc -11.8 $y] top bottom
     hop4 vdd -1 2 {*}$top
 
-    lassign [dict get $capbias rbn] w l
     set segments [dict get $capbias rbn_segments]
-    set rbn [resistor rhigh $w [expr {$l / $segments}]]
-    set y [expr {$yt - 0.9 - [lindex [dict get $rbn top] 3]}]
-    set ends {}
-    for {set k 0} {$k < $segments} {incr k} {
-        lappend ends [place_res $rbn rbn_$k [expr {-10.0 + 1.8 * $k}] $y]
-    }
-    for {set k 0} {$k < $segments - 1} {incr k} {
-        set end [expr {$k % 2}]
-        jumper [lindex $ends $k $end] [lindex $ends $k+1 $end]
-    }
+    set ends [res_chain $capbias rbn -10.0 $yt 0]
     jumper $bottom [lindex $ends 0 1]
     set tap [stub $bottom -0.7]
     hop4 capbias -1 2 {*}$tap
@@ -952,35 +962,29 @@ proc start_gate_block {xLeft yTop foot tailOn allBuses} {
     rect m2 [expr {$xf - 0.1}] [expr {$yf - 0.2}] $xr [expr {$yf + 0.2}]
     set y [expr {[dict get $row bottom] - 1.6}]
 
-    lappend rows [gate_row gate_p1 sg13_lv_pmos [dict get $start_gate pmos] {ok start run} \
-        {vdd run_b latch_p vdd} {ok start run} {run_b latch_p vdd} vdd $xLeft $y]
-    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
-    lappend rows [gate_row gate_p2 sg13_lv_pmos [dict get $start_gate pmos] {sense} \
-        {ok vdd} {sense} {ok vdd} vdd $xLeft $y]
-    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
-    lappend rows [gate_row gate_p3 sg13_lv_pmos [dict get $start_gate run_pmos] {run_b} \
-        {run vdd} {run_b} {run vdd} vdd $xLeft $y]
-    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
-    lappend rows [gate_row gate_p4 sg13_lv_pmos [dict get $start_gate drive_pmos] {run_b} \
-        {tail_on vdd} {run_b} {tail_on vdd} vdd $xLeft $y]
-    set y [expr {[dict get [lindex $rows end] bottom] - 1.6}]
-    lappend rows [gate_row gate_n1 sg13_lv_nmos [dict get $start_gate nmos] \
-        {start run_b run_b run_b run_b run_b run_b run ok} \
-        {latch_n vss run vss tail_on vss tail_on vss latch_n run_b} \
-        {start run_b run ok} {latch_n run tail_on run_b vss} vss $xLeft $y]
-    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
-    lappend rows [gate_row gate_det sg13_lv_nmos [dict get $start_gate detector] {iref} \
-        {sense vss} {iref} {sense vss} vss $xLeft $y]
-    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
-    lappend rows [gate_row gate_cap sg13_lv_nmos [dict get $start_gate hold_cap] {ok} \
-        {vss vss} {ok} {vss} vss $xLeft $y]
-    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
-    lappend rows [gate_row gate_hold sg13_lv_nmos [dict get $start_gate hold] {ok} \
-        {ok vss} {ok} {ok vss} vss $xLeft $y]
-    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
-    lappend rows [gate_row gate_set sg13_lv_nmos [dict get $start_gate hold] {run_b} \
-        {ok vss} {run_b} {ok vss} vss $xLeft $y]
-    set y [expr {[dict get [lindex $rows end] bottom] - $gap}]
+    # one row a line: name, device, size key, gates, strips, gate buses,
+    # strip buses, bulk, and the space below it (wider below the pMOS rows
+    # for the n-well)
+    foreach spec {
+        {gate_p1 sg13_lv_pmos pmos {ok start run} {vdd run_b latch_p vdd}
+            {ok start run} {run_b latch_p vdd} vdd gap}
+        {gate_p2 sg13_lv_pmos pmos {sense} {ok vdd} {sense} {ok vdd} vdd gap}
+        {gate_p3 sg13_lv_pmos run_pmos {run_b} {run vdd} {run_b} {run vdd} vdd gap}
+        {gate_p4 sg13_lv_pmos drive_pmos {run_b} {tail_on vdd} {run_b} {tail_on vdd} vdd well}
+        {gate_n1 sg13_lv_nmos nmos {start run_b run_b run_b run_b run_b run_b run ok}
+            {latch_n vss run vss tail_on vss tail_on vss latch_n run_b}
+            {start run_b run ok} {latch_n run tail_on run_b vss} vss gap}
+        {gate_det sg13_lv_nmos detector {iref} {sense vss} {iref} {sense vss} vss gap}
+        {gate_cap sg13_lv_nmos hold_cap {ok} {vss vss} {ok} {vss} vss gap}
+        {gate_hold sg13_lv_nmos hold {ok} {ok vss} {ok} {ok vss} vss gap}
+        {gate_set sg13_lv_nmos hold {run_b} {ok vss} {run_b} {ok vss} vss gap}
+    } {
+        lassign $spec name device key gates strips gatebus stripbus bulk below
+        lappend rows [gate_row $name $device [dict get $start_gate $key] $gates \
+            $strips $gatebus $stripbus $bulk $xLeft $y]
+        set space [expr {$below eq "well" ? 1.6 : $gap}]
+        set y [expr {[dict get [lindex $rows end] bottom] - $space}]
+    }
 
     # channel right of the widest row
     set right 0
@@ -1002,18 +1006,8 @@ proc start_gate_block {xLeft yTop foot tailOn allBuses} {
 
     # rdet as straight segments in series; the first top to vdd, the last
     # to sense
-    lassign [dict get $start_gate rdet] w l
     set segments [dict get $start_gate rdet_segments]
-    set rc [resistor rhigh $w [expr {$l / $segments}]]
-    set yres [expr {$y - 0.9 - [lindex [dict get $rc top] 3]}]
-    set ends {}
-    for {set k 0} {$k < $segments} {incr k} {
-        lappend ends [place_res $rc rdet_$k [expr {$xLeft + 1.0 + 1.8 * $k}] $yres]
-    }
-    for {set k 0} {$k < $segments - 1} {incr k} {
-        set end [expr {1 - $k % 2}]
-        jumper [lindex $ends $k $end] [lindex $ends $k+1 $end]
-    }
+    set ends [res_chain $start_gate rdet [expr {$xLeft + 1.0}] $y 1]
     lassign [lindex $ends 0 0] xs ys
     set ys [expr {$ys + 0.7}]
     rect m2 [expr {$xs - 0.1}] [lindex $ends 0 0 1] [expr {$xs + 0.1}] $ys

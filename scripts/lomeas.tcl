@@ -2,15 +2,21 @@ namespace eval lomeas {
     variable min_cycles 20
 }
 
+# whole text of a file that must be there; what names the file in the error
+proc lomeas::read_text {path {what file}} {
+    if {![file readable $path]} {
+        error "no $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # wrdata table with wr_singlescale and wr_vecnames: one header row of names,
 # then rows of numbers, time first
 proc lomeas::read_table {path} {
-    if {![file readable $path]} {
-        error "no waveform file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [split [string trim [read_text $path "waveform file"]] "\n"]
     if {[llength $lines] < 2} {
         error "waveform file $path holds no data rows"
     }

@@ -36,13 +36,7 @@ proc plots::run_folder {path} {
 }
 
 proc plots::read_lines {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split [string trimright $text "\n"] "\n"]
+    return [split [string trimright [lomeas::read_text $path] "\n"] "\n"]
 }
 
 # view of the core

@@ -39,16 +39,6 @@ namespace eval views {
     variable signed merged
 }
 
-proc views::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set in [open $path r]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 proc views::write_text {path text} {
     file mkdir [file dirname $path]
     set out [open $path w]
@@ -98,7 +88,7 @@ proc views::config_text {deck} {
 # one run folder: its band and vtune from signoff's deck, and the frequency
 # from the waveform that the deck wrote
 proc views::run_point {run} {
-    set text [read_text [file join $run run.sp]]
+    set text [lomeas::read_text [file join $run run.sp]]
     foreach name {band vtune} {
         if {![regexp -line "^\\.param $name=(\\S+)\\s*\$" $text -> value]
                 || ![string is double -strict $value]} {
@@ -136,8 +126,8 @@ proc views::subckt_body {text cell source} {
 # a run must have simulated exactly the view's netlist of the cell
 proc views::check_view {run netlist} {
     variable cell
-    set simulated [subckt_body [read_text [file join $run cells.spice]] $cell [file join $run cells.spice]]
-    if {$simulated ne [subckt_body [read_text $netlist] $cell $netlist]} {
+    set simulated [subckt_body [lomeas::read_text [file join $run cells.spice]] $cell [file join $run cells.spice]]
+    if {$simulated ne [subckt_body [lomeas::read_text $netlist] $cell $netlist]} {
         error "$run did not simulate $cell from $netlist"
     }
 }
@@ -381,8 +371,8 @@ proc views::main {} {
     }
     file mkdir $folder
     set merged [dict get $views merged netlist]
-    write_text [dict get $views pre_layout netlist] [pre_layout_copy [read_text $merged] $merged]
-    set deck_copy [write_text [file join $folder core_alone.sp] [deck_copy [read_text $deck] $deck]]
+    write_text [dict get $views pre_layout netlist] [pre_layout_copy [lomeas::read_text $merged] $merged]
+    set deck_copy [write_text [file join $folder core_alone.sp] [deck_copy [lomeas::read_text $deck] $deck]]
     set config_path [write_text [file join $folder views.toml] [config_text $deck_copy]]
 
     # one signoff run a view, and its points read back

@@ -153,6 +153,18 @@ test missing-file {a missing waveform file fails} -body {
     lofigures::lo [file join $scratch none.dat] 1.2
 } -returnCodes error -match glob -result {no waveform file*}
 
+test read-text {a file is read whole, its last newline kept} -body {
+    set path [file join $scratch text.txt]
+    set channel [open $path w]
+    puts -nonewline $channel "a b\nc\n"
+    close $channel
+    lomeas::read_text $path
+} -result "a b\nc\n"
+
+test read-text-missing {a missing file fails and is named as the caller says} -body {
+    lomeas::read_text [file join $scratch none.txt] "run log"
+} -returnCodes error -match glob -result {no run log *none.txt}
+
 test garbled-file {a garbled row fails} -body {
     lofigures::lo [file join $root tests cases garbled_lo.dat] 1.2
 } -returnCodes error -match glob -result {line 5 of * is not a number}
