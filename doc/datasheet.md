@@ -136,7 +136,7 @@ The model's frequency is within 0.27% of the extracted transistors at every poin
 
 ## FMCW chirp
 
-`make fmcw` ran a 10 us chirp on the model, vtune from 0.2 to 1.0 V, in each band at each corner, with the model cards fitted in the CI run of 6908dab (its build/signoff folder); the record is FMCW chirp on the model, generated with scripts/fmcw.tcl on 6908dab with only documents changed. These figures come from the model. The residual is the frequency's distance from the least-squares straight line over the ramp; it is the curvature of the tuning curve, which a radar's chirp linearisation must take out.
+`make fmcw` ran a 10 us chirp on the model, vtune from 0.2 to 1.0 V, in each band at each corner, with the model cards fitted in the CI run of b0d1767 on a clean clone (its build/signoff folder); the record is FMCW chirp on the model, generated with scripts/fmcw.tcl at b0d1767. The same command on the model cards of the CI run of 6908dab, with uncommitted changes in the working tree, had printed the same table to the last digit, and the plot below was drawn from that earlier run. These figures come from the model. The residual is the frequency's distance from the least-squares straight line over the ramp; it is the curvature of the tuning curve, which a radar's chirp linearisation must take out.
 
 | Corner | Band | Span (MHz) | Slope (MHz/us) | Worst residual (MHz) | RMS residual (MHz) | Worst, share of span (%) |
 |---|---|---|---|---|---|---|
