@@ -116,7 +116,12 @@ layout-png: layout
 seed-margin: netlists layout extracted
 	tclsh scripts/seedmargin.tcl benches/crossings.toml doc/starter-margin.md
 
-.PHONY: start-sequence
+.PHONY: start-sequence iref-window
+
+# outside CI: the in-phase and start-up benches at iref 80, 100 and 120 uA
+# at the four band ends, every corner and crossing, recorded in doc/
+iref-window: netlists layout extracted
+	tclsh scripts/irefwindow.tcl doc/iref-window.md
 
 start-sequence: netlists layout extracted
 	tclsh scripts/startsequence.tcl doc/start-sequence.md

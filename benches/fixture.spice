@@ -1,8 +1,9 @@
 * supply, pin drivers and mixer loads around the whole circuit
 * the deck sets t_on and t_off, the start pulse; iref rises with start
-* unless iref_lead moves it earlier
+* unless iref_lead moves it earlier, and steps by iref_step at t_iref_step
 
 .param vtune_step=0 t_step=1 iref_rest=0 iref_on=100u iref_lead=0 iref_rise=100p t_band=1
+.param iref_step=0 t_iref_step=1
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
@@ -10,6 +11,7 @@ vground vss 0 0
 vdrive drive 0 {vdd}
 
 iref vdd iref pwl(0 {iref_rest} {t_on - iref_lead} {iref_rest} {t_on - iref_lead + iref_rise} {iref_on})
+iref_change vdd iref pwl(0 0 {t_iref_step} 0 {t_iref_step + 1n} {iref_step})
 
 vtune_source tune_source 0 pwl(0 {vtune} {t_step} {vtune} {t_step + 1n} {vtune + vtune_step})
 rtune tune_source vtune 1k

@@ -1,6 +1,7 @@
 fagilequad start-up from rest, against a small wrong-order seed, and the peak oxide voltages after it
 .include spice/fagilequad.spice
-.param t_on=2n t_off=42n seed_current=15u
+.param t_on=2n t_off=42n seed_current=15u t_stop=80n
+.csparam t_stop={t_stop}
 .include benches/fixture.spice
 
 * the run latch starts reset, as it is with iref absent at power-up; with
@@ -21,7 +22,7 @@ bseed_q xdut.qp xdut.qn i = 'seed_current * cos(2 * pi * 2.45e9 * time) * (time 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 80n 0 5p
+tran 5p $&t_stop 0 5p
 let tank_i = v(xdut.ip) - v(xdut.in)
 let tank_q = v(xdut.qp) - v(xdut.qn)
 let i_diff = v(lo_ip) - v(lo_in)

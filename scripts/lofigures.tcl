@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] lomeas.tcl]
 namespace eval lofigures {
     variable level 0.8
     variable lead_window 12e-9
+    variable settle_window 20e-9
     variable vtunes {0 0.2 0.4 0.6 0.8 1.0 1.2}
     variable kvco_from 0.2
     variable kvco_to 1.0
@@ -80,19 +81,77 @@ proc lofigures::startup {path vdd} {
 
     set to [lindex $times end]
     set phases [phase_figures $times $i_diff $q_diff [expr {$to - $lead_window}] $to]
-    return [dict create t_swing_ns $t_swing lead_deg [dict get $phases lead_deg] \
-        quad_error_deg [dict get $phases quad_error_deg]]
+    return [dict merge [dict create t_swing_ns $t_swing lead_deg [dict get $phases lead_deg] \
+        quad_error_deg [dict get $phases quad_error_deg]] [settling $table $times $i_diff $q_diff]]
 }
 
-# inphase: the lag at the loads over the last lead_window of a run whose
-# tanks were seeded near in phase, and its distance from either quadrature mode
+# per-cycle peak-to-peak of a tank between from and to, on its own rising
+# crossings; a tank with fewer than two crossings there has died, and its
+# whole-window peak-to-peak stands for its one swing
+proc lofigures::tank_swings {times values from to} {
+    set crossings [lomeas::within [lomeas::rising $times $values] $from $to]
+    if {[llength $crossings] >= 2} {
+        return [lomeas::cycle_swings $times $values $crossings]
+    }
+    set high -Inf
+    set low Inf
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            set high [expr {max($high, $value)}]
+            set low [expr {min($low, $value)}]
+        }
+    }
+    if {$high == -Inf} {
+        error [format "no samples between %.6g and %.6g s" $from $to]
+    }
+    return [list [expr {$high - $low}]]
+}
+
+proc lofigures::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# whether the run had settled: how far the lag at the loads and each tank's
+# mean swing move over the last settle_window, taken as twice the change
+# between the window's two halves (whose centres lie half a window apart),
+# and the smallest per-cycle swing of either tank over the whole window
+proc lofigures::settling {table times i_diff q_diff} {
+    variable settle_window
+    set to [lindex $times end]
+    set from [expr {$to - $settle_window}]
+    set middle [expr {$to - $settle_window / 2.0}]
+    if {$from < [lindex $times 0]} {
+        error [format "the waveform is shorter than the %g ns settling window" [expr {$settle_window * 1e9}]]
+    }
+
+    set early [dict get [phase_figures $times $i_diff $q_diff $from $middle] lead_deg]
+    set late [dict get [phase_figures $times $i_diff $q_diff $middle $to] lead_deg]
+    set lag_drift [expr {2.0 * abs(fmod($late - $early + 540.0, 360.0) - 180.0)}]
+
+    set smallest Inf
+    set swing_drift 0.0
+    foreach name {tank_i tank_q} {
+        set values [lomeas::column $table $name]
+        set before [mean [tank_swings $times $values $from $middle]]
+        set after [mean [tank_swings $times $values $middle $to]]
+        set larger [expr {max($before, $after, 1e-12)}]
+        set swing_drift [expr {max($swing_drift, 200.0 * abs($after - $before) / $larger)}]
+        set smallest [expr {min($smallest, [tcl::mathfunc::min {*}[tank_swings $times $values $from $to]])}]
+    }
+    return [dict create lag_drift_deg $lag_drift swing_drift_pct $swing_drift tank_swing_v $smallest]
+}
+
+# inphase: the lag at the loads over the last settle_window of a run whose
+# tanks were seeded near in phase, its distance from either quadrature mode,
+# and whether it had settled
 proc lofigures::inphase {path} {
-    variable lead_window
+    variable settle_window
     lassign [load_phases $path] table times i_diff q_diff
     set to [lindex $times end]
-    set phases [phase_figures $times $i_diff $q_diff [expr {$to - $lead_window}] $to]
+    set phases [phase_figures $times $i_diff $q_diff [expr {$to - $settle_window}] $to]
     set lag [dict get $phases lead_deg]
-    return [dict create lead_deg $lag mode_distance_deg [lomeas::mode_distance $lag]]
+    return [dict merge [dict create lead_deg $lag mode_distance_deg [lomeas::mode_distance $lag]] \
+        [settling $table $times $i_diff $q_diff]]
 }
 
 proc lofigures::point_frequency {path} {

@@ -258,12 +258,90 @@ test held-missing {a held run without its step file fails} -body {
     lofigures::held $folder
 } -returnCodes error -match glob -result {no waveform file*}
 
+# a settling record at 2.45 GHz over 60 cycles (24.5 ns): the loads' Q lags
+# I by q_shift plus ramp degrees more each cycle, and each tank's amplitude
+# steps from its first to its second value 10 ns before the end
+proc write_settle {path q_shift {ramp 0.0} {tank_i {1.0 1.0}} {tank_q {1.0 1.0}} {cycles 60}} {
+    global pi
+    set frequency 2.45e9
+    set step 5e-12
+    set count [expr {int($cycles / $frequency / $step)}]
+    set switch [expr {($count - 1) * $step - 10e-9}]
+    set channel [open $path w]
+    puts $channel "time i_diff q_diff tank_i tank_q"
+    for {set k 0} {$k < $count} {incr k} {
+        set time [expr {$k * $step}]
+        set cycle [expr {int(floor($frequency * $time + 0.25))}]
+        set phase [expr {2 * $pi * $frequency * $time}]
+        set lag [expr {($q_shift + $ramp * $cycle) * $pi / 180.0}]
+        set half [expr {$time < $switch ? 0 : 1}]
+        puts $channel [format "%.6e %.6f %.6f %.6f %.6f" $time [expr {sin($phase)}] [expr {sin($phase - $lag)}] \
+            [expr {[lindex $tank_i $half] * sin($phase)}] [expr {[lindex $tank_q $half] * sin($phase - $lag)}]]
+    }
+    close $channel
+}
+
 proc inphase_case {q_shift} {
     global scratch
     set path [file join $scratch inphase.dat]
-    write_pair $path 2.45e9 $q_shift
+    write_settle $path $q_shift
     return [lofigures::inphase $path]
 }
+
+proc settle_case {args} {
+    global scratch
+    set path [file join $scratch settle.dat]
+    write_settle $path {*}$args
+    return [lofigures::inphase $path]
+}
+
+test settled-steady {a steady pair at 2 V pk-pk reads no drift and 2 V of tank swing} -body {
+    set figures [settle_case 90]
+    list [near [dict get $figures lag_drift_deg] 0 0.05] [near [dict get $figures swing_drift_pct] 0 0.2] \
+        [near [dict get $figures tank_swing_v] 2.0 0.02]
+} -result {1 1 1}
+
+test settled-lag-rising {a lag growing 0.2 degrees a cycle moves about 9.8 degrees over the 20 ns window} -body {
+    near [dict get [settle_case 80 0.2] lag_drift_deg] 9.8 0.6
+} -result 1
+
+test settled-lag-falling {a lag shrinking 0.2 degrees a cycle moves the same 9.8 degrees} -body {
+    near [dict get [settle_case 100 -0.2] lag_drift_deg] 9.8 0.6
+} -result 1
+
+test settled-lag-across-zero {a lag moving from 358 through 0 reads 4.9 degrees, not 355} -body {
+    near [dict get [settle_case -1.2 0.1] lag_drift_deg] 4.9 0.4
+} -result 1
+
+test settled-swing-growing {the I tank growing 10% in the last half reads 18.2% over the window} -body {
+    near [dict get [settle_case 90 0 {1.0 1.1} {1.0 1.0}] swing_drift_pct] 18.2 0.6
+} -result 1
+
+test settled-swing-shrinking-q {the Q tank shrinking 10% reads 20%, the I tank steady} -body {
+    near [dict get [settle_case 90 0 {1.0 1.0} {1.0 0.9}] swing_drift_pct] 20.0 0.6
+} -result 1
+
+test settled-smallest-tank-i {the smaller tank is read when it is I} -body {
+    near [dict get [settle_case 90 0 {0.5 0.5} {1.0 1.0}] tank_swing_v] 1.0 0.02
+} -result 1
+
+test settled-smallest-tank-q {the smaller tank is read when it is Q} -body {
+    near [dict get [settle_case 90 0 {1.0 1.0} {0.5 0.5}] tank_swing_v] 1.0 0.02
+} -result 1
+
+test settled-dead-tank {a dead Q tank reads no swing rather than failing} -body {
+    expr {[dict get [settle_case 90 0 {1.0 1.0} {0.0 0.0}] tank_swing_v] < 1e-6}
+} -result 1
+
+test settled-too-short {a record shorter than the 20 ns settling window fails} -body {
+    settle_case 90 0 {1.0 1.0} {1.0 1.0} 40
+} -returnCodes error -match glob -result {*shorter than the 20 ns settling window*}
+
+test settled-no-tanks {a record without the tank vectors fails} -body {
+    set path [file join $scratch pair_only.dat]
+    write_pair $path 2.45e9 90 1.0 60
+    lofigures::inphase $path
+} -returnCodes error -match glob -result {no vector 'tank_i'*}
 
 test mode-distance-lag {a lag of 95 degrees is 5 degrees from the nearer mode} -body {
     near [lomeas::mode_distance 95] 5 1e-9

@@ -1,0 +1,24 @@
+# qvco_core: the reference current window
+
+The core of c4e4eb0 mirrors iref into the tail at 1:46, so the tail current follows iref one for one, and the core works only inside a narrow band of tail current. With more current the cores run voltage-limited and the in-phase state is stable again, first at the top of the high band (band 0, vtune 0). With less current the pair does not hold together at the bottom of the range at ss_cold: one core takes the tail current and the other stops, or the lag wanders.
+
+## Runs that show it
+
+The in-phase bench (both tanks seeded 5 degrees from in phase, starter off, 150 ns) and the start-up bench on the merged extracted core of c4e4eb0, by `signoff sim`, with only iref moved. The lag is that of Q behind I at the loads over the last 20 ns; the swing is the smaller tank's differential swing.
+
+| Bench, point | Corner | iref | Lag (deg) | Smaller tank (V pk-pk) |
+|---|---|---|---|---|
+| in-phase, band 0, vtune 0 | tt | 100 uA | 89.90 | 1.85 |
+| in-phase, band 0, vtune 0 | tt | 120 uA | 359.83 | 2.07 |
+| in-phase, band 1, vtune 1.2 | tt | 80 uA | 91.30, still moving 0.22 deg in 10 ns | 1.24 |
+| in-phase, band 0, vtune 0 | ff_hot | 120 uA | 360.0 | 2.07 |
+
+In tail current the window is about 4.5 to 4.8 mA at ff_hot and ss_cold together. The probes behind the attempts below read the ff_hot in-phase state at 5 mA and more, tt in phase at 5.5 mA, and one core lost at ss_cold at 4.2 mA and less.
+
+## Attempts
+
+- Attempt 1, a resonant or lossy impedance at the transformer's centre tap (qvco_core-iref-window-attempt-1.md): no change at ff_hot.
+- Attempt 2, a current-mode amplitude loop with a limit on each core's detector (qvco_core-iref-window-attempt-2.md): ss_cold held at 80 uA, ff_hot and tt still in phase at 120 uA.
+- Attempt 3 is in qvco_core-iref-window-attempt-3.md.
+
+The rows at 80 and 120 uA and the iref steps stand in signoff/pending with their figures from the CI run named there.
