@@ -63,26 +63,27 @@ proc irefwindow::simulate {config folder} {
 }
 
 # the runs of one bench; a run whose post gave no figures (a dead tank whose
-# lag cannot be read, a crash) is kept with its message, as a failed run
+# lag cannot be read, a crash) is kept with its message, as a failed run,
+# while a line of figures that cannot be read fails
 proc irefwindow::runs {text bench} {
     set runs {}
     foreach line [split $text "\n"] {
         if {![string match "$bench *" $line]} {
             continue
         }
-        if {[catch {startorder::parse $line $bench} parsed]} {
-            if {![regexp "^$bench (\\S+)((?: \[a-z_\]+=\\S+)*): (.*)\$" $line -> corner conditions message]} {
-                error "unreadable run line: $line"
-            }
-            set point [dict create corner $corner message [string trim $message]]
-            foreach pair [split [string trim $conditions]] {
-                lassign [split $pair =] name value
-                dict set point $name [startorder::normalize $value]
-            }
-            lappend runs $point
-        } else {
-            lappend runs {*}$parsed
+        if {![regexp "^$bench (\\S+)((?: \[a-z_\]+=\\S+)*): (.*)\$" $line -> corner conditions message]} {
+            error "unreadable run line: $line"
         }
+        if {[regexp {^[a-z_][a-z0-9_]*=} $message]} {
+            lappend runs {*}[startorder::parse $line $bench]
+            continue
+        }
+        set point [dict create corner $corner message [string trim $message]]
+        foreach pair [split [string trim $conditions]] {
+            lassign [split $pair =] name value
+            dict set point $name [startorder::normalize $value]
+        }
+        lappend runs $point
     }
     return $runs
 }
@@ -147,6 +148,12 @@ proc irefwindow::judge {run mode} {
     return [list $distance $failed]
 }
 
+proc irefwindow::worse {rank other} {
+    lassign $rank misses distance
+    lassign $other other_misses other_distance
+    expr {($misses > 0) != ($other_misses > 0) ? $misses > 0 : $distance > $other_distance}
+}
+
 proc irefwindow::cell {run mode} {
     lassign [judge $run $mode] distance failed
     if {[dict exists $run message]} {
@@ -189,8 +196,10 @@ proc irefwindow::report {text commit folder} {
                             incr failures
                         }
                         lappend cells [cell $run $mode]
-                        if {![dict exists $worst $current] || $distance > [lindex [dict get $worst $current] 0]} {
-                            dict set worst $current [list $distance "$corner, band $band, vtune $vtune"]
+                        # a run that missed outranks one that held, then the larger distance
+                        set rank [list [llength $failed] $distance]
+                        if {![dict exists $worst $current] || [worse $rank [lindex [dict get $worst $current] 0]]} {
+                            dict set worst $current [list $rank "$corner, band $band, vtune $vtune"]
                         }
                     }
                     append table "| $corner | $band | $vtune | [join $cells { | }] |\n"
@@ -199,7 +208,8 @@ proc irefwindow::report {text commit folder} {
         }
         set lines {}
         foreach current $irefs_ua {
-            lassign [dict get $worst $current] distance where
+            lassign [dict get $worst $current] rank where
+            set distance [lindex $rank 1]
             set shown [expr {$distance == Inf ? "no figures" : [format "%.2f degrees from quadrature" $distance]}]
             lappend lines "- $current uA: $where ($shown)"
         }

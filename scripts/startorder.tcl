@@ -26,7 +26,7 @@ proc startorder::parse {text bench} {
         set values [dict create]
         foreach pair [split $figures ","] {
             set pair [string trim $pair]
-            if {![regexp {^([a-z_]+)=(\S+)$} $pair -> name value] || ![string is double -strict $value]} {
+            if {![regexp {^([a-z_][a-z0-9_]*)=(\S+)$} $pair -> name value] || ![string is double -strict $value]} {
                 error "run at [string trim "$corner [string trim $conditions]"] did not give figures: $figures"
             }
             dict set values $name $value

@@ -54,6 +54,16 @@ test no-figures {a run whose post failed is kept as a run with no figures} -body
     list [format %g [dict get $run iref_on]] [irefwindow::judge $run startup] [irefwindow::cell $run startup]
 } -result {8e-05 {Inf {{no figures}}} {no figures}}
 
+test figures-with-digits {figure names with digits, as the oxide reads print, are read} -body {
+    set text "window_startup tt band=0 iref_on=100u t_stop=100n vtune=0: i1_gs_peak=0.98, t_swing_ns=25.0, lead_deg=89.9, quad_error_deg=0.1, lag_drift_deg=0.1, swing_drift_pct=0.2, tank_swing_v=1.8\n"
+    set run [lindex [irefwindow::runs $text window_startup] 0]
+    list [dict get $run figures i1_gs_peak] [irefwindow::judge $run startup]
+} -result {0.98 {0.1 {}}}
+
+test garbled-figures {a line of figures with one that is not a number fails, not a run without figures} -body {
+    irefwindow::runs "window_startup tt band=0 vtune=0: t_swing_ns=25.0, lead_deg=8O\n" window_startup
+} -returnCodes error -match glob -result {*did not give figures*}
+
 test garbled-line {a run line that cannot be read fails} -body {
     irefwindow::runs "window_inphase tt band=zero: lead_deg=90\n" window_inphase
 } -returnCodes error -match glob -result {*not a number*}
@@ -84,6 +94,18 @@ test worst-last {the worst band end is named when it comes last} -body {
     lassign [irefwindow::report [report_text 0.5 3.0] abc build/x] failures report
     list $failures [regexp {120 uA: tt, band 1, vtune 1.2 \(3.00 degrees} $report]
 } -result {0 1}
+
+test worst-missed-first {a run that missed on its tank is named worst over a larger distance that held} -body {
+    set irefwindow::corners {tt}
+    set irefwindow::irefs_ua {80}
+    set irefwindow::benches {window_inphase benches/inphase.sp inphase iref_rest {}}
+    set text [inphase_line tt 0 0 80 93.0 3.0]
+    append text [inphase_line tt 0 1.2 80 90.2 0.2 0.5]
+    append text [inphase_line tt 1 0 80 90.0 0.0]
+    append text [inphase_line tt 1 1.2 80 90.0 0.0]
+    lassign [irefwindow::report $text abc build/x] failures report
+    list $failures [regexp {80 uA: tt, band 0, vtune 1.2 \(0.20 degrees} $report]
+} -result {1 1}
 
 test report-counts-misses {a run off quadrature is counted and marked in its cell} -body {
     lassign [irefwindow::report [report_text 89.9 0.5] abc build/x] failures report
