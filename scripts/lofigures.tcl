@@ -73,16 +73,25 @@ proc lofigures::startup {path vdd} {
     }
     set enable [lindex $start_rising 0]
 
-    set settled {}
-    foreach name {tank_i tank_q} {
-        lappend settled [lomeas::settle_time $times [lomeas::column $table $name] $level]
-    }
-    set t_swing [expr {([lomeas::latest $settled] - $enable) * 1e9}]
-
     set to [lindex $times end]
     set phases [phase_figures $times $i_diff $q_diff [expr {$to - $lead_window}] $to]
-    return [dict merge [dict create t_swing_ns $t_swing lead_deg [dict get $phases lead_deg] \
+    set figures [dict merge [dict create lead_deg [dict get $phases lead_deg] \
         quad_error_deg [dict get $phases quad_error_deg]] [settling $table $times $i_diff $q_diff]]
+
+    # a tank that never holds 0.8 V has no start-up time: that figure is left
+    # out, so its row gives no value and fails, and the others are still read
+    set settled {}
+    foreach name {tank_i tank_q} {
+        set values [lomeas::column $table $name]
+        if {[catch {lomeas::settle_time $times $values $level} time]} {
+            if {![string match "the swing never stays above*" $time]} {
+                error $time
+            }
+            return $figures
+        }
+        lappend settled $time
+    }
+    return [dict merge [dict create t_swing_ns [expr {([lomeas::latest $settled] - $enable) * 1e9}]] $figures]
 }
 
 # per-cycle peak-to-peak of a tank between from and to, on its own rising

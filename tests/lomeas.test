@@ -216,6 +216,27 @@ test startup-q-leads {Q leading after the start reads 270, 180 degrees of error}
     list [near [dict get $figures lead_deg] 270 0.5] [near [dict get $figures quad_error_deg] 180 0.5]
 } -result {1 1}
 
+test startup-tank-lost {a Q tank that falls below 0.8 V gives no start-up time, and its small swing is read} -body {
+    set path [file join $scratch startup_lost.dat]
+    write_startup $path 90
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set channel [open $path w]
+    puts $channel [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        lassign $line time start tank_i tank_q i_diff q_diff
+        if {$time > 50e-9} {
+            set tank_q [expr {0.1 * $tank_q}]
+        }
+        puts $channel [format "%s %s %s %.6f %s %s" $time $start $tank_i $tank_q $i_diff $q_diff]
+    }
+    close $channel
+    set figures [lofigures::startup $path 1.2]
+    list [dict exists $figures t_swing_ns] [near [dict get $figures tank_swing_v] 0.2 0.01] \
+        [near [dict get $figures lead_deg] 90 0.5]
+} -result {0 1 1}
+
 test tank-lag {the tank pair's own lag is read beside the loads'} -body {
     set path [file join $scratch tanks.dat]
     write_pair $path 2.45e9 90

@@ -87,6 +87,7 @@ make sim            # the lo bench at tt, the main job while designing
 | `make crossings` | the shortest benches of each block (starter_alone, startup, tuning, lo, inphase) at the five crossing corners, recorded in doc/crossings.md |
 | `make seed-margin` | the largest wrong-order seed that the starter beats at every corner and crossing, recorded in doc/starter-margin.md |
 | `make start-sequence` | the start order with iref settled 200 ns ahead of start and under a 200 ns iref ramp, at every corner and crossing, recorded in doc/start-sequence.md |
+| `make iref-window` | the in-phase and start-up benches at iref 80, 100 and 120 uA at the four band ends, at every corner and crossing (or at the corners given to scripts/irefwindow.tcl), recorded in doc/iref-window.md |
 | `make views` | the core alone at its four band ends at tt and ff_hot on the schematic, Magic's per-finger netlist, the merged netlist and the merged netlist with pre_layout = 1, recorded in doc/views.md |
 | `make cpu` | the CPU cost of the lo bench at tt |
 | `make model` | model/fagilequad.va compiled by OpenVAF to build/model/fagilequad.osdi |
@@ -98,7 +99,7 @@ make sim            # the lo bench at tt, the main job while designing
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
-| iref | input | 100 uA reference current into the pin; may settle at any time before start, and its removal powers the core down |
+| iref | input | 100 uA reference current into the pin; may settle at any time before start, and its removal powers the core down. Every row holds at 100 uA; the rows at 80 and 120 uA are not all met yet (see Operation) |
 | vtune | input | 0 to 1.2 V from the loop filter; frequency falls as vtune rises |
 | band | input | 1 connects the band capacitors (low range), 0 opens them (high range) |
 | start | input | 1 runs the starter and, with iref present, turns the tail current on; 0 stops the starter and removes its current, and the tail stays on |
@@ -128,7 +129,9 @@ The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone th
 
 With vdd present, the capacitor biases (fixed MOS capacitor gates, the vgb level, band plate bias) are fed from vdd and settle at rest. iref may be applied at any time before start and left on: the core's detector sees it, but the tail switch at the foot of the tail mirror stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode; start is held high for at least 60 ns after that. When start falls the starter stops and draws no current, while the latch keeps the tail on. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. To power down, remove iref: the detector drops within 50 to 100 ns (the figure noted beside its devices in the schematic; no bench checks it), the latch resets and the tail turns off; the next start needs iref again and then a new start pulse. The latch is sized to come up reset when vdd rises with start low, and the operating point of the start-up benches lands there; the in-phase and noise benches hold it set.
 
-The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md, commit 61fc7cc, extracted core) held the order at every corner and crossing in both bands, band 0 at vtune 0 and band 1 at vtune 1.2 V: 89.8 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 91.1 degrees with iref ramping over 200 ns under a high start. The first cut of the start gate (dd537ba), whose tail switch turned on in 0.3 ns, had lost the order with iref 200 ns ahead at three ss corners; the tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md). The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 20 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees.
+The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md, commit 61fc7cc, extracted core) held the order at every corner and crossing in both bands, band 0 at vtune 0 and band 1 at vtune 1.2 V: 89.8 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 91.1 degrees with iref ramping over 200 ns under a high start. The first cut of the start gate (dd537ba), whose tail switch turned on in 0.3 ns, had lost the order with iref 200 ns ahead at three ss corners; the tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md). The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 5 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees after 150 ns, settled and with both tanks swinging. A seed 20 degrees off, as the bench first used, lay outside the basin of a weakly stable in-phase state.
+
+The reference current sets the tail one for one through the 1:46 mirror, and the core works inside a narrow band of tail current only. At iref 120 uA the in-phase state is stable at the top of the high band at tt and ff_hot, and at 80 uA one core stops or the pair does not lock at ss_cold in band 1 and at the bottom of band 0 (doc/iref-window.md and the design note qvco_core: the reference current window). The rows at 80 and 120 uA, and the rows of an iref step of 20% while running, are held in CI and those not met stand in signoff/pending. An amplitude loop that holds quadrature at the probed points of both ends is recorded as the third attempt; it is not yet part of the core. Until it is, iref must stay close to 100 uA.
 
 The varactor wells follow vtune. Section A of each node (522/0.3 um) has its gate through 2 kohm rppd on vga, the source of an nMOS follower whose gate is vtune and whose load is 650 ohm of rppd: by the schematic's operating point vga stays near 0 V below vtune 0.3 V and rises to about 0.45 V at vtune 1.2 V at tt, so that section A's gate-to-well voltage stays within the oxide rating at the top of the range. Section B (183/0.3 um) has its gate through 3 kohm rppd on vgb, half of vdd from a divider of two 1.5 kohm rppd with 28 um MIM decoupling. Each section is coupled to the tank through two 26 um MIM units. The gate time constants, worked out from the sizes, are about 8 ns and are stated beside the devices. band and vtune may change while oscillating, which is how the chirp is made; the band_toggle bench changes band while running at every corner.
 
@@ -140,20 +143,22 @@ Benches are plain ngspice decks in benches/ around the top level. Supply, pins a
 |---|---|---|
 | lo | swing_pct, quad_error_deg, power_mw, f_ghz | vtune 0.6 V, both bands, start from 2 to 42 ns, read from 68 to 80 ns |
 | mismatch | quad_error_deg | as lo, ten fixed seeds at tt, with the core from its schematic (spice/fagilequad_schematic.spice) |
-| startup | t_swing_ns, lead_deg, quad_error_deg, fixed_oxide_v, varactor_oxide_v, pair_oxide_v | vtune 0 and 1.2 V, both bands, a 3 mV wrong-order seed on both tanks before start (about fifty times their thermal noise); quadrature read 26 ns after the starter stopped; peak oxide voltages over 50 to 80 ns; also at ss_cold with 85 C |
+| startup | t_swing_ns, lead_deg, quad_error_deg, lag_drift_deg, swing_drift_pct, tank_swing_v, fixed_oxide_v, varactor_oxide_v, pair_oxide_v, pair_gate_source_v, pair_gate_drain_v | vtune 0 and 1.2 V, both bands, a 3 mV wrong-order seed on both tanks before start (about fifty times their thermal noise); quadrature read over the last 12 ns of 80, 26 ns after the starter stopped; peak oxide voltages over 50 to 80 ns; also at ss_cold with 85 C; run to 100 ns with iref at 120 uA (band 0, vtune 0) and 80 uA (band 1, vtune 1.2 V); run to 120 ns with iref stepped by 20 uA at 50 ns, up at band 0 vtune 0 and down at band 1 vtune 1.2 V |
 | model | freq_error_pct, the model's and the transistors' f_min, f_max and Kvco ratio | a command bench (scripts/model.tcl): block simulations of the core and of its loads, the fit (model/fit.tcl), the model at the fourteen tuning points and the same points on the transistors |
 | tank_match | mismatch_pct, the capacitance and conductance of each tank | the core with its starter and buffers, each tank driven at 1 V in quadrature at vtune 0.6 V, both bands, the capacitance that the model is fitted from |
 | tuning | f_min_ghz, f_max_ghz, overlap_mhz, kvco_ratio, settle_ppm | 7 vtune points in each band, each 50 ns from its own operating point with iref settled, read from 38 to 50 ns; a command bench (scripts/tuning.tcl) that runs the body benches/tuning_band.spice as two single-threaded ngspice runs side by side, one a band |
 | held | held_error_pct | the low-range point at vtune 0.6 V fresh (as a tuning point), and reached by a held 0.2 V step and read 90 ns later |
 | band_toggle | lead_deg, quad_error_deg | the band pin changes at 40 ns while oscillating, in both directions, read 28 ns later |
 | noise | pn_1mhz_dbc (stretch) | five 40 ns transients for df/dI_tail and df/dV of vga, vgb and vtune, an .ac run for the loaded tank Q, and .noise at 1 MHz with flicker at the operating point with the tail on; scripts/phasenoise.tcl sums the shared bias sources coherently and prints what the estimate leaves out |
-| inphase | lead_deg, mode_distance_deg | both tanks seeded 20 degrees from in phase for 2 ns with the starter off and the run latch set, band 0 vtune 0 and band 1 vtune 1.2 V, read at the end of 100 ns |
+| inphase | lead_deg, mode_distance_deg, lag_drift_deg, swing_drift_pct, tank_swing_v | both tanks seeded 5 degrees from in phase for 2 ns with the starter off and the run latch set, band 0 vtune 0 and band 1 vtune 1.2 V at 100 uA, band 0 vtune 0 at 120 uA and band 1 vtune 1.2 V at 80 uA, read over the last 20 ns of 150 |
 | starter_alone | ring_ghz, order_ok | starter into stand-in tanks (4 nH, 2.1 pF per node, the tank of the first cut) |
 | buffer_alone | swing_pct, duty_pct, delay_ps, idd_ma | one buffer from a 2.45 GHz sine through 300 ohm into 100 fF; no row reads it (`make buffer-corners`) |
 | core_alone | quad_error_deg | the extracted core with its lumped inductors and no starter or buffers, in signoff/core.toml, row core_quadrature at 1 degree, the layout's share of the quadrature budget |
 | start_sequence | lead_deg, t_swing_ns | outside CI: iref settled 200 ns ahead of start, and a 200 ns iref ramp under a high start, at every corner and crossing, band 0 at vtune 0 and band 1 at vtune 1.2 V (`make start-sequence`) |
 
 The planted faults are tests/faults/starter_reversed.patch (the Q kick buffers of the starter take the other ring output, caught by starter_order) tests/faults/qp_spine_low_metal.patch (the qp tank spine of the layout drawn on a lower metal than its mirror image, which passes DRC and LVS and is caught by core_quadrature) and tests/faults/qp_kick_cap_wide.patch (the starter's kick capacitor on qp drawn at twice the side of its siblings, which detunes the Q tank that the model is fitted from, caught by tank_match).
+
+A row of the in-phase seed, of the reference current window or of an iref step is read once settled. lag_drift_deg and swing_drift_pct give how far the lag at the loads and each tank's mean swing move over the last 20 ns, taken as twice the change between its two halves, and rows hold them to 0.5 degrees and 2%. tank_swing_v is the smallest per-cycle differential swing of either tank over the same 20 ns, held to 0.8 V pk-pk, because a dying core can read near 90 degrees at the loads where the buffers square up a small tank.
 
 Phase is taken between rising zero crossings of differential I and Q at the loads, as the lag of the next Q crossing in each I period, from 0 to 360 degrees, averaged on the circle over at least 20 cycles. lead_deg reads 90 in the I-leads-Q mode and 270 in the other one, and quad_error_deg is its distance from 90 degrees.
 

@@ -9,7 +9,7 @@ The plots in doc/plots were drawn by `make plots` from the sign-off run of the C
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V, -40 to 85 C |
-| iref | input | 100 uA reference current into the pin; may settle at any time before start, and its removal powers the core down |
+| iref | input | 100 uA reference current into the pin; may settle at any time before start, and its removal powers the core down. The rows hold at 100 uA; the range is given under Reference current |
 | vtune | input | 0 to 1.2 V from the loop filter; frequency falls as vtune rises |
 | band | input | 1 connects the band capacitors (low range), 0 opens them (high range) |
 | start | input | 1 runs the starter and, with iref present, turns the tail current on; 0 stops the starter and removes its current, and the tail stays on |
@@ -26,6 +26,12 @@ With vdd present, the capacitor biases settle at rest. iref may be applied at an
 With iref at its value from time 0, the order holds at every sign-off corner in both bands (rows startup_order_iref_settled_top and startup_order_iref_settled_bottom: 89.86 to 89.99 degrees in the CI run of 6908dab, extracted core). The project's Start sequence record holds `make start-sequence` on the final core (commit 61fc7cc, extracted core): with iref settled 200 ns ahead of start the order held at 89.8 to 90.4 degrees, and with iref ramping over 200 ns under a high start at 89.8 to 91.1 degrees, at every corner and crossing, band 0 at vtune 0 and band 1 at vtune 1.2 V. The first cut of the start gate, whose tail switch turned on in 0.3 ns, had lost the order with iref settled 200 ns ahead at three ss corners; the tail switch's driver is weak, so that the tail follows start by some 10 ns (design note qvco_core: the start order depended on when iref arrived).
 
 ![start-up](plots/startup.png)
+
+## Reference current
+
+The tail mirror copies iref at 1:46, so the tail current follows iref one for one, and the core holds one quadrature mode with both cores running only inside a narrow band of tail current. Every row is met at iref 100 uA. The range that the rows at 80 and 120 uA establish is given in the table below, from the run named under Electrical characteristics; the project's Reference current window record gives the in-phase seed and the start-up at 80, 100 and 120 uA at all four band ends. Until the amplitude loop of the design notes is part of the core, the IP needs its reference close to 100 uA, which an untrimmed bandgap over rppd (about 10%) does not meet.
+
+IREF_TABLE
 
 ## Electrical characteristics
 
