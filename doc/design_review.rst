@@ -404,3 +404,84 @@ the findings and their repairs; each row names the run behind its figures.
      - CI run of 6908dab: spec group 1175 s, 1299 s of wall time and
        159.4 CPU-minutes on 8 cores, against 1357 s and 164.5
        CPU-minutes for a359a86.
+   * - 36
+     - The reference current moved alone to 120 uA: both tanks seeded near
+       in phase stayed in phase at the top of the high band at tt and
+       ff_hot, and a start-up at ff_hot slid off quadrature after the
+       starter stopped. The tail follows iref at 1:46, and with more current
+       the cores run voltage-limited.
+     - high
+     - Not fixed. Three attempts, each in its own note
+       (qvco_core-iref-window-attempt-1 to -3): a centre-tap impedance, a
+       current-mode amplitude loop, and a peak-detecting amplitude loop that
+       held the probed points but is not yet built into the core.
+     - Rows ``mode_unique_iref_high`` and ``startup_iref_high_*`` with
+       their settled and tank-swing rows, missed at ff_hot (and
+       mode_unique_iref_high at tt) in the CI run named in the README;
+       ``make iref-window`` (doc/iref-window.md, CI corners only); listed
+       in signoff/pending.
+   * - 37
+     - The reference current moved alone to 80 uA: at ss_cold one core
+       took the tail current and the other stopped, or the pair did not
+       lock, in band 1 and at the bottom of band 0; the start order was
+       lost at band 1, vtune 1.2 V.
+     - high
+     - Not fixed; the same three attempts as row 36.
+     - Rows ``mode_unique_iref_low`` and ``startup_iref_low_*`` with their
+       settled and tank-swing rows, missed at ss_cold; ``make
+       iref-window``; listed in signoff/pending.
+   * - 38
+     - iref stepped from 100 to 120 uA while running at band 0, vtune 0:
+       the lag slid towards the in-phase state at ff_hot, and at tt it was
+       still moving 90 ns after the step, where a lag read over one window
+       would pass a 4 degree row.
+     - high
+     - Not fixed (row 36). Every new row is read once settled: the lag
+       and each tank's swing must move less than 0.5 degrees and 2% over
+       the last 20 ns.
+     - Rows ``iref_step_up_*``, missed at ff_hot; the settled reads of
+       scripts/lofigures.tcl and their known-answer tests
+       (tests/lomeas.test, settled-*); listed in signoff/pending.
+   * - 39
+     - iref stepped from 100 to 80 uA while running at band 1, vtune
+       1.2 V: at ss_cold one core died, while the buffers, which square
+       up a small tank, could still read near 90 degrees at the loads.
+     - high
+     - Not fixed (row 37). Every new row reads both tanks at least 0.8 V
+       pk-pk as well as the lag.
+     - Rows ``iref_step_down_*``, missed at ss_cold; the tank-swing read
+       and its tests (settled-dead-tank, startup-tank-lost); listed in
+       signoff/pending.
+   * - 40
+     - The in-phase seed of 20 degrees lay outside the basin of a weakly
+       stable in-phase state, and the bench read one 12 ns window at
+       100 ns, so a state near the edge passed.
+     - medium
+     - The in-phase bench seeds 5 degrees from in phase and runs 150 ns;
+       its rows read the last 20 ns, settled, with both tanks swinging.
+     - Rows ``mode_unique_top`` and ``mode_unique_bottom`` with their
+       ``_settled``, ``_swing_settled`` and ``_tank_swing`` rows at every
+       corner, met in the CI run named in the README.
+   * - 41
+     - pair_oxide can never be met: gate to bulk is vdd plus the swing,
+       whatever the sizing. While the gate is that high the channel is
+       inverted and screens the bulk, so the oxide sees gate to source and
+       gate to drain, which no row held.
+     - medium
+     - pair_oxide carries ``out_of_reach`` with its three attempts in
+       signoff/fagilequad.toml; gate to source and gate to drain get their
+       own rows at 1.32 V, at every corner and at both iref ends.
+     - Rows ``pair_gate_source``, ``pair_gate_drain``,
+       ``pair_gate_source_iref_high`` and ``_low``,
+       ``pair_gate_drain_iref_high`` and ``_low``; pair_oxide stays in
+       signoff/pending as unmet.
+   * - 42
+     - Found while probing an amplitude loop: a pMOS of 100 um in four
+       fingers gave a third of its current at ss_cold; the kit's lv MOS
+       models clamp fingers wider than about 10 um without a warning.
+     - medium
+     - Every device keeps its fingers at 10 um or less (note
+       kit-wide-finger-clamp); the probes were run again with 5 um fingers.
+     - Note kit-wide-finger-clamp; no row. The netlists of the three cells,
+       read device by device, have at most 7.5 um a finger (the tail
+       switch).

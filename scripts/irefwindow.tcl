@@ -88,23 +88,6 @@ proc irefwindow::runs {text bench} {
     return $runs
 }
 
-proc irefwindow::find {runs corner conditions} {
-    foreach run $runs {
-        if {[dict get $run corner] ne $corner} continue
-        set match 1
-        foreach {key value} $conditions {
-            if {![dict exists $run $key] || abs([dict get $run $key] - $value) > 1e-6 * max(abs($value), 1e-15)} {
-                set match 0
-                break
-            }
-        }
-        if {$match} {
-            return $run
-        }
-    }
-    error "no run at [string trim "$corner $conditions"]"
-}
-
 # distance from quadrature the verdict rests on, and the list of what failed
 proc irefwindow::judge {run mode} {
     variable max_quadrature
@@ -190,7 +173,7 @@ proc irefwindow::report {text commit folder} {
                 foreach vtune $vtunes {
                     set cells {}
                     foreach current $irefs_ua {
-                        set run [find $runs $corner [list band $band vtune $vtune $parameter [expr {$current * 1e-6}]]]
+                        set run [startorder::run $runs $corner [list band $band vtune $vtune $parameter [expr {$current * 1e-6}]]]
                         lassign [judge $run $mode] distance failed
                         if {[llength $failed] > 0} {
                             incr failures

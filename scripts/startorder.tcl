@@ -49,7 +49,8 @@ proc startorder::normalize {value} {
     return [expr {double($value)}]
 }
 
-proc startorder::figure {runs corner conditions name} {
+# the run at a corner whose conditions match, each to a part in a million
+proc startorder::run {runs corner conditions} {
     foreach run $runs {
         if {[dict get $run corner] ne $corner} continue
         set match 1
@@ -60,13 +61,18 @@ proc startorder::figure {runs corner conditions name} {
             }
         }
         if {$match} {
-            if {![dict exists $run figures $name]} {
-                error "run at [string trim "$corner $conditions"] has no $name"
-            }
-            return [dict get $run figures $name]
+            return $run
         }
     }
     error "no run at [string trim "$corner $conditions"]"
+}
+
+proc startorder::figure {runs corner conditions name} {
+    set run [run $runs $corner $conditions]
+    if {![dict exists $run figures $name]} {
+        error "run at [string trim "$corner $conditions"] has no $name"
+    }
+    return [dict get $run figures $name]
 }
 
 proc startorder::held {lead} {

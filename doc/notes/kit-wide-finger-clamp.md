@@ -8,4 +8,4 @@ A pMOS mirror of the amplitude loop probe (doc/notes/qvco_core-iref-window-attem
 | 100 um | 10 (10 um each) | 163 uA |
 | 100 um | 20 (5 um each) | 167 uA |
 
-The kit's lv MOS models clamp the finger width near 10 um, so a wider finger carries far less current than its width says, without a warning. Every device of the IP keeps its fingers at 5 um or less (the tail mirror is 460 um in 92 fingers); the probes of the loop were rerun that way.
+The kit's lv MOS models clamp the finger width above 10 um, so a wider finger carries far less current than its width says, without a warning. The devices of the core, the starter and the buffers have at most 7.5 um a finger (the tail switch, 120 um in 16), read from their netlists; the probes of the loop were rerun with 5 um fingers.
