@@ -48,6 +48,12 @@ test startup-slow {a start that reaches 0.8 V after 61 ns is slow} -body {
     lindex [irefwindow::judge $run startup] 1
 } -result {{slow start}}
 
+test startup-no-start {a start-up whose tank never held 0.8 V has no time and fails as no start} -body {
+    set text "window_startup ss_cold band=1 iref_on=80u t_stop=100n vtune=1.2: lead_deg=235.5, quad_error_deg=145.5, lag_drift_deg=31.0, swing_drift_pct=28.7, tank_swing_v=0.33\n"
+    set run [lindex [irefwindow::runs $text window_startup] 0]
+    lindex [irefwindow::judge $run startup] 1
+} -result {{Q leads} {no start} {off quadrature} {lag moving} {swing moving} {tank below 0.8 V}}
+
 test no-figures {a run whose post failed is kept as a run with no figures} -body {
     set text "window_startup ss_cold band=1 iref_on=80u t_stop=100n vtune=0: the post of bench window_startup exited with 1: the swing never stays above 0.8\n"
     set run [lindex [irefwindow::runs $text window_startup] 0]

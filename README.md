@@ -23,7 +23,7 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 The datasheet (doc/datasheet.md) is the reference manual of the IP: ports, operation and start sequence, the electrical table with limits and margins, the model, the FMCW chirp, the crossings and the misses, with its plots in doc/plots (`make plots`).
 
-The table below comes from the sign-off run of `.ci/run` on a clean clone of commit 6908dab (2026-12-24, empty HOME, 8 cores, gnuplot-nox removed from the machine first and installed again by .ci/run). It printed 208 passed, 0 failed for make test, SIGNOFF PASS for signoff/core.toml (area 36388 um2, core_quadrature at most 0.036 degrees, DRC, LVS and extraction passed, faults 1 of 1) and SIGNOFF OPEN for signoff/fagilequad.toml (spec 26 of 27 items passed, open only pair_oxide, which stands in signoff/pending; faults 2 of 2), in 1299 s of wall time and 159.4 CPU-minutes for make check. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them).
+The table below comes from the sign-off run of `.ci/run` on a clean clone of commit 406585d (2026-12-24, empty HOME, 8 cores, with a copy of the lock beside the clone). It printed 237 passed, 0 failed for make test, SIGNOFF PASS for signoff/core.toml (area 36388 um2, DRC, LVS and extraction passed, core_quadrature met, faults 1 of 1) and SIGNOFF FAIL for signoff/fagilequad.toml: spec 48 of 68 items passed, faults 2 of 2. Every failing item but two stood in signoff/pending. The two, pair_gate_source_iref_low and pair_gate_drain_iref_low, gave no value at ss_cold because the unlocked pair voided the start-up run at 80 uA. They were added to signoff/pending in the next commit, 1e21256, which was not run through .ci/run again before this record was written. The run took 2043 s of wall time and 254.3 CPU-minutes for make check, over the 30 minutes aimed at (signoff/pending, ci_time). The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). A row at the iref ends with no value at a corner reads 'not run' there.
 
 The From column gives the view that each bench ran on. signoff words a row 'on the schematic' whenever any cell of its bench is simulated from its schematic, and its spec-group note names those cells (sg13g2_inv_1, starter, lo_buffer). Every whole-circuit bench simulates the starter, the buffers and the pin inverters from their SPICE netlists, so the label is true and is no fault of the tool. The view of the core was read from each run folder's cells.spice: the runs of lo, startup, tuning, held, band_toggle, inphase, noise, model and tank_match hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. model_agreement compares the model with the extracted core.
 
@@ -48,17 +48,50 @@ The From column gives the view that each bench ran on. signoff words a row 'on t
 | fixed_cap_oxide | V | 1.101 to 1.137 | 1.014 to 1.063 | 1.171 to 1.206 | extracted core |
 | varactor_oxide | V | 0.9384 to 1.051 | 0.8783 to 1.053 | 0.992 to 1.047 | extracted core |
 | pair_oxide | V | 1.577 to 1.631 | 1.44 to 1.508 | 1.7 to 1.754 | extracted core |
+| pair_gate_source | V | 0.9009 to 0.9817 | 0.9138 to 1.009 | 0.8826 to 0.9583 | extracted core |
+| pair_gate_drain | V | 0.7828 to 0.9245 | 0.7487 to 0.9478 | 0.7882 to 0.905 | extracted core |
 | quadrature_extremes | deg | 0.005973 to 0.1069 | 0.04563 to 0.2463 | 0.03329 to 0.1473 | extracted core |
 | band_toggle_order | deg | 89.99 to 90 | 89.97 to 89.99 | 89.96 to 89.98 | extracted core |
 | band_toggle_quadrature | deg | 0.003965 to 0.005209 | 0.005069 to 0.03279 | 0.02182 to 0.03614 | extracted core |
 | startup_order_slow_hot | deg | not run | 89.9 to 90 | not run | extracted core |
 | startup_order_iref_settled_top | deg | 89.9 | 89.87 | 89.86 | extracted core |
 | startup_order_iref_settled_bottom | deg | 89.99 | 89.91 | 89.96 | extracted core |
-| mode_unique_top | deg | 0.103 | 0.1238 | 0.2432 | extracted core |
-| mode_unique_bottom | deg | 0.007899 | 0.5318 | 0.03585 | extracted core |
+| mode_unique_top | deg | 0.1041 | 0.1226 | 0.1799 | extracted core |
+| mode_unique_top_settled | deg | 0.0006574 | 0.0005337 | 0.01671 | extracted core |
+| mode_unique_top_swing_settled | % | 0.004475 | 0.0006793 | 0.0002115 | extracted core |
+| mode_unique_top_tank_swing | V | 1.848 | 1.894 | 1.81 | extracted core |
+| mode_unique_bottom | deg | 0.008708 | 0.2956 | 0.04218 | extracted core |
+| mode_unique_bottom_settled | deg | 0.001936 | 0.1266 | 9.97e-06 | extracted core |
+| mode_unique_bottom_swing_settled | % | 0.001732 | 0.08189 | 7.915e-05 | extracted core |
+| mode_unique_bottom_tank_swing | V | 1.565 | 1.488 | 1.576 | extracted core |
+| mode_unique_iref_high | deg | 89.83 | 0.2975 | 89.96 | extracted core |
+| mode_unique_iref_high_settled | deg | 0.0006477 | 0.001632 | 0.0002832 | extracted core |
+| mode_unique_iref_high_swing_settled | % | 0.001219 | 0.0033 | 0.003818 | extracted core |
+| mode_unique_iref_high_tank_swing | V | 2.065 | 2.075 | 2.068 | extracted core |
+| mode_unique_iref_low | deg | 1.304 | 43.72 | 0.01917 | extracted core |
+| mode_unique_iref_low_settled | deg | 0.4398 | 0.07877 | 0.003185 | extracted core |
+| mode_unique_iref_low_swing_settled | % | 0.5882 | 0.03374 | 0.001462 | extracted core |
+| mode_unique_iref_low_tank_swing | V | 1.242 | 0.2941 | 1.319 | extracted core |
+| startup_iref_high_order | deg | 89.8 | 89.7 | 96.51 | extracted core |
+| startup_iref_high_time | ns | 19.59 | 21.37 | 20.5 | extracted core |
+| startup_iref_high_quadrature | deg | 0.1952 | 0.302 | 6.511 | extracted core |
+| startup_iref_high_settled | deg | 0.3699 | 0.0426 | 6.836 | extracted core |
+| startup_iref_high_swing_settled | % | 0.07016 | 0.01109 | 0.1302 | extracted core |
+| startup_iref_high_tank_swing | V | 2.042 | 2.074 | 2.012 | extracted core |
+| pair_gate_source_iref_high | V | 1.068 | 1.086 | 1.053 | extracted core |
+| pair_gate_drain_iref_high | V | 1.022 | 1.039 | 1.007 | extracted core |
+| iref_step_up_quadrature | deg | 1.576 | 0.2919 | 9.911 | extracted core |
+| iref_step_up_settled | deg | 0.5154 | 0.003685 | 10.71 | extracted core |
+| iref_step_up_swing_settled | % | 0.03356 | 0.004288 | 0.2654 | extracted core |
+| iref_step_up_tank_swing | V | 2.042 | 2.074 | 2.012 | extracted core |
+| iref_step_down_quadrature | deg | 0.1034 | 151.2 | 0.01929 | extracted core |
+| iref_step_down_settled | deg | 0.02994 | 14.12 | 0.0001639 | extracted core |
+| iref_step_down_swing_settled | % | 0.04135 | 17.05 | 0.0002864 | extracted core |
+| iref_step_down_tank_swing | V | 1.266 | 0.3169 | 1.319 | extracted core |
+| power_iref_high | mW | 11.64 | not run | not run | extracted core |
 | tank_match | % | 0.002138 to 0.002175 | 0.002061 to 0.002092 | 0.0008934 to 0.002303 | extracted core |
 
-Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature, startup_order_slow_hot, startup_order_iref_settled_top, startup_order_iref_settled_bottom, mode_unique_top, mode_unique_bottom and tank_match, which are the project's own. pair_oxide is missed at every corner (gate to bulk, vdd plus the swing) and stands in signoff/pending with three recorded attempts. model_agreement is met at every corner, at most 0.26% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum: -112.52 dBc/Hz against the specification's -112 dBc/Hz. The planted faults were caught in the same run: starter_reversed by starter_order, qp_kick_cap_wide by tank_match (0.13 to 0.40% against 0.1%), and qp_spine_low_metal by core_quadrature (175.5 to 178.1 degrees against 1 degree) in the run of signoff/core.toml.
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except lo_swing_typical, lo_swing, startup_time, startup_order, quadrature, quadrature_mismatch, power, coverage_low, coverage_high, band_overlap, chirp_linearity, model_agreement and phase_noise, which are the specification's, and every other row is the project's own. Every row is met at iref 100 uA but pair_oxide, which carries out_of_reach with three recorded attempts (gate to bulk is vdd plus the swing); gate to source and gate to drain read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA. The rows at the ends of the reference current window are missed: at 120 uA the in-phase state holds at the top of the high band at tt and ff_hot (mode_unique_iref_high, 89.83 and 89.96 degrees from quadrature), a start-up at ff_hot slides off quadrature (startup_iref_high_quadrature 6.51 degrees, still moving 6.84 degrees over 20 ns), and a step from 100 to 120 uA leaves it 9.91 degrees off at ff_hot and still moving 0.52 degrees over 20 ns at tt; at 80 uA at ss_cold one core stops (mode_unique_iref_low, a tank at 0.29 V), the start-up at band 1, vtune 1.2 V does not lock, and a step from 100 to 80 uA leaves Q leading with one tank at 0.32 V. They stand in signoff/pending. model_agreement is met at every corner, at most 0.26% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum: -112.52 dBc/Hz against the specification's -112 dBc/Hz. The planted faults were caught in the same run: starter_reversed by starter_order, qp_kick_cap_wide by tank_match, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml.
 
 The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 61fc7cc, the final core: every row was met there but pair_oxide, with coverage_low at 2.341 GHz at ss with bcs passives (1.7% inside 2.38 GHz), coverage_high at 2.661 GHz at ff with wcs passives and fixed_cap_oxide at most 1.257 V. The extraction views (`make views`, doc/views.md, commit 61fc7cc) meet coverage in every view at tt and ff_hot, the least margin 1.22% at the band top at ff_hot in the merged view with pre_layout = 1; doc/notes/extraction-views.md says which view the project believes and why.
 
@@ -164,7 +197,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate: the noise at the nodes that move the frequency (the tail current, vga, vgb, vtune), taken from .noise at 1 MHz with flicker, times the frequency sensitivities measured by transients, plus the tank's own noise from its loaded Q (doc/notes/phase-noise-estimate.md). It is labelled so, and scripts/phasenoise.tcl prints what it leaves out.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 159.4 CPU-minutes and 1299 s of wall time on 8 cores in the run of 6908dab named under Results, of which the spec group of signoff/fagilequad.toml took 1175 s and its two faults 54 s; the spec group of the run of eed649a, with gear, had taken 3390 s. On two cores, CI of commit 8e1fb0a took 6109 s and 201.2 CPU-minutes (doc/notes/ci-time-tuning-split.md); it was not run on two cores since, and 159.4 CPU-minutes on two cores would take some 80 minutes of simulation.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 254.3 CPU-minutes and 2043 s of wall time on 8 cores in the run of 406585d named under Results, of which the spec group of signoff/fagilequad.toml took 1882 s; the runs of the rows added for the reference current window (in-phase seed at 150 ns, start-up at the iref ends and the iref steps) took it past the 30 minutes aimed at, which stands in signoff/pending. The run of 6908dab, before those rows, had taken 1299 s and 159.4 CPU-minutes. It was not run on two cores since 8e1fb0a; 254.3 CPU-minutes on two cores would take some 130 minutes of simulation, over the 120-minute limit of a CI run.
 
 ## Open items
 

@@ -2,7 +2,7 @@
 
 fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores are joined at their common-source nodes through a centre-tapped tail transformer tuned to twice the oscillation frequency. The second harmonics of the cores lock in antiphase, so the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Two bands cover 2.25 to 2.80 GHz over vtune 0 to 1.2 V at the three sign-off corners (extracted core, the CI run named under Electrical characteristics). The quadrature error is untrimmed.
 
-The plots in doc/plots were drawn by `make plots` from the sign-off run of the CI run of 6908dab (its build/signoff folder) and the FMCW record named under FMCW chirp.
+The plots in doc/plots were drawn by `make plots` from the sign-off run of the CI run of 6908dab (its build/signoff folder) and the FMCW record named under FMCW chirp. They were not drawn again from the run of 406585d: the core, the starter, the buffers and the benches that the plots read (tuning, mismatch and the start-up at 100 uA) did not change between the two commits, and the rows that they show read the same in both runs.
 
 ## Ports
 
@@ -29,13 +29,24 @@ With iref at its value from time 0, the order holds at every sign-off corner in 
 
 ## Reference current
 
-The tail mirror copies iref at 1:46, so the tail current follows iref one for one, and the core holds one quadrature mode with both cores running only inside a narrow band of tail current. Every row is met at iref 100 uA. The range that the rows at 80 and 120 uA establish is given in the table below, from the run named under Electrical characteristics; the project's Reference current window record gives the in-phase seed and the start-up at 80, 100 and 120 uA at all four band ends. Until the amplitude loop of the design notes is part of the core, the IP needs its reference close to 100 uA, which an untrimmed bandgap over rppd (about 10%) does not meet.
+The tail mirror copies iref at 1:46, so the tail current follows iref one for one, and the core holds one quadrature mode with both cores running only inside a narrow band of tail current. Every row but pair_oxide (out of reach, see Misses) is met at iref 100 uA. The table below gives the rows at 80 and 120 uA and of a 20% step while running, from the run named under Electrical characteristics, and the project's Reference current window record gives the in-phase seed and the start-up at 80, 100 and 120 uA at all four band ends. Until the amplitude loop of the design notes is part of the core, the IP needs its reference close to 100 uA: the rows hold at 100 uA and are missed at 80 uA (ss_cold, and the start order at ff_hot) and at 120 uA (tt and ff_hot). An untrimmed bandgap over rppd (about 10%) does not meet that.
 
-IREF_TABLE
+| Case (extracted core) | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| in-phase seed, 120 uA, band 0, vtune 0 | distance from quadrature (deg) | 89.83 | 0.30 | 89.96 |
+| in-phase seed, 80 uA, band 1, vtune 1.2 V | distance from quadrature (deg), smaller tank (V) | 1.30, 1.24 | 43.72, 0.29 | 0.02, 1.32 |
+| start-up, 120 uA, band 0, vtune 0 | lag (deg), movement over 20 ns (deg) | 89.80, 0.37 | 89.70, 0.04 | 96.51, 6.84 |
+| start-up, 80 uA, band 1, vtune 1.2 V | lag (deg), start-up time (ns) | 89.06, 36.6 | not locked (I at 2.226 GHz, Q at 2.250 GHz) | 269.99, 45.7 |
+| iref 100 to 120 uA at 45 ns, band 0, vtune 0 | quadrature error (deg), movement over 20 ns (deg) | 1.58, 0.52 | 0.29, 0.004 | 9.91, 10.71 |
+| iref 100 to 80 uA at 45 ns, band 1, vtune 1.2 V | quadrature error (deg), smaller tank (V) | 0.10, 1.27 | 151.25, 0.32 | 0.02, 1.32 |
+
+The start-up at 80 uA gave no row value at any corner, because the run at ss_cold could not be read; its tt and ff_hot figures are read from the run folders' post logs. Only the ss_cold start-up at 80 uA and the rows named in signoff/pending miss; the other cells meet their rows (4 degrees, 0.5 degrees over 20 ns, 0.8 V, 60 ns), except the lag at 269.99 degrees (Q leads) at ff_hot and 80 uA and the movement of 0.52 degrees after the step at tt.
+
+Supply power at tt, 1.2 V, 27 C, band 0, vtune 0.6 V, starter off: 9.52 mW at 80 uA, 10.59 mW at 100 uA and 11.64 mW at 120 uA (rows power and power_iref_high in the run named above; the 80 uA point by `signoff sim` of the lo bench at tt with iref_on at 80 uA, commit 1e21256, extracted core).
 
 ## Electrical characteristics
 
-The tables of this section come from the sign-off run of `.ci/run` on a clean clone of commit 6908dab, 2026-12-24, with an empty HOME on an 8-core machine from which gnuplot-nox had been removed first (1299 s of wall time, 159.4 CPU-minutes for make check). The core is simulated from its extracted layout with its floating metal folded into the capacitance around it, and the starter, buffers and pin inverters from their schematics; the mismatch row is held on the schematic core, and the starter rows on the starter alone. signoff labels every row 'on the schematic', so the view was read from each run folder's cells.spice. model_agreement compares the model with the extracted core.
+The tables of this section come from the sign-off run of `.ci/run` on a clean clone of commit 406585d, 2026-12-24, with an empty HOME on an 8-core machine (2043 s of wall time, 254.3 CPU-minutes for make check; SIGNOFF FAIL for signoff/fagilequad.toml because two rows that gave no value at ss_cold, pair_gate_source_iref_low and pair_gate_drain_iref_low, were listed in signoff/pending only in the next commit). The core is simulated from its extracted layout with its floating metal folded into the capacitance around it, and the starter, buffers and pin inverters from their schematics; the mismatch row is held on the schematic core, and the starter rows on the starter alone. signoff labels every row 'on the schematic', so the view was read from each run folder's cells.spice. model_agreement compares the model with the extracted core.
 
 The first table gives each row's limit, its worst value over the three corners (tt; ss_cold at ss, 1.08 V, -40 C with wcs passives; ff_hot at ff, 1.32 V, 85 C with bcs passives) and its margin. A negative margin is a miss.
 
@@ -59,14 +70,55 @@ The first table gives each row's limit, its worst value over the three corners (
 | fixed_cap_oxide | at most 1.32 V | 1.206 V | ff_hot band=0 vtune=0 | 0.114 V | pass | extracted core |
 | varactor_oxide | at most 1.32 V | 1.053 V | ss_cold band=0 vtune=1.2 | 0.267 V | pass | extracted core |
 | pair_oxide | at most 1.32 V | 1.754 V | ff_hot band=0 vtune=0 | -0.434 V | fail | extracted core |
+| pair_gate_source | at most 1.32 V | 1.009 V | ss_cold band=0 vtune=0 | 0.311 V | pass | extracted core |
+| pair_gate_drain | at most 1.32 V | 0.9478 V | ss_cold band=0 vtune=0 | 0.372 V | pass | extracted core |
 | quadrature_extremes | at most 4 deg | 0.2463 deg | ss_cold band=1 vtune=1.2 | 3.75 deg | pass | extracted core |
 | band_toggle_order | at least 45, at most 135 deg | 89.96 deg | ff_hot band=1 vtune=0.6 | 45 deg | pass | extracted core |
 | band_toggle_quadrature | at most 4 deg | 0.03614 deg | ff_hot band=1 vtune=0.6 | 3.96 deg | pass | extracted core |
 | startup_order_slow_hot | at least 45, at most 135 deg | 89.9 deg | ss_cold band=0 temp=85 vtune=0 | 44.9 deg | pass | extracted core |
 | startup_order_iref_settled_top | at least 45, at most 135 deg | 89.86 deg | ff_hot band=0 iref_rest=0.0001 vtune=0 | 44.9 deg | pass | extracted core |
 | startup_order_iref_settled_bottom | at least 45, at most 135 deg | 89.91 deg | ss_cold band=1 iref_rest=0.0001 vtune=1.2 | 44.9 deg | pass | extracted core |
-| mode_unique_top | at most 4 deg | 0.2432 deg | ff_hot band=0 vtune=0 | 3.76 deg | pass | extracted core |
-| mode_unique_bottom | at most 4 deg | 0.5318 deg | ss_cold band=1 vtune=1.2 | 3.47 deg | pass | extracted core |
+| mode_unique_top | at most 4 deg | 0.1799 deg | ff_hot band=0 vtune=0 | 3.82 deg | pass | extracted core |
+| mode_unique_top_settled | at most 0.5 deg | 0.01671 deg | ff_hot band=0 vtune=0 | 0.483 deg | pass | extracted core |
+| mode_unique_top_swing_settled | at most 2 % | 0.004475 % | tt band=0 vtune=0 | 2 % | pass | extracted core |
+| mode_unique_top_tank_swing | at least 0.8 V | 1.81 V | ff_hot band=0 vtune=0 | 1.01 V | pass | extracted core |
+| mode_unique_bottom | at most 4 deg | 0.2956 deg | ss_cold band=1 vtune=1.2 | 3.7 deg | pass | extracted core |
+| mode_unique_bottom_settled | at most 0.5 deg | 0.1266 deg | ss_cold band=1 vtune=1.2 | 0.373 deg | pass | extracted core |
+| mode_unique_bottom_swing_settled | at most 2 % | 0.08189 % | ss_cold band=1 vtune=1.2 | 1.92 % | pass | extracted core |
+| mode_unique_bottom_tank_swing | at least 0.8 V | 1.488 V | ss_cold band=1 vtune=1.2 | 0.688 V | pass | extracted core |
+| mode_unique_iref_high | at most 4 deg | 89.96 deg | ff_hot band=0 iref_rest=0.00012 vtune=0 | -86 deg | fail | extracted core |
+| mode_unique_iref_high_settled | at most 0.5 deg | 0.001632 deg | ss_cold band=0 iref_rest=0.00012 vtune=0 | 0.498 deg | pass | extracted core |
+| mode_unique_iref_high_swing_settled | at most 2 % | 0.003818 % | ff_hot band=0 iref_rest=0.00012 vtune=0 | 2 % | pass | extracted core |
+| mode_unique_iref_high_tank_swing | at least 0.8 V | 2.065 V | tt band=0 iref_rest=0.00012 vtune=0 | 1.27 V | pass | extracted core |
+| mode_unique_iref_low | at most 4 deg | 43.72 deg | ss_cold band=1 iref_rest=8e-05 vtune=1.2 | -39.7 deg | fail | extracted core |
+| mode_unique_iref_low_settled | at most 0.5 deg | 0.4398 deg | tt band=1 iref_rest=8e-05 vtune=1.2 | 0.0602 deg | pass | extracted core |
+| mode_unique_iref_low_swing_settled | at most 2 % | 0.5882 % | tt band=1 iref_rest=8e-05 vtune=1.2 | 1.41 % | pass | extracted core |
+| mode_unique_iref_low_tank_swing | at least 0.8 V | 0.2941 V | ss_cold band=1 iref_rest=8e-05 vtune=1.2 | -0.506 V | fail | extracted core |
+| startup_iref_high_order | at least 45, at most 135 deg | 96.51 deg | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 38.5 deg | pass | extracted core |
+| startup_iref_high_time | at most 60 ns | 21.37 ns | ss_cold band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 38.6 ns | pass | extracted core |
+| startup_iref_high_quadrature | at most 4 deg | 6.511 deg | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | -2.51 deg | fail | extracted core |
+| startup_iref_high_settled | at most 0.5 deg | 6.836 deg | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | -6.34 deg | fail | extracted core |
+| startup_iref_high_swing_settled | at most 2 % | 0.1302 % | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 1.87 % | pass | extracted core |
+| startup_iref_high_tank_swing | at least 0.8 V | 2.012 V | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 1.21 V | pass | extracted core |
+| pair_gate_source_iref_high | at most 1.32 V | 1.086 V | ss_cold band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 0.234 V | pass | extracted core |
+| pair_gate_drain_iref_high | at most 1.32 V | 1.039 V | ss_cold band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 0.281 V | pass | extracted core |
+| startup_iref_low_order | | not measured | | | error | extracted core |
+| startup_iref_low_time | | not measured | | | error | extracted core |
+| startup_iref_low_quadrature | | not measured | | | error | extracted core |
+| startup_iref_low_settled | | not measured | | | error | extracted core |
+| startup_iref_low_swing_settled | | not measured | | | error | extracted core |
+| startup_iref_low_tank_swing | | not measured | | | error | extracted core |
+| pair_gate_source_iref_low | | not measured | | | error | extracted core |
+| pair_gate_drain_iref_low | | not measured | | | error | extracted core |
+| iref_step_up_quadrature | at most 4 deg | 9.911 deg | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | -5.91 deg | fail | extracted core |
+| iref_step_up_settled | at most 0.5 deg | 10.71 deg | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | -10.2 deg | fail | extracted core |
+| iref_step_up_swing_settled | at most 2 % | 0.2654 % | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | 1.73 % | pass | extracted core |
+| iref_step_up_tank_swing | at least 0.8 V | 2.012 V | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | 1.21 V | pass | extracted core |
+| iref_step_down_quadrature | at most 4 deg | 151.2 deg | ss_cold band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | -147 deg | fail | extracted core |
+| iref_step_down_settled | at most 0.5 deg | 14.12 deg | ss_cold band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | -13.6 deg | fail | extracted core |
+| iref_step_down_swing_settled | at most 2 % | 17.05 % | ss_cold band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | -15.1 % | fail | extracted core |
+| iref_step_down_tank_swing | at least 0.8 V | 0.3169 V | ss_cold band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | -0.483 V | fail | extracted core |
+| power_iref_high | at most 18 mW | 11.64 mW | tt band=0 iref_on=0.00012 vtune=0.6 | 6.36 mW | pass | extracted core |
 | tank_match | at most 0.1 % | 0.002303 % | ff_hot band=0 vtune=0.6 | 0.0977 % | pass | extracted core |
 
 The second table gives the least and greatest value at each corner over the row's points (both bands, and vtune 0 and 1.2 V where the row has them).
@@ -92,14 +144,47 @@ The second table gives the least and greatest value at each corner over the row'
 | fixed_cap_oxide | V | 1.101 to 1.137 | 1.014 to 1.063 | 1.171 to 1.206 | extracted core |
 | varactor_oxide | V | 0.9384 to 1.051 | 0.8783 to 1.053 | 0.992 to 1.047 | extracted core |
 | pair_oxide | V | 1.577 to 1.631 | 1.44 to 1.508 | 1.7 to 1.754 | extracted core |
+| pair_gate_source | V | 0.9009 to 0.9817 | 0.9138 to 1.009 | 0.8826 to 0.9583 | extracted core |
+| pair_gate_drain | V | 0.7828 to 0.9245 | 0.7487 to 0.9478 | 0.7882 to 0.905 | extracted core |
 | quadrature_extremes | deg | 0.005973 to 0.1069 | 0.04563 to 0.2463 | 0.03329 to 0.1473 | extracted core |
 | band_toggle_order | deg | 89.99 to 90 | 89.97 to 89.99 | 89.96 to 89.98 | extracted core |
 | band_toggle_quadrature | deg | 0.003965 to 0.005209 | 0.005069 to 0.03279 | 0.02182 to 0.03614 | extracted core |
 | startup_order_slow_hot | deg | not run | 89.9 to 90 | not run | extracted core |
 | startup_order_iref_settled_top | deg | 89.9 | 89.87 | 89.86 | extracted core |
 | startup_order_iref_settled_bottom | deg | 89.99 | 89.91 | 89.96 | extracted core |
-| mode_unique_top | deg | 0.103 | 0.1238 | 0.2432 | extracted core |
-| mode_unique_bottom | deg | 0.007899 | 0.5318 | 0.03585 | extracted core |
+| mode_unique_top | deg | 0.1041 | 0.1226 | 0.1799 | extracted core |
+| mode_unique_top_settled | deg | 0.0006574 | 0.0005337 | 0.01671 | extracted core |
+| mode_unique_top_swing_settled | % | 0.004475 | 0.0006793 | 0.0002115 | extracted core |
+| mode_unique_top_tank_swing | V | 1.848 | 1.894 | 1.81 | extracted core |
+| mode_unique_bottom | deg | 0.008708 | 0.2956 | 0.04218 | extracted core |
+| mode_unique_bottom_settled | deg | 0.001936 | 0.1266 | 9.97e-06 | extracted core |
+| mode_unique_bottom_swing_settled | % | 0.001732 | 0.08189 | 7.915e-05 | extracted core |
+| mode_unique_bottom_tank_swing | V | 1.565 | 1.488 | 1.576 | extracted core |
+| mode_unique_iref_high | deg | 89.83 | 0.2975 | 89.96 | extracted core |
+| mode_unique_iref_high_settled | deg | 0.0006477 | 0.001632 | 0.0002832 | extracted core |
+| mode_unique_iref_high_swing_settled | % | 0.001219 | 0.0033 | 0.003818 | extracted core |
+| mode_unique_iref_high_tank_swing | V | 2.065 | 2.075 | 2.068 | extracted core |
+| mode_unique_iref_low | deg | 1.304 | 43.72 | 0.01917 | extracted core |
+| mode_unique_iref_low_settled | deg | 0.4398 | 0.07877 | 0.003185 | extracted core |
+| mode_unique_iref_low_swing_settled | % | 0.5882 | 0.03374 | 0.001462 | extracted core |
+| mode_unique_iref_low_tank_swing | V | 1.242 | 0.2941 | 1.319 | extracted core |
+| startup_iref_high_order | deg | 89.8 | 89.7 | 96.51 | extracted core |
+| startup_iref_high_time | ns | 19.59 | 21.37 | 20.5 | extracted core |
+| startup_iref_high_quadrature | deg | 0.1952 | 0.302 | 6.511 | extracted core |
+| startup_iref_high_settled | deg | 0.3699 | 0.0426 | 6.836 | extracted core |
+| startup_iref_high_swing_settled | % | 0.07016 | 0.01109 | 0.1302 | extracted core |
+| startup_iref_high_tank_swing | V | 2.042 | 2.074 | 2.012 | extracted core |
+| pair_gate_source_iref_high | V | 1.068 | 1.086 | 1.053 | extracted core |
+| pair_gate_drain_iref_high | V | 1.022 | 1.039 | 1.007 | extracted core |
+| iref_step_up_quadrature | deg | 1.576 | 0.2919 | 9.911 | extracted core |
+| iref_step_up_settled | deg | 0.5154 | 0.003685 | 10.71 | extracted core |
+| iref_step_up_swing_settled | % | 0.03356 | 0.004288 | 0.2654 | extracted core |
+| iref_step_up_tank_swing | V | 2.042 | 2.074 | 2.012 | extracted core |
+| iref_step_down_quadrature | deg | 0.1034 | 151.2 | 0.01929 | extracted core |
+| iref_step_down_settled | deg | 0.02994 | 14.12 | 0.0001639 | extracted core |
+| iref_step_down_swing_settled | % | 0.04135 | 17.05 | 0.0002864 | extracted core |
+| iref_step_down_tank_swing | V | 1.266 | 0.3169 | 1.319 | extracted core |
+| power_iref_high | mW | 11.64 | not run | not run | extracted core |
 | tank_match | % | 0.002138 to 0.002175 | 0.002061 to 0.002092 | 0.0008934 to 0.002303 | extracted core |
 
 Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. Power is the supply power with the buffers and loads, the starter off. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature, startup_order_slow_hot, startup_order_iref_settled_top, startup_order_iref_settled_bottom, mode_unique_top, mode_unique_bottom and tank_match, which are the project's own.
@@ -161,7 +246,7 @@ The model's frequency is within 0.27% of the extracted transistors at every poin
 
 ## Misses
 
-- pair_oxide: the cross-coupled pairs see PAIR_OXIDE from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V (CI run of 406585d), and 1.79 V at ss 1.32 V -40 C (make crossings at 61fc7cc). Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing whatever the sizing. The row carries out_of_reach with its three attempts (design notes qvco_core: pair oxide, attempts 1 to 3). While the gate is that high the channel is inverted and screens the bulk, so the oxide sees gate to source and gate to drain, which are held on their own rows and read at most PAIR_GS and PAIR_GD.
+- pair_oxide: the cross-coupled pairs see 1.754 V from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V (CI run of 406585d), and 1.79 V at ss 1.32 V -40 C (make crossings at 61fc7cc). Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing whatever the sizing. The row carries out_of_reach with its three attempts (design notes qvco_core: pair oxide, attempts 1 to 3). While the gate is that high the channel is inverted and screens the bulk, so the oxide sees gate to source and gate to drain, which are held on their own rows and read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA (CI run of 406585d).
 - The reference current window: every row holds at iref 100 uA, but the rows at 80 and 120 uA and the rows of a 20% iref step while running are missed at ff_hot (the in-phase state at the top of the high band) and at ss_cold (one core stops at the bottom of the range); see Reference current. Three attempts are recorded in the design notes qvco_core: the reference current window, attempts 1 to 3; the third, an amplitude loop, held quadrature at the points it was probed at but is not yet built into the core.
 - The phase-noise figure is an estimate from .noise and measured sensitivities, not a simulated spectrum (stretch row).
 - The model was not run from an in-phase seed (see Model).
