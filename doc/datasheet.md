@@ -2,7 +2,7 @@
 
 fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores are joined at their common-source nodes through a centre-tapped tail transformer tuned to twice the oscillation frequency. The second harmonics of the cores lock in antiphase, so the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Two bands cover 2.25 to 2.80 GHz over vtune 0 to 1.2 V at the three sign-off corners (extracted core, the CI run named under Electrical characteristics). The quadrature error is untrimmed.
 
-The plots in doc/plots were drawn by `make plots` from the sign-off run of the CI run of 6908dab (its build/signoff folder) and the FMCW record named under FMCW chirp. They were not drawn again from the run of 406585d: the core, the starter, the buffers and the benches that the plots read (tuning, mismatch and the start-up at 100 uA) did not change between the two commits, and the rows that they show read the same in both runs.
+The plots in doc/plots were drawn by `make plots` from the sign-off run of the CI run of 6908dab (its build/signoff folder) and the FMCW record named under FMCW chirp. They were not drawn again from the run of 406585d: the core, the starter, the buffers and the benches that the plots read (tuning, mismatch and the start-up at 100 uA) did not change between the two commits, and the rows compared between the two runs (startup_time, coverage_low, coverage_high and quadrature_mismatch) read the same to the printed digits; the others were not compared.
 
 ## Ports
 

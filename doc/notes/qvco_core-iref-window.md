@@ -10,14 +10,14 @@ The in-phase bench (both tanks seeded 5 degrees from in phase, starter off, 150 
 |---|---|---|---|---|
 | in-phase, band 0, vtune 0 | tt | 100 uA | 89.90 | 1.85 |
 | in-phase, band 0, vtune 0 | tt | 120 uA | 359.83 | 2.07 |
-| in-phase, band 1, vtune 1.2 | tt | 80 uA | 91.30, still moving 0.22 deg in 10 ns | 1.24 |
+| in-phase, band 1, vtune 1.2 | tt | 80 uA | 91.30, still moving 0.44 deg over 20 ns | 1.24 |
 | in-phase, band 0, vtune 0 | ff_hot | 120 uA | 360.0 | 2.07 |
 | start-up, band 0, vtune 0 | ff_hot | 120 uA | 96.51 over 78 to 90 ns, moving 6.84 deg over 20 ns | 2.01 |
 | in-phase, band 1, vtune 1.2 | ss_cold | 80 uA | 313.7 (43.7 from quadrature) | 0.29 |
 | start-up, band 1, vtune 1.2 | ss_cold | 80 uA | not locked: I at 2.226 GHz, Q at 2.250 GHz | |
 | start-up, band 1, vtune 1.2 | ff_hot | 80 uA | 269.99: Q leads | 1.32 |
 
-The rows tt at 100 uA and every row at 120 and 80 uA come from the in-phase seed and start-up runs of the CI run of 406585d and, for the first three rows, `signoff sim` of the in-phase bench at tt on the same core. doc/iref-window.md gives all four band ends at the three CI corners.
+The rows tt at 100 uA and every row at 120 and 80 uA come from the in-phase seed and start-up runs of the CI run of 406585d; the in-phase lags at 100 and 120 uA at tt and at 120 uA at ff_hot read the same there as in the earlier `signoff sim` probes of the same core. doc/iref-window.md gives all four band ends at the three CI corners.
 
 In tail current the window is about 4.5 to 4.8 mA at ff_hot and ss_cold together. The probes behind the attempts below read the ff_hot in-phase state at 5 mA and more, tt in phase at 5.5 mA, and one core lost at ss_cold at 4.2 mA and less.
 
