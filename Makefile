@@ -119,9 +119,14 @@ seed-margin: netlists layout extracted
 .PHONY: start-sequence iref-window
 
 # outside CI: the in-phase and start-up benches at iref 80, 100 and 120 uA
-# at the four band ends, every corner and crossing, recorded in doc/
+# at the four band ends, recorded in doc/ as two runs, the CI corners and
+# the crossing corners, 24 runs a corner
 iref-window: netlists layout extracted
-	tclsh scripts/irefwindow.tcl doc/iref-window.md
+	tclsh scripts/irefwindow.tcl doc/iref-window.md "tt ss_cold ff_hot"
+	tclsh scripts/irefwindow.tcl doc/iref-window-crossings.md "ss_hot ff_low_hot ss_bcs ff_wcs ss_high_cold"
 
+# at iref 100 uA at both band ends, then at the ends of the reference
+# current window at the band point that make iref-window shows the worst
 start-sequence: netlists layout extracted
-	tclsh scripts/startsequence.tcl doc/start-sequence.md
+	tclsh scripts/startsequence.tcl doc/start-sequence.md 100
+	tclsh scripts/startsequence.tcl doc/start-sequence-iref-ends.md "80 120"

@@ -65,30 +65,9 @@ proc irefwindow::simulate {config folder} {
     return $text
 }
 
-# the runs of one bench; a run whose post gave no figures (a dead tank whose
-# lag cannot be read, a crash) is kept with its message, as a failed run,
-# while a line of figures that cannot be read fails
+# the runs of one bench, a run without figures kept with its message
 proc irefwindow::runs {text bench} {
-    set runs {}
-    foreach line [split $text "\n"] {
-        if {![string match "$bench *" $line]} {
-            continue
-        }
-        if {![regexp "^$bench (\\S+)((?: \[a-z_\]+=\\S+)*): (.*)\$" $line -> corner conditions message]} {
-            error "unreadable run line: $line"
-        }
-        if {[regexp {^[a-z_][a-z0-9_]*=} $message]} {
-            lappend runs {*}[startorder::parse $line $bench]
-            continue
-        }
-        set point [dict create corner $corner message [string trim $message]]
-        foreach pair [split [string trim $conditions]] {
-            lassign [split $pair =] name value
-            dict set point $name [startorder::normalize $value]
-        }
-        lappend runs $point
-    }
-    return $runs
+    return [startorder::runs $text $bench]
 }
 
 # distance from quadrature the verdict rests on, and the list of what failed
@@ -221,7 +200,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$chosen ne ""} {
         set irefwindow::corners $chosen
     }
-    set folder build/iref-window
+    set folder build/iref-window/[join $irefwindow::corners _]
     file mkdir build
     set config build/iref_window.toml
     if {[catch {

@@ -49,6 +49,32 @@ proc startorder::normalize {value} {
     return [expr {double($value)}]
 }
 
+# the runs of one bench; a run whose post gave no figures (a dead tank whose
+# lag cannot be read, a crash) is kept with its message, as a failed run,
+# while a line of figures that cannot be read fails
+proc startorder::runs {text bench} {
+    set runs {}
+    foreach line [split $text "\n"] {
+        if {![string match "$bench *" $line]} {
+            continue
+        }
+        if {![regexp "^$bench (\\S+)((?: \[a-z_\]+=\\S+)*): (.*)\$" $line -> corner conditions message]} {
+            error "unreadable run line: $line"
+        }
+        if {[regexp {^[a-z_][a-z0-9_]*=} $message]} {
+            lappend runs {*}[parse $line $bench]
+            continue
+        }
+        set point [dict create corner $corner message [string trim $message]]
+        foreach pair [split [string trim $conditions]] {
+            lassign [split $pair =] name value
+            dict set point $name [normalize $value]
+        }
+        lappend runs $point
+    }
+    return $runs
+}
+
 # the run at a corner whose conditions match, each to a part in a million
 proc startorder::run {runs corner conditions} {
     foreach run $runs {
