@@ -399,12 +399,11 @@ proc model::main {} {
     set folder $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
 
-    # transistors at the tuning points, run beside the block simulations
-    set transistor_pipes {}
-    foreach band {0 1} {
-        lappend transistor_pipes [tuning::start \
-            [tuning::deck $folder $band $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $::root]]
-    }
+    # transistors at the tuning points, run beside the block simulations,
+    # or copied from the tuning bench of the same run and corner where it
+    # claimed them first (tuning::transistors_start)
+    set transistors [tuning::transistors_start $folder $env(SIGNOFF_HEADER) \
+        $env(SIGNOFF_NETLIST) $::root]
 
     set fitted [blocks $folder $vdd]
     set card [card [dict get $fitted parameters]]
@@ -416,13 +415,11 @@ proc model::main {} {
         lappend pipes [tuning::start [points_deck $folder $band $card $vdd]]
     }
     set errors [tuning::finish $pipes]
-    lappend errors {*}[tuning::finish $transistor_pipes]
+    lappend errors {*}[tuning::transistors_finish $transistors $folder]
     foreach band {0 1} {
-        foreach stem {model tuning} {
-            set problem [tuning::check_log [file join $folder ${stem}_b$band.log] $band]
-            if {$problem ne ""} {
-                lappend errors $problem
-            }
+        set problem [tuning::check_log [file join $folder model_b$band.log] $band]
+        if {$problem ne ""} {
+            lappend errors $problem
         }
     }
     if {[llength $errors]} {
