@@ -166,18 +166,16 @@ proc startsequence::report {lead_runs ramp_runs commit folder} {
                 set where [list band $band vtune $vtune iref_on [expr {$iref * 1e-6}] iref_rise [expr {$ramp_ns * 1e-9}]]
                 set lag [lag $ramp_runs $corner $where]
                 set run [startorder::run $ramp_runs $corner $where]
-                if {$lag eq "" || ![startorder::held $lag]} {
-                    incr missed
-                }
+                # one miss a case, whether it lost the order, the start or both
+                set case_missed [expr {$lag eq "" || ![startorder::held $lag]}]
                 # the start-up post leaves the time out where a tank never holds 0.8 V
                 if {[dict exists $run figures t_swing_ns]} {
                     set start [format %.1f [dict get $run figures t_swing_ns]]
                 } else {
                     set start "no start"
-                    if {$lag ne ""} {
-                        incr missed
-                    }
+                    set case_missed 1
                 }
+                incr missed $case_missed
                 append ramp "| $corner | $iref | $band | $vtune | [number $lag] | $start |\n"
             }
         }

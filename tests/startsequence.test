@@ -78,6 +78,15 @@ test report-iref-ends {at the window's ends each current runs its own band point
         [regexp {at iref 80, 120 uA} $report]
 } -result {2 1 1 1 1}
 
+test report-count-cases {a ramp case that loses both the order and the start counts once} -body {
+    set startsequence::corners {ss_cold}
+    set startsequence::irefs_ua {80}
+    set leads [startorder::runs [lead_lines ss_cold 1.0 1.2 {90 90 90 90 90 90 90 90} 80u] start_sequence]
+    set ramps [startorder::runs [ramp_line ss_cold 1.0 1.2 308.6 {} 80u] start_sequence]
+    lassign [startsequence::report $leads $ramps abc1234 build/x] missed report
+    list $missed [regexp {1 cases missed} $report]
+} -result {1 1}
+
 test report-missing-ramp {a point without its ramp run fails} -body {
     set startsequence::corners {tt}
     set startsequence::irefs_ua {100}
