@@ -485,3 +485,16 @@ the findings and their repairs; each row names the run behind its figures.
      - Note kit-wide-finger-clamp; no row. The netlists of the three cells,
        read device by device, have at most 7.5 um a finger (the tail
        switch).
+   * - 43
+     - CI took 2043 s of wall time and 254.3 CPU-minutes on 8 cores in the
+       run of 406585d, over the 30 minutes aimed at: the tuning bench and
+       the model bench each ran the same fourteen tuning points on the
+       transistors at every corner.
+     - low
+     - Within one signoff run the first of the two benches to reach a
+       corner runs the points and the other copies their logs and
+       waveforms, keyed by the md5 sum of the decks' inputs with comment
+       lines left out (note ci-time-shared-tuning-points).
+     - Tests share-* in tests/tuning.test; ``signoff sim`` of the tuning
+       and model benches at tt on d872f10 read the same figures as
+       without sharing; the CI run named in the README.
