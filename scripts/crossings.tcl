@@ -59,13 +59,20 @@ set failures 0
 foreach bench $benches {
     lassign [crossing_run $config $bench $corners] status verdicts values output
     append text "\n## $bench\n\n"
+    # a failed run keeps every verdict that signoff printed: a row 'not
+    # measured' is one whose run gave no value (a core that stopped
+    # oscillating gives no period to read)
     if {$status ni {ok missed}} {
         incr failures
-        append text "The run $status. Its last lines:\n\n```\n[join [lrange [split $output \n] end-10 end] \n]\n```\n"
-        continue
+        if {[llength $verdicts] == 0} {
+            append text "The run $status. Its last lines:\n\n```\n[join [lrange [split $output \n] end-10 end] \n]\n```\n"
+            continue
+        }
+        append text "The run $status: signoff sim exited non-zero for a run that gave no value or an error, not only for missed rows. Its verdicts follow.\n\n"
+    } else {
+        append text [results_table $values {* {extracted core} starter_ring {starter alone, schematic} starter_order {starter alone, schematic}}]
+        append text "\n"
     }
-    append text [results_table $values {* {extracted core} starter_ring {starter alone, schematic} starter_order {starter alone, schematic}}]
-    append text "\n"
     foreach line $verdicts {
         append text "- $line\n"
     }
