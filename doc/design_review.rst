@@ -306,8 +306,10 @@ the findings and their repairs; each row names the run behind its figures.
        ``inphase``) at every CI corner. In the CI run of 6908dab the lag
        ended 0.103, 0.124 and 0.243 degrees from quadrature at the top of
        the range (tt, ss_cold, ff_hot) and 0.008, 0.532 and 0.036 degrees
-       at the bottom. ``make crossings`` at 61fc7cc (doc/crossings.md)
-       ran the bench at every crossing: at most 0.257 degrees.
+       at the bottom. ``make crossings`` at 61fc7cc ran the bench at
+       every crossing: at most 0.257 degrees; at 73e1eaf (doc/crossings.md),
+       with the 5-degree seed read settled at 150 ns, at most 0.222
+       degrees.
    * - 28
      - The start order held only when iref rose within a nanosecond of
        start: 1 ns of lead lost it at ss_cold and ss 1.08 V 85 C, and so
@@ -342,8 +344,8 @@ the findings and their repairs; each row names the run behind its figures.
        2.269 and 2.760 GHz at tt in the CI run of 6908dab. doc/views.md
        (``make views`` at 61fc7cc): coverage met in every view at tt and
        ff_hot, the least margin 1.22% (pre_layout = 1, ff_hot, band top),
-       3.78% in the signed-off merged view. ``make crossings`` at 61fc7cc:
-       1.7% of margin at the low end (2.341 GHz, ss with bcs passives).
+       3.78% in the signed-off merged view. ``make crossings`` at 61fc7cc
+       and again at 73e1eaf (doc/crossings.md): 1.7% of margin at the low end (2.341 GHz, ss with bcs passives).
    * - 30
      - CI ended after 6 s on a machine without gnuplot: the plot test
        needs it and .ci/run did not install it.
@@ -369,8 +371,9 @@ the findings and their repairs; each row names the run behind its figures.
      - medium
      - The fixed capacitors' gate divider at 0.70 vdd instead of 0.74 vdd.
      - Row ``fixed_cap_oxide`` at every CI corner: at most 1.206 V in the
-       CI run of 6908dab. ``make crossings`` at 61fc7cc, which includes the
-       crossing that missed: at most 1.257 V.
+       CI run of 6908dab. ``make crossings`` at 61fc7cc and at 73e1eaf
+       (doc/crossings.md), which include the crossing that missed: at most
+       1.257 V.
    * - 33
      - pair_oxide holds gate to bulk, which for an NMOS pair with its centre
        taps at vdd is vdd plus the swing whatever the sizing.
@@ -379,7 +382,7 @@ the findings and their repairs; each row names the run behind its figures.
        (qvco_core-pair-oxide-attempt-1 to -3); the row and its limit stay.
      - Row ``pair_oxide``, missed: 1.754 V at ff_hot, band 0, vtune 0 in
        the CI run of 6908dab, and 1.786 V at ss 1.32 V -40 C in ``make
-       crossings`` at 61fc7cc; listed in signoff/pending with its best
+       crossings`` at 61fc7cc and at 73e1eaf (doc/crossings.md); listed in signoff/pending with its best
        figure.
    * - 34
      - signoff/pending listed the 'on the schematic' wording of the
@@ -418,8 +421,12 @@ the findings and their repairs; each row names the run behind its figures.
      - Rows ``mode_unique_iref_high`` and ``startup_iref_high_*`` with
        their settled and tank-swing rows, missed at ff_hot (and
        mode_unique_iref_high at tt) in the CI run named in the README;
-       ``make iref-window`` (doc/iref-window.md, CI corners only); listed
-       in signoff/pending.
+       ``make iref-window`` (doc/iref-window.md at the CI corners,
+       doc/iref-window-crossings.md at the crossing corners); ``make
+       crossings`` (doc/crossings.md) and ``make start-sequence`` at 80
+       and 120 uA (doc/start-sequence-iref-ends.md), both run at 73e1eaf:
+       the rows missed at ff_low_hot, the start order lost at ff_hot and
+       ff_low_hot; listed in signoff/pending.
    * - 37
      - The reference current moved alone to 80 uA: at ss_cold one core
        took the tail current and the other stopped, or the pair did not
@@ -429,7 +436,10 @@ the findings and their repairs; each row names the run behind its figures.
      - Not fixed; the same three attempts as row 36.
      - Rows ``mode_unique_iref_low`` and ``startup_iref_low_*`` with their
        settled and tank-swing rows, missed at ss_cold; ``make
-       iref-window``; listed in signoff/pending.
+       iref-window`` (both records of row 36); ``make crossings`` and
+       ``make start-sequence`` at 80 uA at 73e1eaf (the oscillation
+       stopped at ss_bcs; Q led at ss_cold and ss_high_cold with iref
+       settled ahead of start); listed in signoff/pending.
    * - 38
      - iref stepped from 100 to 120 uA while running at band 0, vtune 0:
        the lag slid towards the in-phase state at ff_hot, and at tt it was
@@ -439,7 +449,8 @@ the findings and their repairs; each row names the run behind its figures.
      - Not fixed (row 36). Every new row is read once settled: the lag
        and each tank's swing must move less than 0.5 degrees and 2% over
        the last 20 ns.
-     - Rows ``iref_step_up_*``, missed at ff_hot; the settled reads of
+     - Rows ``iref_step_up_*``, missed at ff_hot, and at ff_low_hot in
+       ``make crossings`` at 73e1eaf (doc/crossings.md); the settled reads of
        scripts/lofigures.tcl and their known-answer tests
        (tests/lomeas.test, settled-*); listed in signoff/pending.
    * - 39
@@ -449,7 +460,9 @@ the findings and their repairs; each row names the run behind its figures.
      - high
      - Not fixed (row 37). Every new row reads both tanks at least 0.8 V
        pk-pk as well as the lag.
-     - Rows ``iref_step_down_*``, missed at ss_cold; the tank-swing read
+     - Rows ``iref_step_down_*``, missed at ss_cold, and at ss_bcs and
+       ss_high_cold in ``make crossings`` at 73e1eaf (doc/crossings.md);
+       the tank-swing read
        and its tests (settled-dead-tank, startup-tank-lost); listed in
        signoff/pending.
    * - 40

@@ -93,7 +93,7 @@ The From column gives the view that each bench ran on. signoff words a row 'on t
 
 Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except lo_swing_typical, lo_swing, startup_time, startup_order, quadrature, quadrature_mismatch, power, coverage_low, coverage_high, band_overlap, chirp_linearity, model_agreement and phase_noise, which are the specification's, and every other row is the project's own. Every row is met at iref 100 uA but pair_oxide, which carries out_of_reach with three recorded attempts (gate to bulk is vdd plus the swing); gate to source and gate to drain read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA. The rows at the ends of the reference current window are missed: at 120 uA the in-phase state holds at the top of the high band at tt and ff_hot (mode_unique_iref_high, 89.83 and 89.96 degrees from quadrature), a start-up at ff_hot slides off quadrature (startup_iref_high_quadrature 6.51 degrees, still moving 6.84 degrees over 20 ns), and a step from 100 to 120 uA leaves it 9.91 degrees off at ff_hot and still moving 0.52 degrees over 20 ns at tt; at 80 uA at ss_cold one core stops (mode_unique_iref_low, a tank at 0.29 V), the start-up at band 1, vtune 1.2 V does not lock, and a step from 100 to 80 uA leaves Q leading with one tank at 0.32 V. They stand in signoff/pending. model_agreement is met at every corner, at most 0.26% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum: -112.52 dBc/Hz against the specification's -112 dBc/Hz. The planted faults were caught in the same run: starter_reversed by starter_order, qp_kick_cap_wide by tank_match, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml.
 
-The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 61fc7cc, the final core: every row was met there but pair_oxide, with coverage_low at 2.341 GHz at ss with bcs passives (1.7% inside 2.38 GHz), coverage_high at 2.661 GHz at ff with wcs passives and fixed_cap_oxide at most 1.257 V. The extraction views (`make views`, doc/views.md, commit 61fc7cc) meet coverage in every view at tt and ff_hot, the least margin 1.22% at the band top at ff_hot in the merged view with pre_layout = 1; doc/notes/extraction-views.md says which view the project believes and why.
+The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 73e1eaf, the final core (extracted): at iref 100 uA every row was met there but pair_oxide, with coverage_low at 2.341 GHz at ss with bcs passives (1.7% inside 2.38 GHz), coverage_high at 2.661 GHz at ff with wcs passives and fixed_cap_oxide at most 1.257 V. The rows at iref 80 and 120 uA and of the iref steps missed there at ss_bcs, where the oscillation stopped at 80 uA, at ss_high_cold and ss_hot (80 uA and the step down) and at ff_low_hot (120 uA, the step up and the start order at 80 uA); signoff/pending lists them with their figures. The extraction views (`make views`, doc/views.md, commit 61fc7cc) meet coverage in every view at tt and ff_hot, the least margin 1.22% at the band top at ff_hot in the merged view with pre_layout = 1; doc/notes/extraction-views.md says which view the project believes and why.
 
 ## Setting up and running
 
@@ -162,9 +162,9 @@ The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone th
 
 With vdd present, the capacitor biases (fixed MOS capacitor gates, the vgb level, band plate bias) are fed from vdd and settle at rest. iref may be applied at any time before start and left on: the core's detector sees it, but the tail switch at the foot of the tail mirror stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode; start is held high for at least 60 ns after that. When start falls the starter stops and draws no current, while the latch keeps the tail on. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. To power down, remove iref: the detector drops within 50 to 100 ns (the figure noted beside its devices in the schematic; no bench checks it), the latch resets and the tail turns off; the next start needs iref again and then a new start pulse. The latch is sized to come up reset when vdd rises with start low, and the operating point of the start-up benches lands there; the in-phase and noise benches hold it set.
 
-The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md, commit 61fc7cc, extracted core) held the order at every corner and crossing in both bands, band 0 at vtune 0 and band 1 at vtune 1.2 V: 89.8 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 91.1 degrees with iref ramping over 200 ns under a high start. The first cut of the start gate (dd537ba), whose tail switch turned on in 0.3 ns, had lost the order with iref 200 ns ahead at three ss corners; the tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md). The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 5 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees after 150 ns, settled and with both tanks swinging. A seed 20 degrees off, as the bench first used, lay outside the basin of a weakly stable in-phase state.
+The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md, commit 61fc7cc, extracted core) held the order at every corner and crossing in both bands, band 0 at vtune 0 and band 1 at vtune 1.2 V: 89.8 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 91.1 degrees with iref ramping over 200 ns under a high start. The first cut of the start gate (dd537ba), whose tail switch turned on in 0.3 ns, had lost the order with iref 200 ns ahead at three ss corners; the tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md). At the ends of the reference current range the order is not held: `make start-sequence` at iref 80 and 120 uA (doc/start-sequence-iref-ends.md, commit 73e1eaf, extracted core) missed 11 of 32 runs, at 80 uA at ss_cold, ss_bcs and ss_high_cold (Q leading or no start) and after a 200 ns ramp at ff_hot, and at 120 uA at ff_hot and ff_low_hot. The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 5 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees after 150 ns, settled and with both tanks swinging. A seed 20 degrees off, as the bench first used, lay outside the basin of a weakly stable in-phase state.
 
-The reference current sets the tail one for one through the 1:46 mirror, and the core works inside a narrow band of tail current only. At iref 120 uA the in-phase state is stable at the top of the high band at tt and ff_hot, and at 80 uA one core stops or the pair does not lock at ss_cold in band 1 and at the bottom of band 0 (doc/iref-window.md and the design note qvco_core: the reference current window). The rows at 80 and 120 uA, and the rows of an iref step of 20% while running, are held in CI and those not met stand in signoff/pending. An amplitude loop that holds quadrature at the probed points of both ends is recorded as the third attempt; it is not yet part of the core. Until it is, iref must stay close to 100 uA.
+The reference current sets the tail one for one through the 1:46 mirror, and the core works inside a narrow band of tail current only. At iref 120 uA the in-phase state is stable at the top of the high band at tt and ff_hot, and at 80 uA one core stops or the pair does not lock at ss_cold in band 1 and at the bottom of band 0 (doc/iref-window.md and the design note qvco_core: the reference current window); at the crossing corners the same happens at ff_low_hot and ff_wcs at 120 uA and at ss_bcs, ss_high_cold and ss_hot at 80 uA (doc/iref-window-crossings.md at dda5fb5, doc/crossings.md at 73e1eaf). The rows at 80 and 120 uA, and the rows of an iref step of 20% while running, are held in CI and those not met stand in signoff/pending. An amplitude loop that holds quadrature at the probed points of both ends is recorded as the third attempt; it is not yet part of the core. Until it is, iref must stay close to 100 uA.
 
 The varactor wells follow vtune. Section A of each node (522/0.3 um) has its gate through 2 kohm rppd on vga, the source of an nMOS follower whose gate is vtune and whose load is 650 ohm of rppd: by the schematic's operating point vga stays near 0 V below vtune 0.3 V and rises to about 0.45 V at vtune 1.2 V at tt, so that section A's gate-to-well voltage stays within the oxide rating at the top of the range. Section B (183/0.3 um) has its gate through 3 kohm rppd on vgb, half of vdd from a divider of two 1.5 kohm rppd with 28 um MIM decoupling. Each section is coupled to the tank through two 26 um MIM units. The gate time constants, worked out from the sizes, are about 8 ns and are stated beside the devices. band and vtune may change while oscillating, which is how the chirp is made; the band_toggle bench changes band while running at every corner.
 

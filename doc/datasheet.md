@@ -23,13 +23,13 @@ The drawn core (qvco_core: both pairs, the varactors, band switches, fixed capac
 
 With vdd present, the capacitor biases settle at rest. iref may be applied at any time before start and left on: the core detects it, but its tail switch stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode; start is held high for at least 60 ns after that. When start falls the starter stops and draws no current, while the latch keeps the tail on. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. To power down, remove iref: the latch resets within 50 to 100 ns (the figure noted beside the detector in the schematic; no bench checks it) and the tail turns off; the next start needs iref and a new start pulse. band and vtune may change while the circuit oscillates, which is how the chirp is made.
 
-With iref at its value from time 0, the order holds at every sign-off corner in both bands (rows startup_order_iref_settled_top and startup_order_iref_settled_bottom: 89.86 to 89.99 degrees in the CI run of 6908dab, extracted core). The project's Start sequence record holds `make start-sequence` on the final core (commit 61fc7cc, extracted core): with iref settled 200 ns ahead of start the order held at 89.8 to 90.4 degrees, and with iref ramping over 200 ns under a high start at 89.8 to 91.1 degrees, at every corner and crossing, band 0 at vtune 0 and band 1 at vtune 1.2 V. The first cut of the start gate, whose tail switch turned on in 0.3 ns, had lost the order with iref settled 200 ns ahead at three ss corners; the tail switch's driver is weak, so that the tail follows start by some 10 ns (design note qvco_core: the start order depended on when iref arrived).
+With iref at its value from time 0, the order holds at every sign-off corner in both bands (rows startup_order_iref_settled_top and startup_order_iref_settled_bottom: 89.86 to 89.99 degrees in the CI run of 6908dab, extracted core). The project's Start sequence record holds `make start-sequence` on the final core (commit 61fc7cc, extracted core): with iref settled 200 ns ahead of start the order held at 89.8 to 90.4 degrees, and with iref ramping over 200 ns under a high start at 89.8 to 91.1 degrees, at every corner and crossing, band 0 at vtune 0 and band 1 at vtune 1.2 V. The first cut of the start gate, whose tail switch turned on in 0.3 ns, had lost the order with iref settled 200 ns ahead at three ss corners; the tail switch's driver is weak, so that the tail follows start by some 10 ns (design note qvco_core: the start order depended on when iref arrived). At the ends of the reference current range the order is not held: the Start sequence record at iref 80 and 120 uA (`make start-sequence` on commit 73e1eaf, extracted core, band 1 at vtune 1.2 V for 80 uA and band 0 at vtune 0 for 120 uA) missed 11 of its 32 runs: at 80 uA Q led or no start was made at ss_cold, ss_bcs and ss_high_cold, and Q led after a 200 ns ramp at ff_hot (270.0 degrees); at 120 uA the lag ended 22.2 and 20.1 degrees with iref settled 200 ns ahead at ff_hot and ff 1.08 V 85 C. See Reference current.
 
 ![start-up](plots/startup.png)
 
 ## Reference current
 
-The tail mirror copies iref at 1:46, so the tail current follows iref one for one, and the core holds one quadrature mode with both cores running only inside a narrow band of tail current. Every row but pair_oxide (out of reach, see Misses) is met at iref 100 uA. The table below gives the rows at 80 and 120 uA and of a 20% step while running, from the run named under Electrical characteristics, and the project's Reference current window record gives the in-phase seed and the start-up at 80, 100 and 120 uA at all four band ends. Until the amplitude loop of the design notes is part of the core, the IP needs its reference close to 100 uA: the rows hold at 100 uA and are missed at 80 uA (ss_cold, and the start order at ff_hot) and at 120 uA (tt and ff_hot). An untrimmed bandgap over rppd (about 10%) does not meet that.
+The tail mirror copies iref at 1:46, so the tail current follows iref one for one, and the core holds one quadrature mode with both cores running only inside a narrow band of tail current. Every row but pair_oxide (out of reach, see Misses) is met at iref 100 uA. The table below gives the rows at 80 and 120 uA and of a 20% step while running, from the run named under Electrical characteristics, and the project's Reference current window record gives the in-phase seed and the start-up at 80, 100 and 120 uA at all four band ends. Until the amplitude loop of the design notes is part of the core, the IP needs its reference close to 100 uA: the rows hold at 100 uA and are missed at 80 uA (ss_cold, and the start order at ff_hot) and at 120 uA (tt and ff_hot). At the crossings the same rows miss at 80 uA at ss 1.08 V -40 C with bcs passives, where the oscillation stops, at ss 1.32 V -40 C and ss 1.08 V 85 C, and in the start order (Q leading) at ff 1.08 V 85 C; and at 120 uA at ff 1.08 V 85 C and ff 1.32 V 85 C (the Crossings record, `make crossings` on commit 73e1eaf, and the Reference current window record of the crossing corners, `make iref-window` on commit dda5fb5, both extracted core). An untrimmed bandgap over rppd (about 10%) does not meet that.
 
 | Case (extracted core) | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -242,11 +242,11 @@ The model's frequency is within 0.27% of the extracted transistors at every poin
 
 ## Crossings
 
-`make crossings` ran on commit 61fc7cc (the final core with the signoff configuration of 6908dab, extracted core), recorded in the project's Crossings record, at ss 1.08 V 85 C and ff 1.08 V 85 C with wcs and bcs passives, ss 1.08 V -40 C with bcs passives, ff 1.32 V 85 C with wcs passives and ss 1.32 V -40 C with wcs passives. Every row was met there but pair_oxide (1.786 V at ss 1.32 V -40 C). The start order held between 89.71 and 90.03 degrees in every start, the quadrature error at the ends of the range stayed within 0.29 degrees, the in-phase seed ended within 0.26 degrees of quadrature (rows mode_unique_top and mode_unique_bottom), coverage read 2.341 GHz at the bottom (ss with bcs passives, 1.7% inside 2.38 GHz) and 2.661 GHz at the top (ff with wcs passives), fixed_cap_oxide at most 1.257 V and startup_time at most 41.4 ns.
+`make crossings` ran on commit 73e1eaf (the final core, extracted core), recorded in the project's Crossings record, at ss 1.08 V 85 C and ff 1.08 V 85 C with wcs and bcs passives, ss 1.08 V -40 C with bcs passives, ff 1.32 V 85 C with wcs passives and ss 1.32 V -40 C with wcs passives. At iref 100 uA every row was met there but pair_oxide (1.786 V at ss 1.32 V -40 C); the rows at iref 80 and 120 uA and of the iref steps missed as given under Reference current, and power at 120 uA read at most 14.05 mW (ff 1.32 V 85 C). The start order held between 89.71 and 90.03 degrees in every start at 100 uA, the quadrature error at the ends of the range stayed within 0.29 degrees, the in-phase seed ended within 0.23 degrees of quadrature (rows mode_unique_top and mode_unique_bottom, seeded 5 degrees from in phase and read settled at 150 ns), coverage read 2.341 GHz at the bottom (ss with bcs passives, 1.7% inside 2.38 GHz) and 2.661 GHz at the top (ff with wcs passives), fixed_cap_oxide at most 1.257 V and startup_time at most 41.4 ns.
 
 ## Misses
 
-- pair_oxide: the cross-coupled pairs see 1.754 V from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V (CI run of 406585d), and 1.79 V at ss 1.32 V -40 C (make crossings at 61fc7cc). Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing whatever the sizing. The row carries out_of_reach with its three attempts (design notes qvco_core: pair oxide, attempts 1 to 3). While the gate is that high the channel is inverted and screens the bulk, so the oxide sees gate to source and gate to drain, which are held on their own rows and read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA (CI run of 406585d).
-- The reference current window: every row holds at iref 100 uA, but the rows at 80 and 120 uA and the rows of a 20% iref step while running are missed at ff_hot (the in-phase state at the top of the high band) and at ss_cold (one core stops at the bottom of the range); see Reference current. Three attempts are recorded in the design notes qvco_core: the reference current window, attempts 1 to 3; the third, an amplitude loop, held quadrature at the points it was probed at but is not yet built into the core.
+- pair_oxide: the cross-coupled pairs see 1.754 V from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V (CI run of 406585d), and 1.79 V at ss 1.32 V -40 C (make crossings at 61fc7cc and at 73e1eaf). Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing whatever the sizing. The row carries out_of_reach with its three attempts (design notes qvco_core: pair oxide, attempts 1 to 3). While the gate is that high the channel is inverted and screens the bulk, so the oxide sees gate to source and gate to drain, which are held on their own rows and read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA (CI run of 406585d).
+- The reference current window: every row holds at iref 100 uA, but the rows at 80 and 120 uA and the rows of a 20% iref step while running are missed at ff_hot (the in-phase state at the top of the high band) and at ss_cold (one core stops at the bottom of the range), and at the crossings at ff 1.08 V 85 C, ss 1.08 V -40 C with bcs passives and ss 1.32 V -40 C; see Reference current. Three attempts are recorded in the design notes qvco_core: the reference current window, attempts 1 to 3; the third, an amplitude loop, held quadrature at the points it was probed at but is not yet built into the core.
 - The phase-noise figure is an estimate from .noise and measured sensitivities, not a simulated spectrum (stretch row).
 - The model was not run from an in-phase seed (see Model).
