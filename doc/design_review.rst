@@ -510,4 +510,6 @@ the findings and their repairs; each row names the run behind its figures.
        lines left out (note ci-time-shared-tuning-points).
      - Tests share-* in tests/tuning.test; ``signoff sim`` of the tuning
        and model benches at tt on d872f10 read the same figures as
-       without sharing; the CI run named in the README.
+       without sharing. CI run of 16111fb: 1807 s and 220.0 CPU-minutes,
+       still 7 s over the 30 minutes; listed in signoff/pending
+       (ci_time).

@@ -13,3 +13,7 @@ Raising the largest time step does not help: on the in-phase bench at tt a tmax 
 In one signoff run, the first of the two benches to reach a corner claims the transistor points (an exclusive create of a claim file) and runs them; the other waits for them and copies their logs and waveforms (scripts/tuning.tcl, `tuning::transistors_start` and `tuning::transistors_finish`). They share only when the inputs are the same byte for byte, comment lines aside (signoff names the bench in a comment of the cells file): the share's folder is named by the md5 sum of the header, the cells, the top level and the body. The shares lie in the run's spec folder, which signoff empties at the start of every run, so no run reads another run's points. A failed claim fails the waiting bench as well, and a claim that never ends fails it after 1440 looks of 5 s. Each bench's command.log says whether the points were run in its folder or copied, and from where.
 
 `signoff sim signoff/fagilequad.toml tuning model --corner tt` on the working tree that was committed as d872f10: the model bench's log read 'transistor points: copied from .../spec/tuning/tt', the tuning bench's 'run in this folder', and every figure of both benches read the same to the printed digits as the same command without sharing (f_min 2.2685 GHz, f_max 2.7597 GHz, overlap 200.88 MHz, Kvco ratio 1.3944, model_agreement 0.204384%), in 408 s of wall time against 532 s, beside other runs on the same 8 cores. The first try shared nothing: the two cells files differ in the comment that names the bench, which is why comment lines are left out of the key (test share-comment-line). The second try failed the model bench: it copied the two logs but not the points' waveforms, from which it reads the frequencies; the waveforms are now copied with the logs (test share-waiter-copies).
+
+## Result
+
+`.ci/run` on a clean clone of 16111fb with an empty HOME and 8 cores, 2026-12-25: 1807 s of wall time and 220.0 CPU-minutes for make check, against 2043 s and 254.3 CPU-minutes for 406585d, with the same rows; the spec group of signoff/fagilequad.toml took 1623 s against 1882 s. Its results table read line for line the same as that of 406585d (compared with diff). The saving is 34 CPU-minutes rather than the 60 estimated above, and the run is still 7 s over the 30 minutes aimed at (signoff/pending, ci_time).
