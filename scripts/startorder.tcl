@@ -7,27 +7,35 @@ namespace eval startorder {
     variable lead_max 135.0
 }
 
-# one line a run: "BENCH CORNER name=value ...: figure=value, figure=value"
+# one line a run: "BENCH CORNER name=value ...: TEXT"; returns the run's
+# point (its corner and conditions), TEXT, and the corner and conditions as
+# printed
+proc startorder::split_run {line bench} {
+    if {![regexp "^$bench (\\S+)((?: \[a-z_\]+=\\S+)*): (.*)\$" $line -> corner conditions text]} {
+        error "unreadable run line: $line"
+    }
+    set point [dict create corner $corner]
+    foreach pair [split [string trim $conditions]] {
+        if {$pair eq ""} continue
+        lassign [split $pair =] name value
+        dict set point $name [normalize $value]
+    }
+    return [list $point $text [string trim "$corner [string trim $conditions]"]]
+}
+
+# the runs of one bench whose lines give "figure=value, figure=value"
 proc startorder::parse {text bench} {
     set runs {}
     foreach line [split $text "\n"] {
         if {![string match "$bench *" $line]} {
             continue
         }
-        if {![regexp "^$bench (\\S+)((?: \[a-z_\]+=\\S+)*): (.*)\$" $line -> corner conditions figures]} {
-            error "unreadable run line: $line"
-        }
-        set point [dict create corner $corner]
-        foreach pair [split [string trim $conditions]] {
-            if {$pair eq ""} continue
-            lassign [split $pair =] name value
-            dict set point $name [normalize $value]
-        }
+        lassign [split_run $line $bench] point figures where
         set values [dict create]
         foreach pair [split $figures ","] {
             set pair [string trim $pair]
             if {![regexp {^([a-z_][a-z0-9_]*)=(\S+)$} $pair -> name value] || ![string is double -strict $value]} {
-                error "run at [string trim "$corner [string trim $conditions]"] did not give figures: $figures"
+                error "run at $where did not give figures: $figures"
             }
             dict set values $name $value
         }
@@ -58,18 +66,12 @@ proc startorder::runs {text bench} {
         if {![string match "$bench *" $line]} {
             continue
         }
-        if {![regexp "^$bench (\\S+)((?: \[a-z_\]+=\\S+)*): (.*)\$" $line -> corner conditions message]} {
-            error "unreadable run line: $line"
-        }
+        lassign [split_run $line $bench] point message
         if {[regexp {^[a-z_][a-z0-9_]*=} $message]} {
             lappend runs {*}[parse $line $bench]
             continue
         }
-        set point [dict create corner $corner message [string trim $message]]
-        foreach pair [split [string trim $conditions]] {
-            lassign [split $pair =] name value
-            dict set point $name [normalize $value]
-        }
+        dict set point message [string trim $message]
         lappend runs $point
     }
     return $runs
