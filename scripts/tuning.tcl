@@ -1,8 +1,9 @@
 # tuning bench: the fourteen tuning points as two ngspice runs, one a band,
 # side by side, so that the longest run of the sign-off takes half as long;
-# each run is one thread, and the model bench shares them (below). Writes tuning_bN.sp into $SIGNOFF_DIR from the
-# corner's header, the cells that signoff supplies, the top level and the
-# body benches/tuning_band.spice, then prints the figures of lofigures.tcl.
+# each run is one thread, and the model bench shares them (below). Writes
+# tuning_bN.sp into $SIGNOFF_DIR from the corner's header, the cells that
+# signoff supplies, the top level and the body benches/tuning_band.spice,
+# then prints the figures of lofigures.tcl.
 # Exits non-zero when a run fails or leaves a point unwritten.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -105,10 +106,10 @@ proc tuning::check_log {log band} {
 # The tuning and model benches both need the fourteen points on the
 # transistors at each corner and sample. Within one signoff run the first of
 # the two to reach a corner claims them and runs them; the other waits for
-# its logs and waveforms and copies them. They share only when the inputs (the corner's
-# header, the cells, the top level and the body) are the same byte for byte
-# but for comment lines:
-# the share's name is the md5 sum of their contents. The shares lie in the
+# its logs and waveforms and copies them. They share only when the inputs
+# (the corner's header, the cells, the top level and the body) are the same
+# byte for byte but for comment lines: the share's name is the md5 sum of
+# their contents. The shares lie in the
 # run's spec folder, which signoff empties at the start of every run, so a
 # run never reads another run's points.
 namespace eval tuning {
