@@ -417,7 +417,9 @@ the findings and their repairs; each row names the run behind its figures.
      - Not fixed. Three attempts, each in its own note
        (qvco_core-iref-window-attempt-1 to -3): a centre-tap impedance, a
        current-mode amplitude loop, and a peak-detecting amplitude loop that
-       held the probed points but is not yet built into the core.
+       held the in-phase bench at the CI corners but, on the start-up
+       bench, stopped a core at ff_hot in band 1 at 80 uA; it is not built
+       into the core.
      - Rows ``mode_unique_iref_high`` and ``startup_iref_high_*`` with
        their settled and tank-swing rows, missed at ff_hot (and
        mode_unique_iref_high at tt) in the CI run named in the README;

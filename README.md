@@ -164,7 +164,7 @@ With vdd present, the capacitor biases (fixed MOS capacitor gates, the vgb level
 
 The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md, commit 61fc7cc, extracted core) held the order at every corner and crossing in both bands, band 0 at vtune 0 and band 1 at vtune 1.2 V: 89.8 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 91.1 degrees with iref ramping over 200 ns under a high start. The first cut of the start gate (dd537ba), whose tail switch turned on in 0.3 ns, had lost the order with iref 200 ns ahead at three ss corners; the tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md). At the ends of the reference current range the order is not held: `make start-sequence` at iref 80 and 120 uA (doc/start-sequence-iref-ends.md, commit 73e1eaf, extracted core) missed 11 of 32 runs, at 80 uA at ss_cold, ss_bcs and ss_high_cold (Q leading or no start) and after a 200 ns ramp at ff_hot, and at 120 uA at ff_hot and ff_low_hot. The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 5 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees after 150 ns, settled and with both tanks swinging. A seed 20 degrees off, as the bench first used, lay outside the basin of a weakly stable in-phase state.
 
-The reference current sets the tail one for one through the 1:46 mirror, and the core works inside a narrow band of tail current only. At iref 120 uA the in-phase state is stable at the top of the high band at tt and ff_hot, and at 80 uA one core stops or the pair does not lock at ss_cold in band 1 and at the bottom of band 0 (doc/iref-window.md and the design note qvco_core: the reference current window); at the crossing corners the same happens at ff_low_hot and ff_wcs at 120 uA and at ss_bcs, ss_high_cold and ss_hot at 80 uA (doc/iref-window-crossings.md at dda5fb5, doc/crossings.md at 73e1eaf). The rows at 80 and 120 uA, and the rows of an iref step of 20% while running, are held in CI and those not met stand in signoff/pending. An amplitude loop that holds quadrature at the probed points of both ends is recorded as the third attempt; it is not yet part of the core. Until it is, iref must stay close to 100 uA.
+The reference current sets the tail one for one through the 1:46 mirror, and the core works inside a narrow band of tail current only. At iref 120 uA the in-phase state is stable at the top of the high band at tt and ff_hot, and at 80 uA one core stops or the pair does not lock at ss_cold in band 1 and at the bottom of band 0 (doc/iref-window.md and the design note qvco_core: the reference current window); at the crossing corners the same happens at ff_low_hot and ff_wcs at 120 uA and at ss_bcs, ss_high_cold and ss_hot at 80 uA (doc/iref-window-crossings.md at dda5fb5, doc/crossings.md at 73e1eaf). The rows at 80 and 120 uA, and the rows of an iref step of 20% while running, are held in CI and those not met stand in signoff/pending. An amplitude loop is recorded as the third attempt: it held the in-phase seed at both ends at the CI corners, but on the start-up bench it stopped a core at ff_hot in band 1 at 80 uA (doc/notes/qvco_core-iref-window-attempt-3.md); it is not part of the core. Until it is, iref must stay close to 100 uA.
 
 The varactor wells follow vtune. Section A of each node (522/0.3 um) has its gate through 2 kohm rppd on vga, the source of an nMOS follower whose gate is vtune and whose load is 650 ohm of rppd: by the schematic's operating point vga stays near 0 V below vtune 0.3 V and rises to about 0.45 V at vtune 1.2 V at tt, so that section A's gate-to-well voltage stays within the oxide rating at the top of the range. Section B (183/0.3 um) has its gate through 3 kohm rppd on vgb, half of vdd from a divider of two 1.5 kohm rppd with 28 um MIM decoupling. Each section is coupled to the tank through two 26 um MIM units. The gate time constants, worked out from the sizes, are about 8 ns and are stated beside the devices. band and vtune may change while oscillating, which is how the chirp is made; the band_toggle bench changes band while running at every corner.
 

@@ -247,6 +247,6 @@ The model's frequency is within 0.27% of the extracted transistors at every poin
 ## Misses
 
 - pair_oxide: the cross-coupled pairs see 1.754 V from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V (CI runs of 406585d and 16111fb), and 1.79 V at ss 1.32 V -40 C (make crossings at 61fc7cc and at 73e1eaf). Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing whatever the sizing. The row carries out_of_reach with its three attempts (design notes qvco_core: pair oxide, attempts 1 to 3). While the gate is that high the channel is inverted and screens the bulk, so the oxide sees gate to source and gate to drain, which are held on their own rows and read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA (CI run of 16111fb).
-- The reference current window: every row holds at iref 100 uA, but the rows at 80 and 120 uA and the rows of a 20% iref step while running are missed at ff_hot (the in-phase state at the top of the high band) and at ss_cold (one core stops at the bottom of the range), and at the crossings at ff 1.08 V 85 C, ss 1.08 V -40 C with bcs passives and ss 1.32 V -40 C; see Reference current. Three attempts are recorded in the design notes qvco_core: the reference current window, attempts 1 to 3; the third, an amplitude loop, held quadrature at the points it was probed at but is not yet built into the core.
+- The reference current window: every row holds at iref 100 uA, but the rows at 80 and 120 uA and the rows of a 20% iref step while running are missed at ff_hot (the in-phase state at the top of the high band) and at ss_cold (one core stops at the bottom of the range), and at the crossings at ff 1.08 V 85 C, ss 1.08 V -40 C with bcs passives and ss 1.32 V -40 C; see Reference current. Three attempts are recorded in the design notes qvco_core: the reference current window, attempts 1 to 3; the third, an amplitude loop, held the in-phase seed at the CI corners but stopped a core on start-up at ff_hot in band 1 at 80 uA (a probe of 2026-12-25 on the extracted core), and is not built into the core.
 - The phase-noise figure is an estimate from .noise and measured sensitivities, not a simulated spectrum (stretch row).
 - The model was not run from an in-phase seed (see Model).

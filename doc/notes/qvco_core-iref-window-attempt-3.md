@@ -95,3 +95,22 @@ XMLA va vb vdd vdd sg13_lv_pmos w=40.0u l=1.0u ng=8
 XMCI vss va vss vss sg13_lv_nmos w=20.0u l=10u ng=4
 XMST nbias va slim vss sg13_lv_nmos w=16.0u l=2.0u ng=4
 ```
+
+## The same block on the project's in-phase and start-up benches at the CI corners
+
+Run on 2026-12-25 with the working tree at 35e203a: the block above appended to the merged extracted core (build/extracted/qvco_core_merged.spice from `make extracted`) and to the core's schematic netlist, the tail mirror's gate moved to nbias in both, by `signoff sim` of a probe copy of signoff/fagilequad.toml that names those two netlists, `--corner tt,ss_cold,ff_hot`, benches inphase and startup, every row of each. The probe configuration and netlists lay in build/probe and are not committed. `--corner` moves every row to the three corners, so the row startup_order_slow_hot ran at 85 C with each corner's models and supply.
+
+The in-phase bench held at all twelve points (the four rows' points at three corners): every lag ended within 0.41 degrees of 90 or 270, settled, with both tanks at 0.86 V or more; the smallest tank was ff_hot, band 1, vtune 1.2 at 80 uA (0.86 V, against 1.00 V at 100 uA there).
+
+The start-up bench did not. Read from the run folders' post.log (last 12 ns for the lag, last 20 ns for the movements, of 80 ns, or 90 and 110 ns for the iref rows):
+
+| Point | Corner | iref | Read |
+|---|---|---|---|
+| band 1, vtune 1.2 | ff_hot | 100 uA | 0.8 V reached at 75.0 ns, quadrature error 11.29 deg, smaller tank 0.71 V; the present core meets startup_time and quadrature_extremes here |
+| band 1, vtune 1.2 | ff_hot | 80 uA | one tank at 0.043 V, lag 188.8 deg: a core stopped |
+| band 1, vtune 1.2, iref 100 to 80 uA | ff_hot | | quadrature error 21.18 deg, smaller tank 0.51 V |
+| band 0, vtune 0 | ss_cold | 120 uA | swing still moving 8.2% over the last 20 ns of 90 |
+| band 0, vtune 0, 85 C | tt | 100 uA | smaller tank 0.56 V, quadrature error 11.30 deg, no start to 0.8 V |
+| band 0 and 1, both vtune ends | tt, ss_cold | 100 uA | swings still moving 3 to 25% over 60 to 80 ns |
+
+Cause: the set swing falls at ff_hot (the reference gate's share of vdd and the followers' thresholds were fitted so) and with temperature, and in band 1 at vtune 1.2 V, where the tank impedance is lowest, the loop's set point at ff_hot lies below the swing at which the two cores share the tail: the loop starves one core, which is the failure of the plain mirror at ss_cold moved to ff_hot. The dominant pole (20 um by 10 um MOS capacitor driven by weak-inversion currents) settles the swing over more than 80 ns, longer than the start-up bench reads. The block as probed is therefore not the fix. What it needs, from these runs: a set point that does not fall at ff_hot and with temperature (a swing reference from a replica of the detector rather than a share of vdd), a floor on the tail at the current that keeps both cores running in band 1, and a loop that settles within some 30 ns of the starter stopping, with its step overshoot held to the issue's 10%. None of these was built or run.

@@ -25,6 +25,6 @@ In tail current the window is about 4.5 to 4.8 mA at ff_hot and ss_cold together
 
 - Attempt 1, a resonant or lossy impedance at the transformer's centre tap (qvco_core-iref-window-attempt-1.md): no change at ff_hot.
 - Attempt 2, a current-mode amplitude loop with a limit on each core's detector (qvco_core-iref-window-attempt-2.md): ss_cold held at 80 uA, ff_hot and tt still in phase at 120 uA.
-- Attempt 3, a peak-detecting amplitude loop in which the weaker core sets the tail (qvco_core-iref-window-attempt-3.md): every probe point held quadrature and both cores at 80 and 120 uA, but its gain at ff_hot is low and it was probed at a few points only; it is not drawn or built into the core yet.
+- Attempt 3, a peak-detecting amplitude loop in which the weaker core sets the tail (qvco_core-iref-window-attempt-3.md): every probe point held quadrature and both cores at 80 and 120 uA, and the in-phase bench held at its twelve points at the CI corners; on the start-up bench at the CI corners it stopped a core at ff_hot, band 1, vtune 1.2 V at 80 uA, slowed the start there at 100 uA to 75 ns, and settled slower than the bench reads. It is not drawn or built into the core.
 
 The rows at 80 and 120 uA and the iref steps stand in signoff/pending with their figures from the CI run named there.
