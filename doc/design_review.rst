@@ -513,5 +513,5 @@ the findings and their repairs; each row names the run behind its figures.
      - Tests share-* in tests/tuning.test; ``signoff sim`` of the tuning
        and model benches at tt on d872f10 read the same figures as
        without sharing. CI run of 16111fb: 1807 s and 220.0 CPU-minutes,
-       still 7 s over the 30 minutes; listed in signoff/pending
-       (ci_time).
+       7 s over the 30 minutes; CI run of fba60b3, the same rows: 1489 s
+       and 183.0 CPU-minutes.

@@ -23,7 +23,7 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 The datasheet (doc/datasheet.md) is the reference manual of the IP: ports, operation and start sequence, the electrical table with limits and margins, the model, the FMCW chirp, the crossings and the misses, with its plots in doc/plots (`make plots`).
 
-The table below comes from the sign-off run of `.ci/run` on a clean clone of commit 16111fb (2026-12-25, empty HOME, 8 cores, with a copy of the lock beside the clone). It printed 249 passed, 0 failed for make test, SIGNOFF PASS for signoff/core.toml (area 36388 um2, DRC, LVS and extraction passed, core_quadrature met, faults 1 of 1) and SIGNOFF OPEN for signoff/fagilequad.toml: spec 48 of 68 items passed, faults 2 of 2, and every item that failed or gave no value stood in signoff/pending, which .ci/run printed. .ci/run exited 0. The run took 1807 s of wall time and 220.0 CPU-minutes for make check, 7 s over the 30 minutes aimed at (signoff/pending, ci_time). The circuits and the bench decks are those of the run of 406585d; the tuning and model benches now share their transistor points within a run (doc/notes/ci-time-shared-tuning-points.md). The table, generated from the run's spec/values.csv by scripts/results_table.tcl, came out line for line the same as the table of 406585d's run (compared with diff). Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). A row at the iref ends with no value at a corner reads 'not run' there.
+The table below comes from the sign-off run of `.ci/run` on a clean clone of commit fba60b3 (2026-12-25, empty HOME, 8 cores, with a copy of the lock beside the clone). It printed 249 passed, 0 failed for make test, SIGNOFF PASS for signoff/core.toml (area 36388 um2, DRC, LVS and extraction passed, core_quadrature met, faults 1 of 1) and SIGNOFF OPEN for signoff/fagilequad.toml: spec 48 of 68 items passed, faults 2 of 2, and every item that failed or gave no value stood in signoff/pending, which .ci/run printed. .ci/run exited 0. The run took 1489 s of wall time and 183.0 CPU-minutes for make check. An earlier run of the session, on a clean clone of 16111fb with the same circuits, benches and rows, printed the same and took 1807 s and 220.0 CPU-minutes on the same machine; the two differ only in time. The circuits and the bench decks are those of the run of 406585d; the tuning and model benches now share their transistor points within a run (doc/notes/ci-time-shared-tuning-points.md). The table, generated from the run's spec/values.csv by scripts/results_table.tcl, came out line for line the same as the table of 406585d's run (compared with diff). Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). A row at the iref ends with no value at a corner reads 'not run' there.
 
 The From column gives the view that each bench ran on. signoff words a row 'on the schematic' whenever any cell of its bench is simulated from its schematic, and its spec-group note names those cells (sg13g2_inv_1, starter, lo_buffer). Every whole-circuit bench simulates the starter, the buffers and the pin inverters from their SPICE netlists, so the label is true and is no fault of the tool. The view of the core was read from each run folder's cells.spice: the runs of lo, startup, tuning, held, band_toggle, inphase, noise, model and tank_match hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. model_agreement compares the model with the extracted core.
 
@@ -197,7 +197,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate: the noise at the nodes that move the frequency (the tail current, vga, vgb, vtune), taken from .noise at 1 MHz with flicker, times the frequency sensitivities measured by transients, plus the tank's own noise from its loaded Q (doc/notes/phase-noise-estimate.md). It is labelled so, and scripts/phasenoise.tcl prints what it leaves out.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 220.0 CPU-minutes and 1807 s of wall time on 8 cores in the run of 16111fb named under Results, of which the spec group of signoff/fagilequad.toml took 1623 s. The run of 406585d, with the same rows, had taken 254.3 CPU-minutes and 2043 s: the tuning and model benches then each ran the fourteen tuning points on the transistors at every corner, and they now share them within a run (doc/notes/ci-time-shared-tuning-points.md). The rows added for the reference current window (in-phase seed at 150 ns, start-up at the iref ends and the iref steps) still keep the run 7 s over the 30 minutes aimed at, which stands in signoff/pending. The run of 6908dab, before those rows, had taken 1299 s and 159.4 CPU-minutes. It was not run on two cores since 8e1fb0a; 220.0 CPU-minutes on two cores would take some 110 minutes of simulation, close to the 120-minute limit of a CI run.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 183.0 CPU-minutes and 1489 s of wall time on 8 cores in the run of fba60b3 named under Results, of which the spec group of signoff/fagilequad.toml took 1350 s; the run of 16111fb, with the same rows, took 220.0 CPU-minutes and 1807 s on the same machine (spec group 1623 s), so a run varies by some 20% in time. The run of 406585d, with the same rows, had taken 254.3 CPU-minutes and 2043 s: the tuning and model benches then each ran the fourteen tuning points on the transistors at every corner, and they now share them within a run (doc/notes/ci-time-shared-tuning-points.md). The rows added for the reference current window (in-phase seed at 150 ns, start-up at the iref ends and the iref steps) kept the run of 16111fb 7 s over the 30 minutes aimed at, and that of fba60b3 within them. The run of 6908dab, before those rows, had taken 1299 s and 159.4 CPU-minutes. It was not run on two cores since 8e1fb0a; 183.0 to 220.0 CPU-minutes on two cores would take some 90 to 110 minutes of simulation, close to the 120-minute limit of a CI run.
 
 ## Open items
 

@@ -2,7 +2,7 @@
 
 fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores are joined at their common-source nodes through a centre-tapped tail transformer tuned to twice the oscillation frequency. The second harmonics of the cores lock in antiphase, so the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Two bands cover 2.25 to 2.80 GHz over vtune 0 to 1.2 V at the three sign-off corners (extracted core, the CI run named under Electrical characteristics). The quadrature error is untrimmed.
 
-The plots in doc/plots were drawn by `make fmcw plots` from the sign-off run of the CI run of 16111fb (its build/signoff folder on the clean clone, 2026-12-25), with the FMCW record named under FMCW chirp made from the same run. Each PNG came out byte for byte the same as the one drawn from the CI run of 6908dab before it (compared with cmp): the core, the starter, the buffers and the benches that the plots read did not change between the two commits.
+The plots in doc/plots were drawn by `make fmcw plots` from the sign-off run of the CI run of fba60b3 (its build/signoff folder on the clean clone, 2026-12-25), with the FMCW record named under FMCW chirp made from the same run. Each PNG came out byte for byte the same as the one drawn from the CI runs of 16111fb and 6908dab before it (compared with cmp): the core, the starter, the buffers and the benches that the plots read did not change between the two commits.
 
 ## Ports
 
@@ -46,7 +46,7 @@ Supply power at tt, 1.2 V, 27 C, band 0, vtune 0.6 V, starter off: 9.52 mW at 80
 
 ## Electrical characteristics
 
-The tables of this section come from the sign-off run of `.ci/run` on a clean clone of commit 16111fb, 2026-12-25, with an empty HOME on an 8-core machine (1807 s of wall time, 220.0 CPU-minutes for make check; 249 tests passed; SIGNOFF OPEN for signoff/fagilequad.toml, spec 48 of 68 items passed, every item that failed or gave no value standing in signoff/pending). Both tables were generated from that run by scripts/datasheet_table.tcl and scripts/results_table.tcl and came out line for line the same as from the run of 406585d (compared with diff). The core is simulated from its extracted layout with its floating metal folded into the capacitance around it, and the starter, buffers and pin inverters from their schematics; the mismatch row is held on the schematic core, and the starter rows on the starter alone. signoff labels every row 'on the schematic', so the view was read from each run folder's cells.spice. model_agreement compares the model with the extracted core.
+The tables of this section come from the sign-off run of `.ci/run` on a clean clone of commit fba60b3, 2026-12-25, with an empty HOME on an 8-core machine (1489 s of wall time, 183.0 CPU-minutes for make check; 249 tests passed; SIGNOFF OPEN for signoff/fagilequad.toml, spec 48 of 68 items passed, every item that failed or gave no value standing in signoff/pending). Both tables were generated from that run by scripts/datasheet_table.tcl and scripts/results_table.tcl and came out line for line the same as from the runs of 16111fb and 406585d (compared with diff). The core is simulated from its extracted layout with its floating metal folded into the capacitance around it, and the starter, buffers and pin inverters from their schematics; the mismatch row is held on the schematic core, and the starter rows on the starter alone. signoff labels every row 'on the schematic', so the view was read from each run folder's cells.spice. model_agreement compares the model with the extracted core.
 
 The first table gives each row's limit, its worst value over the three corners (tt; ss_cold at ss, 1.08 V, -40 C with wcs passives; ff_hot at ff, 1.32 V, 85 C with bcs passives) and its margin. A negative margin is a miss.
 
@@ -227,7 +227,7 @@ The model's frequency is within 0.27% of the extracted transistors at every poin
 
 ## FMCW chirp
 
-`make fmcw` ran a 10 us chirp on the model, vtune from 0.2 to 1.0 V, in each band at each corner, with the model cards fitted in the CI run of 16111fb on a clean clone (its build/signoff folder); the record is FMCW chirp on the model, generated with scripts/fmcw.tcl at 16111fb, and the plot below was drawn from the same run. The same command on the model cards of the CI runs of b0d1767 and 6908dab had printed the same table to the last digit. These figures come from the model. The residual is the frequency's distance from the least-squares straight line over the ramp; it is the curvature of the tuning curve, which a radar's chirp linearisation must take out.
+`make fmcw` ran a 10 us chirp on the model, vtune from 0.2 to 1.0 V, in each band at each corner, with the model cards fitted in the CI run of fba60b3 on a clean clone (its build/signoff folder); the record is FMCW chirp on the model, generated with scripts/fmcw.tcl at fba60b3, and the plot below was drawn from the same run. The same command on the model cards of the CI runs of b0d1767, 6908dab and 16111fb had printed the same table to the last digit. These figures come from the model. The residual is the frequency's distance from the least-squares straight line over the ramp; it is the curvature of the tuning curve, which a radar's chirp linearisation must take out.
 
 | Corner | Band | Span (MHz) | Slope (MHz/us) | Worst residual (MHz) | RMS residual (MHz) | Worst, share of span (%) |
 |---|---|---|---|---|---|---|
@@ -246,7 +246,7 @@ The model's frequency is within 0.27% of the extracted transistors at every poin
 
 ## Misses
 
-- pair_oxide: the cross-coupled pairs see 1.754 V from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V (CI runs of 406585d and 16111fb), and 1.79 V at ss 1.32 V -40 C (make crossings at 61fc7cc and at 73e1eaf). Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing whatever the sizing. The row carries out_of_reach with its three attempts (design notes qvco_core: pair oxide, attempts 1 to 3). While the gate is that high the channel is inverted and screens the bulk, so the oxide sees gate to source and gate to drain, which are held on their own rows and read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA (CI run of 16111fb).
+- pair_oxide: the cross-coupled pairs see 1.754 V from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V (CI runs of 406585d, 16111fb and fba60b3), and 1.79 V at ss 1.32 V -40 C (make crossings at 61fc7cc and at 73e1eaf). Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing whatever the sizing. The row carries out_of_reach with its three attempts (design notes qvco_core: pair oxide, attempts 1 to 3). While the gate is that high the channel is inverted and screens the bulk, so the oxide sees gate to source and gate to drain, which are held on their own rows and read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA (CI run of fba60b3).
 - The reference current window: every row holds at iref 100 uA, but the rows at 80 and 120 uA and the rows of a 20% iref step while running are missed at ff_hot (the in-phase state at the top of the high band) and at ss_cold (one core stops at the bottom of the range), and at the crossings at ff 1.08 V 85 C, ss 1.08 V -40 C with bcs passives and ss 1.32 V -40 C; see Reference current. Three attempts are recorded in the design notes qvco_core: the reference current window, attempts 1 to 3; the third, an amplitude loop, held the in-phase seed at the CI corners but stopped a core on start-up at ff_hot in band 1 at 80 uA (a probe of 2026-12-25 on the extracted core), and is not built into the core.
 - The phase-noise figure is an estimate from .noise and measured sensitivities, not a simulated spectrum (stretch row).
 - The model was not run from an in-phase seed (see Model).

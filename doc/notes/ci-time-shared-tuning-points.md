@@ -16,4 +16,4 @@ In one signoff run, the first of the two benches to reach a corner claims the tr
 
 ## Result
 
-`.ci/run` on a clean clone of 16111fb with an empty HOME and 8 cores, 2026-12-25: 1807 s of wall time and 220.0 CPU-minutes for make check, against 2043 s and 254.3 CPU-minutes for 406585d, with the same rows; the spec group of signoff/fagilequad.toml took 1623 s against 1882 s. Its results table read line for line the same as that of 406585d (compared with diff). The saving is 34 CPU-minutes rather than the 60 estimated above, and the run is still 7 s over the 30 minutes aimed at (signoff/pending, ci_time).
+`.ci/run` on a clean clone of 16111fb with an empty HOME and 8 cores, 2026-12-25: 1807 s of wall time and 220.0 CPU-minutes for make check, against 2043 s and 254.3 CPU-minutes for 406585d, with the same rows; the spec group of signoff/fagilequad.toml took 1623 s against 1882 s. Its results table read line for line the same as that of 406585d (compared with diff). The saving is 34 CPU-minutes rather than the 60 estimated above, and that run was still 7 s over the 30 minutes aimed at. The next run, on a clean clone of fba60b3 (the same circuits, benches and rows; scripts changed outside the benches, and in the tuning bench's script only comments), took 1489 s and 183.0 CPU-minutes (spec group 1350 s) on the same machine, within the 30 minutes; the two runs differ by some 20% in time with the same work, so the margin is small.
