@@ -109,9 +109,9 @@ proc tuning::check_log {log band} {
 # its logs and waveforms and copies them. They share only when the inputs
 # (the corner's header, the cells, the top level and the body) are the same
 # byte for byte but for comment lines: the share's name is the md5 sum of
-# their contents. The shares lie in the
-# run's spec folder, which signoff empties at the start of every run, so a
-# run never reads another run's points.
+# their contents. The shares lie in the run's spec folder, which signoff
+# empties at the start of every run, so a run never reads another run's
+# points.
 namespace eval tuning {
     # a waiting bench looks every 5 s, at most this many times (2 hours,
     # beyond the 45 minutes that signoff gives either bench)

@@ -2,7 +2,7 @@
 
 fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores are joined at their common-source nodes through a centre-tapped tail transformer tuned to twice the oscillation frequency. The second harmonics of the cores lock in antiphase, so the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Two bands cover 2.25 to 2.80 GHz over vtune 0 to 1.2 V at the three sign-off corners (extracted core, the CI run named under Electrical characteristics). The quadrature error is untrimmed.
 
-The plots in doc/plots were drawn by `make fmcw plots` from the sign-off run of the CI run of fba60b3 (its build/signoff folder on the clean clone, 2026-12-25), with the FMCW record named under FMCW chirp made from the same run. Each PNG came out byte for byte the same as the one drawn from the CI runs of 16111fb and 6908dab before it (compared with cmp): the core, the starter, the buffers and the benches that the plots read did not change between the two commits.
+The plots in doc/plots were drawn by `make fmcw plots` from the sign-off run of the CI run of fba60b3 (its build/signoff folder on the clean clone, 2026-12-25), with the FMCW record named under FMCW chirp made from the same run. Each PNG came out byte for byte the same as the one drawn from the CI runs of 16111fb and 6908dab before it (compared with cmp): the core, the starter, the buffers and the benches that the plots read did not change between those commits.
 
 ## Ports
 
@@ -247,6 +247,6 @@ The model's frequency is within 0.27% of the extracted transistors at every poin
 ## Misses
 
 - pair_oxide: the cross-coupled pairs see 1.754 V from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V (CI runs of 406585d, 16111fb and fba60b3), and 1.79 V at ss 1.32 V -40 C (make crossings at 61fc7cc and at 73e1eaf). Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing whatever the sizing. The row carries out_of_reach with its three attempts (design notes qvco_core: pair oxide, attempts 1 to 3). While the gate is that high the channel is inverted and screens the bulk, so the oxide sees gate to source and gate to drain, which are held on their own rows and read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA (CI run of fba60b3).
-- The reference current window: every row holds at iref 100 uA, but the rows at 80 and 120 uA and the rows of a 20% iref step while running are missed at ff_hot (the in-phase state at the top of the high band) and at ss_cold (one core stops at the bottom of the range), and at the crossings at ff 1.08 V 85 C, ss 1.08 V -40 C with bcs passives and ss 1.32 V -40 C; see Reference current. Three attempts are recorded in the design notes qvco_core: the reference current window, attempts 1 to 3; the third, an amplitude loop, held the in-phase seed at the CI corners but stopped a core on start-up at ff_hot in band 1 at 80 uA (a probe of 2026-12-25 on the extracted core), and is not built into the core.
+- The reference current window: every row holds at iref 100 uA, but the rows at 80 and 120 uA and the rows of a 20% iref step while running are missed at ff_hot (the in-phase state at the top of the high band) and at ss_cold (one core stops at the bottom of the range), and at the crossings at ff 1.08 V 85 C, ff 1.32 V 85 C, ss 1.08 V 85 C, ss 1.08 V -40 C with bcs passives and ss 1.32 V -40 C; see Reference current. Three attempts are recorded in the design notes qvco_core: the reference current window, attempts 1 to 3; the third, an amplitude loop, held the in-phase seed at the CI corners but stopped a core on start-up at ff_hot in band 1 at 80 uA (a probe of 2026-12-25 on the extracted core at 35e203a), and is not built into the core.
 - The phase-noise figure is an estimate from .noise and measured sensitivities, not a simulated spectrum (stretch row).
 - The model was not run from an in-phase seed (see Model).

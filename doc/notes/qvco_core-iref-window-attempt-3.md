@@ -113,4 +113,4 @@ The start-up bench did not. Read from the run folders' post.log (last 12 ns for 
 | band 0, vtune 0, 85 C | tt | 100 uA | smaller tank 0.56 V, quadrature error 11.30 deg, no start to 0.8 V |
 | band 0 and 1, both vtune ends | tt, ss_cold | 100 uA | swings still moving 3 to 25% over 60 to 80 ns |
 
-Cause: the set swing falls at ff_hot (the reference gate's share of vdd and the followers' thresholds were fitted so) and with temperature, and in band 1 at vtune 1.2 V, where the tank impedance is lowest, the loop's set point at ff_hot lies below the swing at which the two cores share the tail: the loop starves one core, which is the failure of the plain mirror at ss_cold moved to ff_hot. The dominant pole (20 um by 10 um MOS capacitor driven by weak-inversion currents) settles the swing over more than 80 ns, longer than the start-up bench reads. The block as probed is therefore not the fix. What it needs, from these runs: a set point that does not fall at ff_hot and with temperature (a swing reference from a replica of the detector rather than a share of vdd), a floor on the tail at the current that keeps both cores running in band 1, and a loop that settles within some 30 ns of the starter stopping, with its step overshoot held to the issue's 10%. None of these was built or run.
+Cause, as far as these runs show it (no run isolated it): the set swing falls at ff_hot, as the reference gate's share of vdd and the followers' thresholds were fitted to make it, and with temperature (tt at 85 C above); in band 1 at vtune 1.2 V, where the tank impedance is lowest, the set point at ff_hot appears to lie below the swing at which the two cores share the tail, so the loop starves one core: the failure of the plain mirror at ss_cold moved to ff_hot. The swings still moving at 80 ns fit the dominant pole (a 20 um by 10 um MOS capacitor driven by weak-inversion currents); the loop's time constant was not measured. The block as probed is therefore not the fix. What it needs, from these runs: a set point that does not fall at ff_hot and with temperature (a swing reference from a replica of the detector rather than a share of vdd), a floor on the tail at the current that keeps both cores running in band 1, and a loop that settles within some 30 ns of the starter stopping, with its step overshoot held to the issue's 10%. None of these was built or run.
