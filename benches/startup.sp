@@ -16,7 +16,7 @@ bseed_i xdut.ip xdut.in i = 'seed_current * sin(2 * pi * 2.45e9 * time) * (time 
 bseed_q xdut.qp xdut.qn i = 'seed_current * cos(2 * pi * 2.45e9 * time) * (time < t_on ? 1 : 0)'
 
 .save v(start) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
-.save v(vtune) v(xdut.si) v(xdut.sq)
+.save v(vtune) v(xdut.xcore.si_pair) v(xdut.xcore.sq_pair)
 .save v(xdut.xcore.ipf) v(xdut.xcore.inf) v(xdut.xcore.ipv0) v(xdut.xcore.ipv1) v(xdut.xcore.inv0) v(xdut.xcore.inv1)
 
 .control
@@ -32,7 +32,8 @@ wrdata $inputdir/startup.dat v(start) tank_i tank_q i_diff q_diff
 * peak oxide voltages over 50 to 80 ns, 8 ns after the starter stopped
 * fixed capacitors have their channel on vss, varactors theirs on vtune
 * only the I tank's capacitors are probed, the Q tank is the same circuit at the same swing
-* each pair device has its gate on the other tank node, its drain on its own and its source on si or sq
+* each pair device has its gate on the other tank node, its drain on its own and its source on
+* si_pair or sq_pair, the common source ahead of the degeneration resistor
 meas tran ip_fixed max v(xdut.xcore.ipf) from=50n to=80n
 meas tran in_fixed max v(xdut.xcore.inf) from=50n to=80n
 let ip_low = abs(v(xdut.xcore.ipv0) - v(vtune))
@@ -47,10 +48,10 @@ meas tran in_high_peak max in_high from=50n to=80n
 * pair: gate to drain is the tank's differential swing, gate to bulk the gate itself
 let i_gd = abs(v(xdut.ip) - v(xdut.in))
 let q_gd = abs(v(xdut.qp) - v(xdut.qn))
-let i1_gs = abs(v(xdut.in) - v(xdut.si))
-let i2_gs = abs(v(xdut.ip) - v(xdut.si))
-let q1_gs = abs(v(xdut.qn) - v(xdut.sq))
-let q2_gs = abs(v(xdut.qp) - v(xdut.sq))
+let i1_gs = abs(v(xdut.in) - v(xdut.xcore.si_pair))
+let i2_gs = abs(v(xdut.ip) - v(xdut.xcore.si_pair))
+let q1_gs = abs(v(xdut.qn) - v(xdut.xcore.sq_pair))
+let q2_gs = abs(v(xdut.qp) - v(xdut.xcore.sq_pair))
 meas tran i_gd_peak max i_gd from=50n to=80n
 meas tran q_gd_peak max q_gd from=50n to=80n
 meas tran i1_gs_peak max i1_gs from=50n to=80n

@@ -21,22 +21,22 @@ T {cross-coupled pairs} -40 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MI1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l13 lab=ip}
 C {lab_pin.sym} -20 -600 0 0 {name=l14 lab=in}
-C {lab_pin.sym} 20 -570 0 1 {name=l15 lab=si}
+C {lab_pin.sym} 20 -570 0 1 {name=l15 lab=si_pair}
 C {lab_pin.sym} 20 -600 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -600 0 0 {name=MI2 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 160 -630 0 1 {name=l17 lab=in}
 C {lab_pin.sym} 120 -600 0 0 {name=l18 lab=ip}
-C {lab_pin.sym} 160 -570 0 1 {name=l19 lab=si}
+C {lab_pin.sym} 160 -570 0 1 {name=l19 lab=si_pair}
 C {lab_pin.sym} 160 -600 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -600 0 0 {name=MQ1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 1 {name=l21 lab=qp}
 C {lab_pin.sym} 280 -600 0 0 {name=l22 lab=qn}
-C {lab_pin.sym} 320 -570 0 1 {name=l23 lab=sq}
+C {lab_pin.sym} 320 -570 0 1 {name=l23 lab=sq_pair}
 C {lab_pin.sym} 320 -600 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -600 0 0 {name=MQ2 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -630 0 1 {name=l25 lab=qn}
 C {lab_pin.sym} 420 -600 0 0 {name=l26 lab=qp}
-C {lab_pin.sym} 460 -570 0 1 {name=l27 lab=sq}
+C {lab_pin.sym} 460 -570 0 1 {name=l27 lab=sq_pair}
 C {lab_pin.sym} 460 -600 0 1 {name=l28 lab=vss}
 T {60u for loop gain 2.56
 at 2.28 GHz, 1.25 mA each} 600 -620 0 0 0.2 0.2 {}
@@ -45,6 +45,32 @@ C {lab_pin.sym} 900 -630 0 0 {name=l29 lab=si}
 C {lab_pin.sym} 900 -570 0 0 {name=l30 lab=sq}
 T {kept small: pair source cap
 already tunes the 1.6 nH tail} 920 -620 0 0 0.2 0.2 {}
+T {degeneration} 1100 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1100 -600 0 0 {name=RSI w=5.0e-6 l=31.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -630 0 0 {name=l500 lab=si_pair}
+C {lab_pin.sym} 1100 -570 0 0 {name=l501 lab=si}
+C {sg13g2_pr/cap_cmim.sym} 1180 -600 0 0 {name=CSI1 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1180 -630 0 0 {name=l502 lab=si}
+C {lab_pin.sym} 1180 -570 0 0 {name=l503 lab=si_pair}
+C {sg13g2_pr/cap_cmim.sym} 1240 -600 0 0 {name=CSI2 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1240 -630 0 0 {name=l504 lab=si}
+C {lab_pin.sym} 1240 -570 0 0 {name=l505 lab=si_pair}
+C {sg13g2_pr/rsil.sym} 1340 -600 0 0 {name=RSQ w=5.0e-6 l=31.0e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1340 -630 0 0 {name=l506 lab=sq_pair}
+C {lab_pin.sym} 1340 -570 0 0 {name=l507 lab=sq}
+C {sg13g2_pr/cap_cmim.sym} 1420 -600 0 0 {name=CSQ1 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1420 -630 0 0 {name=l508 lab=sq}
+C {lab_pin.sym} 1420 -570 0 0 {name=l509 lab=sq_pair}
+C {sg13g2_pr/cap_cmim.sym} 1480 -600 0 0 {name=CSQ2 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 -630 0 0 {name=l510 lab=sq}
+C {lab_pin.sym} 1480 -570 0 0 {name=l511 lab=sq_pair}
+T {45 ohm, 104 mV at 2.3 mA: a core that takes
+more than its share lifts its own source, so
+the split holds under mismatch at ss_cold in
+band 1, where the shared node alone let one
+core take 3.3 of 4.6 mA} 1100 -560 0 0 0.2 0.2 {}
+T {2.7 pF, 12 ohm at 4.9 GHz: the second
+harmonic passes round the resistor} 1180 -660 0 0 0.2 0.2 {}
 T {ip tank} -40 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=CV0ip1 model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=lu1 lab=ip}
@@ -319,9 +345,9 @@ C {lab_pin.sym} 1720 -600 0 1 {name=l170 lab=vss}
 C {sg13g2_pr/rsil.sym} 1720 -490 0 0 {name=RREF w=0.50e-6 l=56.97e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 -520 0 0 {name=l171 lab=nref}
 C {lab_pin.sym} 1720 -460 0 0 {name=l172 lab=ref_foot}
-T {1:46, 100 uA in; more current lets the
-cores lock in phase at ff_hot, less bends
-quadrature at ss_cold in band 1} 1550 -650 0 0 0.2 0.2 {}
+T {1:46, 100 uA in; at 120 uA the cores
+lock in phase at the top of the high band
+at tt and ff_hot} 1550 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -600 0 0 {name=MTAIL l=0.5u w=460u ng=92 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -630 0 1 {name=l173 lab=tail}
 C {lab_pin.sym} 1880 -600 0 0 {name=l174 lab=iref}

@@ -12,6 +12,10 @@ set varactor_sections {
 # schematic's 30 of 2 um, so that the units fall in whole abba groups
 set pair {width 3.75 l 0.13 units {A B B A A B B A A B B A A B B A}}
 
+# degeneration of each core: rsil above its pair, a mim unit on each side
+# of the pair, centred offset um off the tank axis
+set degeneration {rsil {5.0 31.0} cap 30.0 offset 34.5 yc -0.6}
+
 # band capacitor and switch, 20 fingers of 2.5 um against the schematic's
 # 25 of 2 um; the plate bias resistors are drawn as four straight segments
 # in series
@@ -45,6 +49,7 @@ set column_width 56.8
 set outer_margin 2.4
 set tank_gap 4.0
 set mim_gap 1.8
+set top_edge 16.0
 
 # helpers
 
@@ -577,12 +582,14 @@ proc pair_cell {} {
         topvia2 $x $y
     }
 
-    # common source
+    # common source out at both ends on metal5, to the degeneration
     set ySi [dict get $bus s:si]
     set xSi [expr {$x2 + 1.8}]
+    set x1 [dict get $row x1]
     rect m3 $x2 [expr {$ySi - 0.5}] [expr {$xSi + 0.6}] [expr {$ySi + 0.5}]
+    rect m3 [expr {-$xSi - 0.6}] [expr {$ySi - 0.5}] $x1 [expr {$ySi + 0.5}]
     stack 3 5 $xSi $ySi 0.4
-    topvia1 $xSi $ySi
+    stack 3 5 [expr {-$xSi}] $ySi 0.4
 
     # ring to the full-width vss bus
     set yVss [dict get $bus s:vss]
@@ -590,6 +597,47 @@ proc pair_cell {} {
         via 3 $x $yVss
     }
     return [dict create bus $bus xSi $xSi ySi $ySi bbox [cell_bbox pair]]
+}
+
+# degeneration
+
+# drawn for the i core about its tank axis; the rsil runs from the left
+# bottom plate to the right top plate, and the top plates join over the
+# pair, under the tank spines
+proc degeneration_cell {ySi xSi} {
+    global degeneration
+    dict with degeneration {}
+    lassign $rsil w l
+    set res [resistor rsil $w $l]
+    set unit [mim $cap]
+    edit degeneration
+    place $unit cap_left [expr {-$offset}] $yc
+    place $unit cap_right $offset $yc
+    set inner [expr {$offset - $cap / 2.0}]
+    set plateEdge [expr {$inner - 0.6}]
+    set plateTop [expr {$inner + 0.2}]
+
+    # common source onto the bottom plates
+    foreach side {-1 1} {
+        rect m5 [expr {$side * ($xSi - 0.6)}] [expr {$ySi - 0.6}] [expr {$side * ($plateEdge + 0.1)}] [expr {$ySi + 0.6}]
+    }
+
+    # rsil, turned to lie along x over the pair
+    set yR 3.5
+    lassign [place_res $res rsil 0 $yR 90] a b
+    if {[lindex $a 0] > [lindex $b 0]} { lassign [list $a $b] b a }
+    lassign $a xa ya
+    lassign $b xb yb
+    stack 2 5 $xa $ya 0.4
+    rect m5 [expr {-$plateEdge - 0.1}] [expr {$ya - 0.6}] [expr {$xa + 0.5}] [expr {$ya + 0.6}]
+    stack 2 5 $xb $yb 0.4
+    topvia1 $xb $yb
+    rect m6 [expr {$xb - 1.0}] [expr {$yb - 1.0}] [expr {$plateTop + 0.5}] [expr {$yb + 1.0}]
+
+    # top plates joined above the rsil
+    set yJoin [expr {$yR + $w / 2.0 + 4.5}]
+    rect m6 [expr {-$plateTop - 0.5}] [expr {$yJoin - 1.0}] [expr {$plateTop + 0.5}] [expr {$yJoin + 1.0}]
+    return [dict create outer [expr {$offset + $cap / 2.0 - 0.2}]]
 }
 
 # tail mirror
@@ -1081,26 +1129,30 @@ proc wide_via {level x1 x2 y} {
 
 # tank spine on topmetal2, over the plates it lands on
 proc tank_spine {x points} {
+    global top_edge
     foreach y $points { plate_via $x $y }
-    rect m7 [expr {$x - 1.5}] [tcl::mathfunc::min {*}$points] [expr {$x + 1.5}] 0.0
+    rect m7 [expr {$x - 1.5}] [tcl::mathfunc::min {*}$points] [expr {$x + 1.5}] $top_edge
 }
 
 proc qvco_core {} {
-    global column_width tank_gap centre_width buses pads4 trunk_nets mirror tailcap hops capbias gatebias columns
+    global column_width tank_gap centre_width buses pads4 trunk_nets mirror tailcap hops capbias gatebias columns top_edge
     set W $column_width
     set g $tank_gap
     set xI [expr {-($centre_width / 2.0 + 1.0 + $W + $g / 2.0)}]
     set pairInfo [pair_cell]
+    set yPair -8.0
+    set degenerationInfo [degeneration_cell [expr {$yPair + [dict get $pairInfo ySi]}] [dict get $pairInfo xSi]]
     set sideInfo [tank_side]
     set sideBottom [lindex [cell_bbox tank_side] 1]
     set mirrorInfo [mirror_cell]
     edit qvco_core
 
     # halves, the q half mirrored
-    set yPair -8.0
     set yCol [expr {$yPair + [lindex [dict get $pairInfo bbox] 1] - 1.2}]
     place pair pair_i $xI $yPair
     place pair pair_q [expr {-$xI}] $yPair h
+    place degeneration degeneration_i $xI 0
+    place degeneration degeneration_q [expr {-$xI}] 0 h
     place tank_side side_ip [expr {$xI - $g / 2.0}] $yCol
     place tank_side side_in [expr {$xI + $g / 2.0}] $yCol h
     place tank_side side_qn [expr {-$xI - $g / 2.0}] $yCol
@@ -1131,10 +1183,10 @@ proc qvco_core {} {
         tank_spine $x $points
     }
 
-    # common sources to the tail capacitor on the axis, si on its top plate
-    # and sq on its bottom plate
+    # si and sq from the degeneration's top plates to the tail capacitor on
+    # the axis, si on its top plate and sq on its bottom plate
     set ySi [expr {$yPair + [dict get $pairInfo ySi]}]
-    set xSi [expr {$xI + [dict get $pairInfo xSi]}]
+    set xSi [expr {$xI + [dict get $degenerationInfo outer] - 1.0}]
     place [mim $tailcap] tail_c 0 $ySi
     set plateTop [expr {$tailcap / 2.0 - 0.2}]
     set plateEdge [expr {$tailcap / 2.0 + 0.6}]
@@ -1143,7 +1195,7 @@ proc qvco_core {} {
     rect m6 [expr {$xSq - 1.0}] [expr {$ySi - 1.0}] [expr {-$xSi + 1.0}] [expr {$ySi + 1.0}]
     rect m5 $plateEdge [expr {$ySi - 0.6}] [expr {$xSq + 0.6}] [expr {$ySi + 0.6}]
     topvia1 $xSq $ySi
-    both m6 -15.0 $ySi -13.0 0.0
+    both m6 -15.0 $ySi -13.0 $top_edge
 
     # tail: two branches, so that it crosses si and sq alike
     set mirrorX1 [dict get $mirrorInfo x1]
@@ -1158,8 +1210,8 @@ proc qvco_core {} {
     topvia2 $xTail $yTail
     reserve_pad $xTail $yTail 0.5
     rect m7 [expr {$xTail - 1.5}] [expr {$yTail - 1.5}] [expr {-$xTail + 1.5}] [expr {$yTail + 1.5}]
-    both m7 [expr {$xTail - 1.5}] $yTail [expr {$xTail + 1.5}] 0.0
-    rect m7 [expr {$xTail - 1.5}] -3.0 [expr {-$xTail + 1.5}] 0.0
+    both m7 [expr {$xTail - 1.5}] $yTail [expr {$xTail + 1.5}] $top_edge
+    rect m7 [expr {$xTail - 1.5}] [expr {$top_edge - 3.0}] [expr {-$xTail + 1.5}] $top_edge
 
     # mirror ends
     set yEnd [expr {$yM - [dict get $mirrorInfo x2]}]
@@ -1249,12 +1301,12 @@ proc qvco_core {} {
     label_port start m2 [expr {$x - 0.1}] $yBottom [expr {$x + 0.1}] [expr {$yBottom + 1.0}]
     foreach net {ip in qp qn} {
         set x [dict get $spines $net]
-        label_port $net m7 [expr {$x - 1.5}] -3.0 [expr {$x + 1.5}] 0.0
+        label_port $net m7 [expr {$x - 1.5}] [expr {$top_edge - 3.0}] [expr {$x + 1.5}] $top_edge
     }
-    label_port si m6 -15.0 -2.0 -13.0 0.0
-    label_port sq m6 13.0 -2.0 15.0 0.0
-    label_port tail m7 -1.5 -3.0 1.5 0.0
-    return [list $xLeft $yBottom $xRight 0.0]
+    label_port si m6 -15.0 [expr {$top_edge - 2.0}] -13.0 $top_edge
+    label_port sq m6 13.0 [expr {$top_edge - 2.0}] 15.0 $top_edge
+    label_port tail m7 -1.5 [expr {$top_edge - 3.0}] 1.5 $top_edge
+    return [list $xLeft $yBottom $xRight $top_edge]
 }
 
 drc off

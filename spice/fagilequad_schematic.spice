@@ -7,12 +7,14 @@
 xcore vdd vss iref vtune band start ip in qp qn si sq tail qvco_core_schematic
 xperiphery vdd vss start ip in qp qn si sq tail lo_ip lo_in lo_qp lo_qn fagilequad_periphery
 
-* wire loads of the drawn core, from its capacitance-only extraction
-cwire_ip ip vss 67f
-cwire_in in vss 67f
-cwire_qp qp vss 67f
-cwire_qn qn vss 67f
-cwire_si si vss 49f
-cwire_sq sq vss 49f
+* wire loads of the drawn core, from its capacitance-only extraction; si
+* and sq carry the pair side of the degeneration too, which its mims join
+* to them at twice the frequency
+cwire_ip ip vss 66f
+cwire_in in vss 66f
+cwire_qp qp vss 66f
+cwire_qn qn vss 66f
+cwire_si si vss 108f
+cwire_sq sq vss 108f
 cwire_tail tail vss 80f
 .ends fagilequad
