@@ -515,3 +515,10 @@ the findings and their repairs; each row names the run behind its figures.
        without sharing. CI run of 16111fb: 1807 s and 220.0 CPU-minutes,
        7 s over the 30 minutes; CI run of fba60b3, the same rows: 1489 s
        and 183.0 CPU-minutes.
+   * - 44
+     - Mismatch at ss_cold, band 1, vtune 1.2 V: one core took most of the
+       shared tail current, and Q lagged I by 24 degrees.
+     - high
+     - 45 ohm rsil per core, bypassed by 2.7 pF (note
+       qvco_core-tail-share).
+     - Rows ``startup_mismatch_*``, five seeds.

@@ -17,7 +17,7 @@ namespace eval phasenoise {
         s_vga s_vga_tune s_vgb s_vgb_tune s_vtune s_tail s_tail_far
     }
 
-    variable left_out "not in the estimate: noise of the pairs and the tail folded around f0 and 2f0 beyond the measured sensitivities (no periodic noise analysis), flicker upconversion in the pairs, the LO buffers' own jitter, the reference current and the supply, and the PLL that stands where the bench has its 1 kohm vtune source"
+    variable left_out "not in the estimate: noise of the pairs and the tail folded around f0 and 2f0 beyond the measured sensitivities (no periodic noise analysis), flicker upconversion in the pairs, the noise of the degeneration resistors, which moves the tail current between the cores, the LO buffers' own jitter, the reference current and the supply, and the PLL that stands where the bench has its 1 kohm vtune source"
 }
 
 proc phasenoise::read_figures {path} {

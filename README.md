@@ -1,6 +1,6 @@
 # fagilequad
 
-fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores run near 2.45 GHz. Their common-source nodes are joined through a centre-tapped tail transformer tuned to twice the oscillation frequency, so the second harmonics lock in antiphase and the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Quadrature error is untrimmed.
+fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores run near 2.45 GHz. Their common-source nodes are joined through a centre-tapped tail transformer tuned to twice the oscillation frequency, so the second harmonics lock in antiphase and the fundamentals settle 90 degrees apart. Each pair reaches its common-source node through a resistor bypassed at twice the frequency, so that the two cores keep equal shares of the tail current. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Quadrature error is untrimmed.
 
 ```
                  vdd                                vdd
@@ -10,6 +10,7 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
    +--------+---------+------------------------+---------+--------+
    | qvco_core   I pair, varactors,        Q pair, varactors,     |
    |             band and fixed caps       band and fixed caps    |
+   |             si_pair -R||C- si    sq -R||C- sq_pair           |
    |                 si ---- tail_transformer ---- sq             |
    |                       tail <- mirror <- iref                 |
    |             vtune -> varactor wells    band -> band switches |
@@ -91,9 +92,9 @@ The From column gives the view that each bench ran on. signoff words a row 'on t
 | power_iref_high | mW | 11.64 | not run | not run | extracted core |
 | tank_match | % | 0.002138 to 0.002175 | 0.002061 to 0.002092 | 0.0008934 to 0.002303 | extracted core |
 
-Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except lo_swing_typical, lo_swing, startup_time, startup_order, quadrature, quadrature_mismatch, power, coverage_low, coverage_high, band_overlap, chirp_linearity, model_agreement and phase_noise, which are the specification's, and every other row is the project's own. Every row is met at iref 100 uA but pair_oxide, which carries out_of_reach with three recorded attempts (gate to bulk is vdd plus the swing); gate to source and gate to drain read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA. The rows at the ends of the reference current window are missed: at 120 uA the in-phase state holds at the top of the high band at tt and ff_hot (mode_unique_iref_high, 89.83 and 89.96 degrees from quadrature), a start-up at ff_hot slides off quadrature (startup_iref_high_quadrature 6.51 degrees, still moving 6.84 degrees over 20 ns), and a step from 100 to 120 uA leaves it 9.91 degrees off at ff_hot and still moving 0.52 degrees over 20 ns at tt; at 80 uA at ss_cold one core stops (mode_unique_iref_low, a tank at 0.29 V), the start-up at band 1, vtune 1.2 V does not lock, and a step from 100 to 80 uA leaves Q leading with one tank at 0.32 V. They stand in signoff/pending. model_agreement is met at every corner, at most 0.26% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum: -112.52 dBc/Hz against the specification's -112 dBc/Hz. The planted faults were caught in the same run: starter_reversed by starter_order, qp_kick_cap_wide by tank_match, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml.
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except lo_swing_typical, lo_swing, startup_time, startup_order, quadrature, quadrature_mismatch, power, coverage_low, coverage_high, band_overlap, chirp_linearity, model_agreement and phase_noise, which are the specification's, and every other row is the project's own. Every row is met at iref 100 uA but pair_oxide, which carries out_of_reach with three recorded attempts (gate to bulk is vdd plus the swing); gate to source and gate to drain read at most 1.001 and 0.939 V at 100 uA and 1.079 and 1.031 V at 120 uA. The start-up under mismatch at ss_cold, band 1, vtune 1.2 V (startup_mismatch_*, five seeds) reads the lag between 83.78 and 93.56 degrees with both tanks at 1.416 V or more. Three rows at the ends of the reference current window are missed: at 120 uA the in-phase state holds at the top of the high band at tt and ff_hot (mode_unique_iref_high, 89.87 and 89.97 degrees from quadrature), a step from 100 to 120 uA leaves the lag moving 0.61 degrees over 20 ns at ff_hot (iref_step_up_settled, with 2.25 degrees of quadrature error), and at 80 uA a start at ff_hot in band 1 at vtune 1.2 V ends with Q leading (startup_iref_low_order and startup_iref_low_quadrature). They stand in signoff/pending. model_agreement is met at every corner, at most 0.22% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum: -112.40 dBc/Hz against the specification's -112 dBc/Hz, which leaves out the noise of the degeneration resistors. The planted faults were caught in the same run: starter_reversed by starter_order, qp_kick_cap_wide by tank_match, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml.
 
-The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 73e1eaf, the final core (extracted): at iref 100 uA every row was met there but pair_oxide, with coverage_low at 2.341 GHz at ss with bcs passives (1.7% inside 2.38 GHz), coverage_high at 2.661 GHz at ff with wcs passives and fixed_cap_oxide at most 1.257 V. The rows at iref 80 and 120 uA and of the iref steps missed there at ss_bcs, where the oscillation stopped at 80 uA, at ss_high_cold and ss_hot (80 uA and the step down) and at ff_low_hot (120 uA, the step up and the start order at 80 uA); signoff/pending lists them with their figures. The extraction views (`make views`, doc/views.md, commit 61fc7cc) meet coverage in every view at tt and ff_hot, the least margin 1.22% at the band top at ff_hot in the merged view with pre_layout = 1; doc/notes/extraction-views.md says which view the project believes and why.
+The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 53ed3be, the final core (extracted): at iref 100 uA every row was met there but pair_oxide (1.771 V at ss_high_cold), with coverage_low at 2.348 GHz at ss with bcs passives (1.4% inside 2.38 GHz), coverage_high at 2.663 GHz at ff with wcs passives and fixed_cap_oxide at most 1.247 V. At the ends of the reference current window the in-phase state held at 120 uA at ff_low_hot and ff_wcs, a start at 80 uA ended with Q leading at ff_low_hot, a step to 120 uA left the lag moving 0.80 degrees over 20 ns there, and at ss_bcs the core stayed off at 80 uA; signoff/pending lists them with their figures. The extraction views (`make views`, doc/views.md, commit 53ed3be) meet coverage in every view at tt and ff_hot, the least margin 1.60% at the band top at ff_hot in the merged view with pre_layout = 1; doc/notes/extraction-views.md says which view the project believes and why.
 
 ## Setting up and running
 
@@ -142,7 +143,7 @@ make sim            # the lo bench at tt, the main job while designing
 
 | Block | Source | Contents |
 |---|---|---|
-| qvco_core | cells/qvco_core.sch, layout/qvco_core.tcl | Both cross-coupled pairs (60 um), two AC-coupled pMOS varactor sections per node with their wells on vtune, MIM band capacitors with NMOS switches, fixed MOS capacitors coupled through MIM, the tail cap_cmim, the 1:46 tail mirror with its tail switch, the iref detector and start latch that gate it, the vga source follower and the vgb divider |
+| qvco_core | cells/qvco_core.sch, layout/qvco_core.tcl | Both cross-coupled pairs (60 um), each with its sources on si or sq through a 45 ohm rsil bypassed by two 30 um MIM units (2.7 pF), two AC-coupled pMOS varactor sections per node with their wells on vtune, MIM band capacitors with NMOS switches, fixed MOS capacitors coupled through MIM, the tail cap_cmim, the 1:46 tail mirror with its tail switch, the iref detector and start latch that gate it, the vga source follower and the vgb divider |
 | starter | cells/starter.sch | Two-stage pseudo-differential ring of tri-state inverters with a crossover and stage latches, whose enables charge through 36 kohm rppd so that the ring sweeps up through the tank band after start; coupled to the tanks through 19 fF cap_cmim |
 | lo_buffer | cells/lo_buffer.sch | AC-coupled self-biased input inverters, two four-inverter chains with cross-coupled latches on stages 2 and 3 |
 | tank_inductor | spice/tank_inductor.spice | Lumped centre-tapped 3.9 nH inductor, Q of 10 at 2.45 GHz |
@@ -154,7 +155,7 @@ make sim            # the lo bench at tt, the main job while designing
 
 The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv devices and the kit's resistors and capacitors are used inside the IP. The inductors have no kit model and stay lumped outside the core.
 
-The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror, the bias and the start gate (tail switch on the left of the centre, detector and latch on the right) on that axis; each pair is interdigitated in common centroid with dummies, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 36388 um2 (signoff run of signoff/core.toml in the CI run of 6908dab, the figure qvco_core.area_um2), 4779 um2 more than before the start gate, whose rows widened the centre from 40 to 76 um. doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md.
+The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror, the bias and the start gate (tail switch on the left of the centre, detector and latch on the right) on that axis; each pair is interdigitated in common centroid with dummies, its degeneration rsil lies above it and a MIM unit of the bypass on either side, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 41399 um2 (the figure qvco_core.area_um2 of signoff/core.toml in the CI run named under Results); the degeneration added 16 um at the top edge, 5011 um2. doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md.
 
 ![qvco_core layout](doc/qvco_core_layout.png)
 
@@ -162,9 +163,9 @@ The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone th
 
 With vdd present, the capacitor biases (fixed MOS capacitor gates, the vgb level, band plate bias) are fed from vdd and settle at rest. iref may be applied at any time before start and left on: the core's detector sees it, but the tail switch at the foot of the tail mirror stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode; start is held high for at least 60 ns after that. When start falls the starter stops and draws no current, while the latch keeps the tail on. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. To power down, remove iref: the detector drops within 50 to 100 ns (the figure noted beside its devices in the schematic; no bench checks it), the latch resets and the tail turns off; the next start needs iref again and then a new start pulse. The latch is sized to come up reset when vdd rises with start low, and the operating point of the start-up benches lands there; the in-phase and noise benches hold it set.
 
-The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md, commit 61fc7cc, extracted core) held the order at every corner and crossing in both bands, band 0 at vtune 0 and band 1 at vtune 1.2 V: 89.8 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 91.1 degrees with iref ramping over 200 ns under a high start. The first cut of the start gate (dd537ba), whose tail switch turned on in 0.3 ns, had lost the order with iref 200 ns ahead at three ss corners; the tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md). At the ends of the reference current range the order is not held: `make start-sequence` at iref 80 and 120 uA (doc/start-sequence-iref-ends.md, commit 73e1eaf, extracted core) missed 11 of 32 runs, at 80 uA at ss_cold, ss_bcs and ss_high_cold (Q leading or no start) and after a 200 ns ramp at ff_hot, and at 120 uA at ff_hot and ff_low_hot. The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 5 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees after 150 ns, settled and with both tanks swinging. A seed 20 degrees off, as the bench first used, lay outside the basin of a weakly stable in-phase state.
+The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md, commit c2ce3a0, extracted core) held the order at every corner and crossing in both bands, band 0 at vtune 0 and band 1 at vtune 1.2 V: 89.7 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 90.1 degrees with iref ramping over 200 ns under a high start. The first cut of the start gate (dd537ba), whose tail switch turned on in 0.3 ns, had lost the order with iref 200 ns ahead at three ss corners; the tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md). At the ends of the reference current range (doc/start-sequence-iref-ends.md, commit 8faeaa5) the order held in every run but at ss_bcs at 80 uA, where no start is made because the start gate's iref detector does not trip. The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 5 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees after 150 ns, settled and with both tanks swinging. A seed 20 degrees off, as the bench first used, lay outside the basin of a weakly stable in-phase state.
 
-The reference current sets the tail one for one through the 1:46 mirror, and the core works inside a narrow band of tail current only. At iref 120 uA the in-phase state is stable at the top of the high band at tt and ff_hot, and at 80 uA one core stops or the pair does not lock at ss_cold in band 1 and at the bottom of band 0 (doc/iref-window.md and the design note qvco_core: the reference current window); at the crossing corners the same happens at ff_low_hot and ff_wcs at 120 uA and at ss_bcs, ss_high_cold and ss_hot at 80 uA (doc/iref-window-crossings.md at dda5fb5, doc/crossings.md at 73e1eaf). The rows at 80 and 120 uA, and the rows of an iref step of 20% while running, are held in CI and those not met stand in signoff/pending. An amplitude loop is recorded as the third attempt: it held the in-phase seed at both ends at the CI corners, but on the start-up bench it stopped a core at ff_hot in band 1 at 80 uA (doc/notes/qvco_core-iref-window-attempt-3.md); it is not part of the core. Until it is, iref must stay close to 100 uA.
+The reference current sets the tail one for one through the 1:46 mirror. Each core's share of it is held by its own 45 ohm degeneration, bypassed at twice the frequency: without it, a core that drew more current swung more and drew more still, and near the bottom of the low band at ss_cold one core took most of the tail under mismatch at 100 uA and without mismatch at 80 uA (doc/notes/qvco_core-tail-share.md). The rows startup_mismatch_* hold the start-up with five mismatch seeds at ss_cold, band 1, vtune 1.2 V. `make iref-window` at the CI corners (doc/iref-window.md, commit c2ce3a0) holds the in-phase seed and the start-up at 80, 100 and 120 uA at all four band ends but in three runs: at 120 uA the in-phase state is stable at the top of the high band at tt and ff_hot, and at 80 uA a start at ff_hot in band 1 at vtune 1.2 V ends with Q leading. At the crossing corners (doc/iref-window-crossings.md at c2ce3a0, doc/crossings.md at 53ed3be) the in-phase state holds at 120 uA at ff_low_hot and ff_wcs, a start at 80 uA at ff_low_hot ends with Q leading, and at ss_bcs the core stays off at 80 uA, because the start gate's iref detector does not trip there (ok at 0.07 V in a probe of the in-phase run at band 1, vtune 1.2 V). The rows at 80 and 120 uA, and the rows of an iref step of 20% while running, are held in CI and those not met stand in signoff/pending. An amplitude loop is recorded as the third attempt on the in-phase state (doc/notes/qvco_core-iref-window-attempt-3.md); it is not part of the core. Until those cases are mended, iref must stay close to 100 uA.
 
 The varactor wells follow vtune. Section A of each node (522/0.3 um) has its gate through 2 kohm rppd on vga, the source of an nMOS follower whose gate is vtune and whose load is 650 ohm of rppd: by the schematic's operating point vga stays near 0 V below vtune 0.3 V and rises to about 0.45 V at vtune 1.2 V at tt, so that section A's gate-to-well voltage stays within the oxide rating at the top of the range. Section B (183/0.3 um) has its gate through 3 kohm rppd on vgb, half of vdd from a divider of two 1.5 kohm rppd with 28 um MIM decoupling. Each section is coupled to the tank through two 26 um MIM units. The gate time constants, worked out from the sizes, are about 8 ns and are stated beside the devices. band and vtune may change while oscillating, which is how the chirp is made; the band_toggle bench changes band while running at every corner.
 
@@ -176,7 +177,8 @@ Benches are plain ngspice decks in benches/ around the top level. Supply, pins a
 |---|---|---|
 | lo | swing_pct, quad_error_deg, power_mw, f_ghz | vtune 0.6 V, both bands, start from 2 to 42 ns, read from 68 to 80 ns |
 | mismatch | quad_error_deg | as lo, ten fixed seeds at tt, with the core from its schematic (spice/fagilequad_schematic.spice) |
-| startup | t_swing_ns, lead_deg, quad_error_deg, lag_drift_deg, swing_drift_pct, tank_swing_v, fixed_oxide_v, varactor_oxide_v, pair_oxide_v, pair_gate_source_v, pair_gate_drain_v | vtune 0 and 1.2 V, both bands, a 3 mV wrong-order seed on both tanks before start (about fifty times their thermal noise); quadrature read over the last 12 ns of 80, 26 ns after the starter stopped; peak oxide voltages over 50 to 80 ns; also at ss_cold with 85 C; run to 100 ns with iref at 120 uA (band 0, vtune 0) and 80 uA (band 1, vtune 1.2 V); run to 120 ns with iref stepped by 20 uA at 50 ns, up at band 0 vtune 0 and down at band 1 vtune 1.2 V |
+| startup | t_swing_ns, lead_deg, quad_error_deg, lag_drift_deg, swing_drift_pct, tank_swing_v, fixed_oxide_v, varactor_oxide_v, pair_oxide_v, pair_gate_source_v, pair_gate_drain_v | vtune 0 and 1.2 V, both bands, a 3 mV wrong-order seed on both tanks before start (about fifty times their thermal noise); quadrature read over the last 12 ns of 80, 26 ns after the starter stopped; peak oxide voltages over 50 to 80 ns; also at ss_cold with 85 C; run to 90 ns with iref at 120 uA (band 0, vtune 0) and 80 uA (band 1, vtune 1.2 V); run to 110 ns with iref stepped by 20 uA at 45 ns, up at band 0 vtune 0 and down at band 1 vtune 1.2 V; gate to source is read at the pairs' own sources (si_pair, sq_pair) |
+| startup_mismatch | as startup | the same deck with the kit's mismatch models, five fixed seeds, at ss_cold, band 1, vtune 1.2 V with iref settled, run to 300 ns and read over its last 12 and 20 ns |
 | model | freq_error_pct, the model's and the transistors' f_min, f_max and Kvco ratio | a command bench (scripts/model.tcl): block simulations of the core and of its loads, the fit (model/fit.tcl), the model at the fourteen tuning points and the same points on the transistors |
 | tank_match | mismatch_pct, the capacitance and conductance of each tank | the core with its starter and buffers, each tank driven at 1 V in quadrature at vtune 0.6 V, both bands, the capacitance that the model is fitted from |
 | tuning | f_min_ghz, f_max_ghz, overlap_mhz, kvco_ratio, settle_ppm | 7 vtune points in each band, each 50 ns from its own operating point with iref settled, read from 38 to 50 ns; a command bench (scripts/tuning.tcl) that runs the body benches/tuning_band.spice as two single-threaded ngspice runs side by side, one a band |

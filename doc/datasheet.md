@@ -1,6 +1,6 @@
 # fagilequad datasheet
 
-fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores are joined at their common-source nodes through a centre-tapped tail transformer tuned to twice the oscillation frequency. The second harmonics of the cores lock in antiphase, so the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Two bands cover 2.25 to 2.80 GHz over vtune 0 to 1.2 V at the three sign-off corners (extracted core, the CI run named under Electrical characteristics). The quadrature error is untrimmed.
+fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores are joined at their common-source nodes through a centre-tapped tail transformer tuned to twice the oscillation frequency, each core's sources through a resistor bypassed at that frequency, so that the cores keep equal shares of the tail current. The second harmonics of the cores lock in antiphase, so the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Two bands cover 2.25 to 2.80 GHz over vtune 0 to 1.2 V at the three sign-off corners (extracted core, the CI run named under Electrical characteristics). The quadrature error is untrimmed.
 
 The plots in doc/plots were drawn by `make fmcw plots` from the sign-off run of the CI run of fba60b3 (its build/signoff folder on the clean clone, 2026-12-25), with the FMCW record named under FMCW chirp made from the same run. Each PNG came out byte for byte the same as the one drawn from the CI runs of 16111fb and 6908dab before it (compared with cmp): the core, the starter, the buffers and the benches that the plots read did not change between those commits.
 
@@ -15,7 +15,7 @@ The plots in doc/plots were drawn by `make fmcw plots` from the sign-off run of 
 | start | input | 1 runs the starter and, with iref present, turns the tail current on; 0 stops the starter and removes its current, and the tail stays on |
 | lo_ip, lo_in, lo_qp, lo_qn | output | Rail-to-rail LO at 0, 180, 90 and 270 degrees (Q lags I), each into 100 fF |
 
-The drawn core (qvco_core: both pairs, the varactors, band switches, fixed capacitors, tail capacitor, tail mirror with its tail switch, the iref detector and start latch, and the bias) measures 36388 um2 (figure qvco_core.area_um2 of the signoff/core.toml run in the CI run of 6908dab). The two tank inductors (3.9 nH), the tail transformer (1.5 nH) and the tail choke (4 nH, from the transformer's centre tap to the tail mirror) are lumped models with a Q of 10, outside the drawn core. The starter and the buffers are schematics.
+The drawn core (qvco_core: both pairs with their source degeneration, the varactors, band switches, fixed capacitors, tail capacitor, tail mirror with its tail switch, the iref detector and start latch, and the bias) measures 41399 um2 (figure qvco_core.area_um2 of the signoff/core.toml run in the CI run named under Electrical characteristics). The two tank inductors (3.9 nH), the tail transformer (1.5 nH) and the tail choke (4 nH, from the transformer's centre tap to the tail mirror) are lumped models with a Q of 10, outside the drawn core. The starter and the buffers are schematics.
 
 ![qvco_core layout](qvco_core_layout.png)
 
@@ -23,26 +23,26 @@ The drawn core (qvco_core: both pairs, the varactors, band switches, fixed capac
 
 With vdd present, the capacitor biases settle at rest. iref may be applied at any time before start and left on: the core detects it, but its tail switch stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode; start is held high for at least 60 ns after that. When start falls the starter stops and draws no current, while the latch keeps the tail on. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. To power down, remove iref: the latch resets within 50 to 100 ns (the figure noted beside the detector in the schematic; no bench checks it) and the tail turns off; the next start needs iref and a new start pulse. band and vtune may change while the circuit oscillates, which is how the chirp is made.
 
-With iref at its value from time 0, the order holds at every sign-off corner in both bands (rows startup_order_iref_settled_top and startup_order_iref_settled_bottom: 89.86 to 89.99 degrees in the CI run of 6908dab, extracted core). The project's Start sequence record holds `make start-sequence` on the final core (commit 61fc7cc, extracted core): with iref settled 200 ns ahead of start the order held at 89.8 to 90.4 degrees, and with iref ramping over 200 ns under a high start at 89.8 to 91.1 degrees, at every corner and crossing, band 0 at vtune 0 and band 1 at vtune 1.2 V. The first cut of the start gate, whose tail switch turned on in 0.3 ns, had lost the order with iref settled 200 ns ahead at three ss corners; the tail switch's driver is weak, so that the tail follows start by some 10 ns (design note qvco_core: the start order depended on when iref arrived). At the ends of the reference current range the order is not held: the Start sequence record at iref 80 and 120 uA (`make start-sequence` on commit 73e1eaf, extracted core, band 1 at vtune 1.2 V for 80 uA and band 0 at vtune 0 for 120 uA) missed 11 of its 32 runs: at 80 uA Q led or no start was made at ss_cold, ss_bcs and ss_high_cold, and Q led after a 200 ns ramp at ff_hot (270.0 degrees); at 120 uA the lag ended 22.2 and 20.1 degrees with iref settled 200 ns ahead at ff_hot and ff 1.08 V 85 C. See Reference current.
+With iref at its value from time 0, the order holds at every sign-off corner in both bands (rows startup_order_iref_settled_top and startup_order_iref_settled_bottom: 89.89 to 90.00 degrees in the run named under Electrical characteristics, extracted core). The project's Start sequence record holds `make start-sequence` on the final core (commit c2ce3a0, extracted core): with iref settled 200 ns ahead of start the order held at 89.7 to 90.4 degrees, and with iref ramping over 200 ns under a high start at 89.8 to 90.1 degrees, at every corner and crossing, band 0 at vtune 0 and band 1 at vtune 1.2 V. The first cut of the start gate, whose tail switch turned on in 0.3 ns, had lost the order with iref settled 200 ns ahead at three ss corners; the tail switch's driver is weak, so that the tail follows start by some 10 ns (design note qvco_core: the start order depended on when iref arrived). At the ends of the reference current range (the Start sequence record at iref 80 and 120 uA, `make start-sequence` on commit 8faeaa5, extracted core, band 1 at vtune 1.2 V for 80 uA and band 0 at vtune 0 for 120 uA) the order held in 30 of its 32 runs; at ss 1.08 V -40 C with bcs passives and 80 uA no start was made, because the start gate's iref detector does not trip there. See Reference current.
 
 ![start-up](plots/startup.png)
 
 ## Reference current
 
-The tail mirror copies iref at 1:46, so the tail current follows iref one for one, and the core holds one quadrature mode with both cores running only inside a narrow band of tail current. Every row but pair_oxide (out of reach, see Misses) is met at iref 100 uA. The table below gives the rows at 80 and 120 uA and of a 20% step while running, from the run named under Electrical characteristics, and the project's Reference current window record gives the in-phase seed and the start-up at 80, 100 and 120 uA at all four band ends. Until the amplitude loop of the design notes is part of the core, the IP needs its reference close to 100 uA: the rows hold at 100 uA and are missed at 80 uA (ss_cold, and the start order at ff_hot) and at 120 uA (tt and ff_hot). At the crossings the same rows miss at 80 uA at ss 1.08 V -40 C with bcs passives, where the oscillation stops, at ss 1.32 V -40 C and ss 1.08 V 85 C, and in the start order (Q leading) at ff 1.08 V 85 C; and at 120 uA at ff 1.08 V 85 C and ff 1.32 V 85 C (the Crossings record, `make crossings` on commit 73e1eaf, and the Reference current window record of the crossing corners, `make iref-window` on commit dda5fb5, both extracted core). An untrimmed bandgap over rppd (about 10%) does not meet that.
+The tail mirror copies iref at 1:46, so the tail current follows iref one for one. Each core's share of it is held by a 45 ohm rsil in its source, bypassed by 2.7 pF of MIM so that the second harmonic still passes: a core that takes more than its share lifts its own source. Every row but pair_oxide (out of reach, see Misses) is met at iref 100 uA, including the start-up under mismatch at ss_cold (five seeds, band 1, vtune 1.2 V: the lag between 83.78 and 93.56 degrees, both tanks at 1.416 V or more). The table below gives the rows at 80 and 120 uA and of a 20% step while running, from the run named under Electrical characteristics, and the project's Reference current window record (`make iref-window` on commit c2ce3a0, extracted core) gives the in-phase seed and the start-up at 80, 100 and 120 uA at all four band ends. Three cases miss at the CI corners: at 120 uA the in-phase state holds at the top of the high band at tt and ff_hot, a step from 100 to 120 uA at ff_hot leaves the lag moving 0.61 degrees over 20 ns, and at 80 uA a start at ff_hot in band 1 at vtune 1.2 V ends with Q leading. At the crossings the in-phase state holds at 120 uA at ff 1.08 V 85 C and at ff 1.32 V 85 C with wcs passives, a start at 80 uA at ff 1.08 V 85 C ends with Q leading and a step to 120 uA there leaves the lag moving 0.80 degrees over 20 ns, and at ss 1.08 V -40 C with bcs passives the core stays off at 80 uA, because the start gate's iref detector does not trip (the Crossings record, `make crossings` on commit 53ed3be, and the Reference current window record of the crossing corners, `make iref-window` on commit c2ce3a0, both extracted core). The IP therefore needs its reference close to 100 uA; an untrimmed bandgap over rppd (about 10%) does not meet that.
 
 | Case (extracted core) | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| in-phase seed, 120 uA, band 0, vtune 0 | distance from quadrature (deg) | 89.83 | 0.30 | 89.96 |
-| in-phase seed, 80 uA, band 1, vtune 1.2 V | distance from quadrature (deg), smaller tank (V) | 1.30, 1.24 | 43.72, 0.29 | 0.02, 1.32 |
-| start-up, 120 uA, band 0, vtune 0 | lag (deg), movement over 20 ns (deg) | 89.80, 0.37 | 89.70, 0.04 | 96.51, 6.84 |
-| start-up, 80 uA, band 1, vtune 1.2 V | lag (deg), start-up time (ns) | 89.06, 36.6 | not locked (I at 2.226 GHz, Q at 2.250 GHz) | 269.99, 45.7 |
-| iref 100 to 120 uA at 45 ns, band 0, vtune 0 | quadrature error (deg), movement over 20 ns (deg) | 1.58, 0.52 | 0.29, 0.004 | 9.91, 10.71 |
-| iref 100 to 80 uA at 45 ns, band 1, vtune 1.2 V | quadrature error (deg), smaller tank (V) | 0.10, 1.27 | 151.25, 0.32 | 0.02, 1.32 |
+| in-phase seed, 120 uA, band 0, vtune 0 | distance from quadrature (deg) | 89.87 | 0.19 | 89.97 |
+| in-phase seed, 80 uA, band 1, vtune 1.2 V | distance from quadrature (deg), smaller tank (V) | 0.002, 1.24 | 0.0003, 1.14 | 0.015, 1.29 |
+| start-up, 120 uA, band 0, vtune 0 | lag (deg), movement over 20 ns (deg) | 89.78, 0.06 | 89.83, 0.009 | 89.15, 0.33 |
+| start-up, 80 uA, band 1, vtune 1.2 V | lag (deg), start-up time (ns) | 90.00, 37.1 | 90.00, 33.3 | 269.99, 45.7 |
+| iref 100 to 120 uA at 45 ns, band 0, vtune 0 | quadrature error (deg), movement over 20 ns (deg) | 0.26, 0.02 | 0.17, 0.0007 | 2.25, 0.61 |
+| iref 100 to 80 uA at 45 ns, band 1, vtune 1.2 V | quadrature error (deg), smaller tank (V) | 0.003, 1.24 | 0.001, 1.14 | 0.02, 1.29 |
 
-The start-up at 80 uA gave no row value at any corner, because the run at ss_cold could not be read; its tt and ff_hot figures are read from the run folders' post logs. Only the ss_cold start-up at 80 uA and the rows named in signoff/pending miss; the other cells meet their rows (4 degrees, 0.5 degrees over 20 ns, 0.8 V, 60 ns), except the lag at 269.99 degrees (Q leads) at ff_hot and 80 uA and the movement of 0.52 degrees after the step at tt.
+The other cells meet their rows (4 degrees, 0.5 degrees over 20 ns, 0.8 V, 60 ns).
 
-Supply power at tt, 1.2 V, 27 C, band 0, vtune 0.6 V, starter off: 9.52 mW at 80 uA, 10.59 mW at 100 uA and 11.64 mW at 120 uA (rows power and power_iref_high in the run named above; the 80 uA point by `signoff sim` of the lo bench at tt with iref_on at 80 uA, commit 1e21256, extracted core).
+Supply power at tt, 1.2 V, 27 C, band 0, vtune 0.6 V, starter off: 9.45 mW at 80 uA, 10.48 mW at 100 uA and 11.49 mW at 120 uA (rows power and power_iref_high in the run named above; the 80 uA point by `signoff sim` of the lo bench at tt with iref_on at 80 uA on commit c2ce3a0, extracted core).
 
 ## Electrical characteristics
 
@@ -189,7 +189,7 @@ The second table gives the least and greatest value at each corner over the row'
 
 Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. Power is the supply power with the buffers and loads, the starter off. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature, startup_order_slow_hot, startup_order_iref_settled_top, startup_order_iref_settled_bottom, mode_unique_top, mode_unique_bottom and tank_match, which are the project's own.
 
-The phase noise is an estimate, not a simulation: ngspice has no periodic noise analysis, so the figure of -112.52 dBc/Hz at 1 MHz (tt, band 1, vtune 0.6 V, the CI run of 6908dab) comes from .noise at 1 MHz with flicker, frequency sensitivities measured by short transients, and the tank's loaded Q (design note Phase-noise estimate at 1 MHz). It is a stretch row and gates nothing.
+The phase noise is an estimate, not a simulation: ngspice has no periodic noise analysis, so the figure of -112.40 dBc/Hz at 1 MHz (tt, band 1, vtune 0.6 V, the run named above) comes from .noise at 1 MHz with flicker, frequency sensitivities measured by short transients, and the tank's loaded Q (design note Phase-noise estimate at 1 MHz). It is a stretch row and gates nothing.
 
 ## Tuning
 
@@ -201,7 +201,7 @@ The tuning curves are the fourteen points of the tuning bench, each from its own
 
 ## Quadrature
 
-The quadrature error is untrimmed. On the extracted core, in the run named above, it is at most 0.035 degrees at vtune 0.6 V and 0.25 degrees at the ends of the tuning range. Over the ten fixed mismatch seeds at tt on the schematic core, both bands, it reads at most 3.43 degrees (band 0, seed 8) against the 8 degree limit. The split of that spread between the cores and the buffers is recorded in the design note Quadrature under mismatch, split per block, on an earlier core.
+The quadrature error is untrimmed. On the extracted core, in the run named above, it is at most 0.035 degrees at vtune 0.6 V and 0.25 degrees at the ends of the tuning range. Over the ten fixed mismatch seeds at tt on the schematic core, both bands, it reads at most 4.50 degrees (band 0, seed 2) against the 8 degree limit. With five mismatch seeds at ss_cold, band 1, vtune 1.2 V on the extracted core, read 300 ns after start, the lag of Q behind I lies between 83.78 and 93.56 degrees (rows startup_mismatch_*, held to 45 to 135 degrees and both tanks at 0.8 V); the specification's 4 degrees applies at vtune 0.6 V. The split of that spread between the cores and the buffers is recorded in the design note Quadrature under mismatch, split per block, on an earlier core.
 
 ![mismatch seeds](plots/mismatch.png)
 
@@ -211,19 +211,19 @@ model/fagilequad.va, compiled by OpenVAF (`make model`), holds two resonators, e
 
 | Corner | Worst frequency error (%) | f_min model / transistors (GHz) | f_max model / transistors (GHz) | Kvco ratio model / transistors | Fitted swing, band 0 / 1 (V) |
 |---|---|---|---|---|---|
-| tt | 0.204 | 2.2701 / 2.2685 | 2.7555 / 2.7597 | 1.330 / 1.394 | 0.958 / 0.881 |
-| ss_cold | 0.262 | 2.2489 / 2.2471 | 2.7974 / 2.7993 | 1.509 / 1.372 | 0.937 / 0.843 |
-| ff_hot | 0.176 | 2.2962 / 2.2961 | 2.7223 / 2.7271 | 1.536 / 1.496 | 0.960 / 0.890 |
+| tt | 0.167 | 2.2756 / 2.2746 | 2.7586 / 2.7630 | 1.374 / 1.430 | 0.944 / 0.864 |
+| ss_cold | 0.215 | 2.2549 / 2.2538 | 2.8017 / 2.8036 | 1.524 / 1.386 | 0.923 / 0.826 |
+| ff_hot | 0.171 | 2.3001 / 2.3006 | 2.7238 / 2.7285 | 1.576 / 1.552 | 0.946 / 0.875 |
 
-The fitted second-harmonic coupling at each point (mS/V², the model bench's coupling figures in the CI run of 6908dab, extracted core) is below. It is weakest at the top of the range (band 0, vtune 0), where the in-phase state held in the design before the tail choke, and at ff_hot it nearly vanishes there. The model was not run from an in-phase seed, so whether it predicts that state's stability point by point has not been checked; the transistors hold rows mode_unique_top and mode_unique_bottom at every corner.
+The fitted second-harmonic coupling at each point (mS/V², the model bench's coupling figures in the run named above, extracted core) is below. It is weakest at the top of the range (band 0, vtune 0), where the in-phase state held in the design before the tail choke, and at ff_hot it nearly vanishes there. The model was not run from an in-phase seed, so whether it predicts that state's stability point by point has not been checked; the transistors hold rows mode_unique_top and mode_unique_bottom at every corner.
 
 | Corner | Band 0, vtune 0 | Band 0, 0.6 V | Band 0, 1.2 V | Band 1, vtune 0 | Band 1, 0.6 V | Band 1, 1.2 V |
 |---|---|---|---|---|---|---|
-| tt | 0.160 | 0.417 | 0.539 | 0.512 | 0.684 | 0.887 |
-| ss_cold | 0.339 | 0.393 | 0.687 | 0.829 | 0.762 | 1.223 |
-| ff_hot | 0.026 | 0.326 | 0.373 | 0.274 | 0.530 | 0.641 |
+| tt | 0.173 | 0.386 | 0.499 | 0.508 | 0.655 | 0.837 |
+| ss_cold | 0.340 | 0.376 | 0.653 | 0.823 | 0.762 | 1.200 |
+| ff_hot | 0.044 | 0.291 | 0.336 | 0.272 | 0.488 | 0.585 |
 
-The model's frequency is within 0.27% of the extracted transistors at every point and corner, inside the 1% of model_agreement. Its Kvco ratio differs from the transistors' by up to 0.14, because a ratio of differences magnifies point errors of a few tenths of a per cent; chirp_linearity is therefore judged on the transistors only.
+The model's frequency is within 0.22% of the extracted transistors at every point and corner, inside the 1% of model_agreement. Its Kvco ratio differs from the transistors' by up to 0.14, because a ratio of differences magnifies point errors of a few tenths of a per cent; chirp_linearity is therefore judged on the transistors only.
 
 ## FMCW chirp
 
@@ -242,11 +242,11 @@ The model's frequency is within 0.27% of the extracted transistors at every poin
 
 ## Crossings
 
-`make crossings` ran on commit 73e1eaf (the final core, extracted core), recorded in the project's Crossings record, at ss 1.08 V 85 C and ff 1.08 V 85 C with wcs and bcs passives, ss 1.08 V -40 C with bcs passives, ff 1.32 V 85 C with wcs passives and ss 1.32 V -40 C with wcs passives. At iref 100 uA every row was met there but pair_oxide (1.786 V at ss 1.32 V -40 C); the rows at iref 80 and 120 uA and of the iref steps missed as given under Reference current, and power at 120 uA read at most 14.05 mW (ff 1.32 V 85 C). The start order held between 89.71 and 90.03 degrees in every start at 100 uA, the quadrature error at the ends of the range stayed within 0.29 degrees, the in-phase seed ended within 0.23 degrees of quadrature (rows mode_unique_top and mode_unique_bottom, seeded 5 degrees from in phase and read settled at 150 ns), coverage read 2.341 GHz at the bottom (ss with bcs passives, 1.7% inside 2.38 GHz) and 2.661 GHz at the top (ff with wcs passives), fixed_cap_oxide at most 1.257 V and startup_time at most 41.4 ns.
+`make crossings` ran on commit 53ed3be (the final core, extracted core), recorded in the project's Crossings record, at ss 1.08 V 85 C and ff 1.08 V 85 C with wcs and bcs passives, ss 1.08 V -40 C with bcs passives, ff 1.32 V 85 C with wcs passives and ss 1.32 V -40 C with wcs passives. At iref 100 uA every row was met there but pair_oxide (1.771 V at ss 1.32 V -40 C); the rows at iref 80 and 120 uA and of the iref steps missed as given under Reference current, and power at 120 uA read at most 13.90 mW (ff 1.32 V 85 C). The start order held between 89.89 and 90.01 degrees in every start at 100 uA, the quadrature error at the ends of the range stayed within 0.11 degrees, the in-phase seed ended within 0.11 degrees of quadrature (rows mode_unique_top and mode_unique_bottom, seeded 5 degrees from in phase and read settled at 150 ns), coverage read 2.348 GHz at the bottom (ss with bcs passives, 1.4% inside 2.38 GHz) and 2.663 GHz at the top (ff with wcs passives), fixed_cap_oxide at most 1.247 V and startup_time at most 41.5 ns.
 
 ## Misses
 
-- pair_oxide: the cross-coupled pairs see 1.754 V from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V (CI runs of 406585d, 16111fb and fba60b3), and 1.79 V at ss 1.32 V -40 C (make crossings at 61fc7cc and at 73e1eaf). Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing whatever the sizing. The row carries out_of_reach with its three attempts (design notes qvco_core: pair oxide, attempts 1 to 3). While the gate is that high the channel is inverted and screens the bulk, so the oxide sees gate to source and gate to drain, which are held on their own rows and read at most 1.009 and 0.948 V at 100 uA and 1.086 and 1.039 V at 120 uA (CI run of fba60b3).
-- The reference current window: every row holds at iref 100 uA, but the rows at 80 and 120 uA and the rows of a 20% iref step while running are missed at ff_hot (the in-phase state at the top of the high band) and at ss_cold (one core stops at the bottom of the range), and at the crossings at ff 1.08 V 85 C, ff 1.32 V 85 C, ss 1.08 V 85 C, ss 1.08 V -40 C with bcs passives and ss 1.32 V -40 C; see Reference current. Three attempts are recorded in the design notes qvco_core: the reference current window, attempts 1 to 3; the third, an amplitude loop, held the in-phase seed at the CI corners but stopped a core on start-up at ff_hot in band 1 at 80 uA (a probe of 2026-12-25 on the extracted core at 35e203a), and is not built into the core.
+- pair_oxide: the cross-coupled pairs see 1.750 V from gate to bulk at ff_hot (band 0, vtune 0), against 1.32 V (the run named under Electrical characteristics), and 1.771 V at ss 1.32 V -40 C (make crossings at 53ed3be). Each gate sits on the other tank node, centred on vdd, so gate to bulk is vdd plus the swing whatever the sizing. The row carries out_of_reach with its three attempts (design notes qvco_core: pair oxide, attempts 1 to 3). While the gate is that high the channel is inverted and screens the bulk, so the oxide sees gate to source and gate to drain, which are held on their own rows and read at most 1.001 and 0.939 V at 100 uA and 1.079 and 1.031 V at 120 uA (the same run).
+- The reference current window: every row holds at iref 100 uA, but at 120 uA the in-phase state holds at the top of the high band at tt and ff_hot, a step from 100 to 120 uA at ff_hot leaves the lag moving, and at 80 uA a start at ff_hot in band 1 at vtune 1.2 V ends with Q leading; at the crossings the same happens at ff 1.08 V 85 C and ff 1.32 V 85 C, and at ss 1.08 V -40 C with bcs passives the core stays off at 80 uA; see Reference current. Three attempts on the in-phase state are recorded in the design notes qvco_core: the reference current window, attempts 1 to 3; the third, an amplitude loop, is not built into the core.
 - The phase-noise figure is an estimate from .noise and measured sensitivities, not a simulated spectrum (stretch row).
 - The model was not run from an in-phase seed (see Model).

@@ -36,4 +36,4 @@ The merged netlist with pre_layout = 1 is taken as the best estimate of the draw
 
 The per-finger view is not believed. It holds the same wiring and the same pre_layout as the merged one, and its extra capacitance comes only from the model's cfrw convention applied to single fingers, whereas the merged devices carry the finger count that was drawn.
 
-Coverage must therefore hold in every view. At a359a86 the high end (band 0, vtune 0 V) missed 2.52 GHz in the believed view by 3.53% at tt and 4.71% at ff_hot. The bands were then centred on the spread: the 3.9 nH tank and the 13.38 um band plates raise the top of the range by about 6% and keep the bottom of the low band below 2.38 GHz. In the run of 61fc7cc coverage is met in every view at both corners: the least margin is 1.22% at the high end at ff_hot in the believed view (2.5508 GHz), and 3.78% at the low end at ff_hot in the signed-off view (2.2901 GHz against 2.38 GHz). ff_hot still reads below tt at the top of the range in every view. The whole circuit in the signed-off view keeps at least 1.7% at every corner and crossing (coverage_low 2.341 GHz at ss_bcs, make crossings at 61fc7cc), and the views were run at tt and ff_hot only.
+Coverage must therefore hold in every view. At a359a86 the high end (band 0, vtune 0 V) missed 2.52 GHz in the believed view by 3.53% at tt and 4.71% at ff_hot. The bands were then centred on the spread: the 3.9 nH tank and the 13.38 um band plates raise the top of the range by about 6% and keep the bottom of the low band below 2.38 GHz. In the run of 61fc7cc coverage is met in every view at both corners: the least margin is 1.22% at the high end at ff_hot in the believed view (2.5508 GHz), and 3.78% at the low end at ff_hot in the signed-off view (2.2901 GHz against 2.38 GHz). ff_hot still reads below tt at the top of the range in every view. In the run of 53ed3be, with each core's degeneration drawn, the least margins are 1.60% at the high end at ff_hot in the believed view (2.5603 GHz) and 3.59% at the low end at ff_hot in the signed-off view (2.2945 GHz). The whole circuit in the signed-off view keeps at least 1.7% at every corner and crossing (coverage_low 2.341 GHz at ss_bcs, make crossings at 61fc7cc), and the views were run at tt and ff_hot only.

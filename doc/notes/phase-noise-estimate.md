@@ -58,13 +58,13 @@ Run: `signoff sim` of the noise bench at tt with the post step `tclsh scripts/ph
 | gate_noise_ratio | 1.001 | |
 | tail_flicker_ratio | 2.05 | |
 
-The CI run of 6908dab (same core, trapezoidal integration) read pn_1mhz_dbc at -112.52 dBc/Hz at tt as well; its other figures were not compared with this table.
+The CI run of 6908dab (same core, trapezoidal integration) read pn_1mhz_dbc at -112.52 dBc/Hz at tt as well; its other figures were not compared with this table. With each core's degeneration (53ed3be) the spec group of signoff run read -112.40 dBc/Hz, the loaded Q 5.31 and the tail sensitivity 9.44 MHz/mA.
 
 The estimate meets the specification's -112 dBc/Hz by 0.5 dB and misses the -118 dBc/Hz design target by 5.5 dB. No term was tuned. The first run of the new method, on the 4.4 nH tank of a359a86 with its changes of the time, read -113.18 dBc/Hz; the core now runs with a smaller amplitude (0.84 against 0.93 V) and a larger Kvco (385 against 367 MHz/V). Tank, choke, mirror and gate changed together between the two runs, so the 0.7 dB is not split among them. The 1 kohm vtune source is the bench's stand-in for the loop filter, so pn_vtune_dbc belongs to the PLL's budget as much as to the IP. The tail term is as large as the gate term because the tail current moves the frequency by 8.8 MHz/mA, and the tail spectrum at 1 MHz is 2.1 times its level at 10 MHz, mostly flicker.
 
 ## What is left out
 
-The post step prints this as its last line. The estimate does not hold the noise of the pairs and the tail folded around f0 and 2f0 beyond the measured sensitivities (no periodic noise analysis), flicker upconversion in the pairs, the LO buffers' own jitter, the reference current and the supply, or the PLL. The DC slopes are applied at 1 MHz, which holds while the varactor gate time constant (below 20 ns) and the locking of the two cores are fast against 1 MHz. Only the row's point (tt, band 1, vtune 0.6 V) is run.
+The post step prints this as its last line. The estimate does not hold the noise of the pairs and the tail folded around f0 and 2f0 beyond the measured sensitivities (no periodic noise analysis), flicker upconversion in the pairs, the noise of the degeneration resistors (since 53ed3be), which moves the tail current between the cores rather than its sum, the LO buffers' own jitter, the reference current and the supply, or the PLL. The DC slopes are applied at 1 MHz, which holds while the varactor gate time constant (below 20 ns) and the locking of the two cores are fast against 1 MHz. Only the row's point (tt, band 1, vtune 0.6 V) is run.
 
 ## Earlier estimate
 

@@ -27,4 +27,8 @@ In tail current the window is about 4.5 to 4.8 mA at ff_hot and ss_cold together
 - Attempt 2, a current-mode amplitude loop with a limit on each core's detector (qvco_core-iref-window-attempt-2.md): ss_cold held at 80 uA, ff_hot and tt still in phase at 120 uA.
 - Attempt 3, a peak-detecting amplitude loop in which the weaker core sets the tail (qvco_core-iref-window-attempt-3.md): every probe point held quadrature and both cores at 80 and 120 uA, and the in-phase bench held at its twelve points at the CI corners; on the start-up bench at the CI corners it stopped a core at ff_hot, band 1, vtune 1.2 V at 80 uA, slowed the start there at 100 uA to 75 ns, and settled slower than the bench reads. It is not drawn or built into the core.
 
-The rows at 80 and 120 uA and the iref steps stand in signoff/pending with their figures from the CI run named there.
+## After the degeneration
+
+The failure at 80 uA at ss_cold was the same loop that lost a core under mismatch at 100 uA (note qvco_core-tail-share): a core that draws more swings more and draws more still. With each core's sources on a 45 ohm rsil bypassed by 2.7 pF (53ed3be), `make iref-window` at the CI corners (doc/iref-window.md, on c2ce3a0 with documents uncommitted) held the in-phase seed and the start-up at 80 uA at every band end and corner but one, with the smaller tank at 1.14 V or more; the rows at 80 uA at ss_cold, the start-up at 120 uA at ff_hot and the step to 80 uA now hold. What remains does not come from the split: the in-phase state at 120 uA at the top of the high band at tt and ff_hot, Q leading after a start at 80 uA at ff_hot in band 1 at vtune 1.2 V, and the lag still moving after a step to 120 uA at ff_hot. At the crossing corners the core stays off at 80 uA at ss with bcs passives, where the start gate's iref detector does not trip (doc/crossings.md at 53ed3be).
+
+The rows not met stand in signoff/pending with their figures.
