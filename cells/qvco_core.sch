@@ -420,7 +420,9 @@ the latch and iref may drop by a third before
 it falls: hysteresis against the dip that
 mtail couples onto iref when the tail switches
 on. mokn and mokc (0.5 pF) then hold ok for
-50 to 100 ns after iref is lost} 2920 -560 0 0 0.2 0.2 {}
+an estimated 50 to 100 ns after iref is lost;
+at ss_cold the reset takes longer, and no
+bench measures it} 2920 -560 0 0 0.2 0.2 {}
 T {latch: run = ok and (start or run)} 3260 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -600 0 0 {name=MLN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 -630 0 1 {name=l319 lab=run_b}

@@ -522,3 +522,10 @@ the findings and their repairs; each row names the run behind its figures.
      - 45 ohm rsil per core, bypassed by 2.7 pF (note
        qvco_core-tail-share).
      - Rows ``startup_mismatch_*``, five seeds.
+   * - 45
+     - The README and the datasheet misled on power-down time and what it
+       leaves on, tuning sense below 0.2 V, the start hold after a late iref,
+       and tank inductor matching.
+     - medium
+     - Worded in both documents.
+     - No bench; documents only.

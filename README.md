@@ -133,8 +133,8 @@ make sim            # the lo bench at tt, the main job while designing
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
-| iref | input | 100 uA reference current into the pin; may settle at any time before start, and its removal powers the core down. Every row holds at 100 uA; the rows at 80 and 120 uA are not all met yet (see Operation) |
-| vtune | input | 0 to 1.2 V from the loop filter; frequency falls as vtune rises |
+| iref | input | 100 uA reference current into the pin; may settle at any time before start, and its removal stops the cores (the LO buffers stay biased). Every row holds at 100 uA; the rows at 80 and 120 uA are not all met yet (see Operation) |
+| vtune | input | 0 to 1.2 V from the loop filter; frequency falls as vtune rises from 0.2 V; below 0.2 V the curve is flat and can rise slightly |
 | band | input | 1 connects the band capacitors (low range), 0 opens them (high range) |
 | start | input | 1 runs the starter and, with iref present, turns the tail current on; 0 stops the starter and removes its current, and the tail stays on |
 | lo_ip, lo_in, lo_qp, lo_qn | output | Rail-to-rail LO at 0, 180, 90 and 270 degrees (Q lags I), each into 100 fF |
@@ -153,7 +153,7 @@ make sim            # the lo bench at tt, the main job while designing
 | fagilequad | spice/fagilequad.spice | Top level: qvco_core and the periphery, for every bench but mismatch |
 | fagilequad (schematic core) | spice/fagilequad_schematic.spice | The same top level with qvco_core_schematic and the core's wire loads from its extraction, for the mismatch bench alone |
 
-The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv devices and the kit's resistors and capacitors are used inside the IP. The inductors have no kit model and stay lumped outside the core.
+The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv devices and the kit's resistors and capacitors are used inside the IP. The inductors have no kit model and stay lumped outside the core. The quadrature figures assume two identical tank inductors: a mismatch between them adds quadrature error, most at the top of the high band, about 1.1 degrees per 0.1% at tt and 1.9 at ss_cold by the model estimate in the review of the plan (made for a capacitance gradient, which detunes a tank as the same fraction of inductance does); no bench of the project measures it. Draw the two inductors as mirror images with identical surroundings.
 
 The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror, the bias and the start gate (tail switch on the left of the centre, detector and latch on the right) on that axis; each pair is interdigitated in common centroid with dummies, its degeneration rsil lies above it and a MIM unit of the bypass on either side, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 41399 um2 (the figure qvco_core.area_um2 of signoff/core.toml in the CI run named under Results); the degeneration added 16 um at the top edge, 5011 um2. doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md.
 
@@ -161,7 +161,7 @@ The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone th
 
 ## Operation
 
-With vdd present, the capacitor biases (fixed MOS capacitor gates, the vgb level, band plate bias) are fed from vdd and settle at rest. iref may be applied at any time before start and left on: the core's detector sees it, but the tail switch at the foot of the tail mirror stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode; start is held high for at least 60 ns after that. When start falls the starter stops and draws no current, while the latch keeps the tail on. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. To power down, remove iref: the detector drops within 50 to 100 ns (the figure noted beside its devices in the schematic; no bench checks it), the latch resets and the tail turns off; the next start needs iref again and then a new start pulse. The latch is sized to come up reset when vdd rises with start low, and the operating point of the start-up benches lands there; the in-phase and noise benches hold it set.
+With vdd present, the capacitor biases (fixed MOS capacitor gates, the vgb level, band plate bias) are fed from vdd and settle at rest. iref may be applied at any time before start and left on: the core's detector sees it, but the tail switch at the foot of the tail mirror stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. In either order, start is held high for at least 60 ns after the latch sets, that is after iref arrives where iref comes after start. When start falls the starter stops and draws no current, while the latch keeps the tail on. To stop the cores, remove iref: after it is removed the latch resets and the tail turns off. The schematic estimates that delay at 50 to 100 ns; the estimate is exceeded at ss_cold, and no bench of the project measures the delay. The self-biased input inverters of both LO buffers stay biased without iref and keep drawing supply current. The next start needs iref again and then a new start pulse. The latch is sized to come up reset when vdd rises with start low, and the operating point of the start-up benches lands there; the in-phase and noise benches hold it set.
 
 The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md, commit c2ce3a0, extracted core) held the order at every corner and crossing in both bands, band 0 at vtune 0 and band 1 at vtune 1.2 V: 89.7 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 90.1 degrees with iref ramping over 200 ns under a high start. The first cut of the start gate (dd537ba), whose tail switch turned on in 0.3 ns, had lost the order with iref 200 ns ahead at three ss corners; the tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md). At the ends of the reference current range (doc/start-sequence-iref-ends.md, commit 8faeaa5) the order held in every run but at ss_bcs at 80 uA, where no start is made because the start gate's iref detector does not trip. The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 5 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees after 150 ns, settled and with both tanks swinging. A seed 20 degrees off, as the bench first used, lay outside the basin of a weakly stable in-phase state.
 

@@ -9,8 +9,8 @@ The plots in doc/plots were drawn by `make fmcw plots` from the sign-off run of 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V, -40 to 85 C |
-| iref | input | 100 uA reference current into the pin; may settle at any time before start, and its removal powers the core down. The rows hold at 100 uA; the range is given under Reference current |
-| vtune | input | 0 to 1.2 V from the loop filter; frequency falls as vtune rises |
+| iref | input | 100 uA reference current into the pin; may settle at any time before start, and its removal stops the cores (the LO buffers stay biased). The rows hold at 100 uA; the range is given under Reference current |
+| vtune | input | 0 to 1.2 V from the loop filter; frequency falls as vtune rises from 0.2 V; below 0.2 V the curve is flat and can rise slightly |
 | band | input | 1 connects the band capacitors (low range), 0 opens them (high range) |
 | start | input | 1 runs the starter and, with iref present, turns the tail current on; 0 stops the starter and removes its current, and the tail stays on |
 | lo_ip, lo_in, lo_qp, lo_qn | output | Rail-to-rail LO at 0, 180, 90 and 270 degrees (Q lags I), each into 100 fF |
@@ -21,7 +21,7 @@ The drawn core (qvco_core: both pairs with their source degeneration, the varact
 
 ## Operation
 
-With vdd present, the capacitor biases settle at rest. iref may be applied at any time before start and left on: the core detects it, but its tail switch stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode; start is held high for at least 60 ns after that. When start falls the starter stops and draws no current, while the latch keeps the tail on. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. To power down, remove iref: the latch resets within 50 to 100 ns (the figure noted beside the detector in the schematic; no bench checks it) and the tail turns off; the next start needs iref and a new start pulse. band and vtune may change while the circuit oscillates, which is how the chirp is made.
+With vdd present, the capacitor biases settle at rest. iref may be applied at any time before start and left on: the core detects it, but its tail switch stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. In either order, start is held high for at least 60 ns after the latch sets, that is after iref arrives where iref comes after start. When start falls the starter stops and draws no current, while the latch keeps the tail on. To stop the cores, remove iref: after it is removed the latch resets and the tail turns off. The schematic estimates that delay at 50 to 100 ns; the estimate is exceeded at ss_cold, and no bench of the project measures the delay. The self-biased input inverters of both LO buffers stay biased without iref and keep drawing supply current. The next start needs iref and a new start pulse. band and vtune may change while the circuit oscillates, which is how the chirp is made.
 
 With iref at its value from time 0, the order holds at every sign-off corner in both bands (rows startup_order_iref_settled_top and startup_order_iref_settled_bottom: 89.89 to 90.00 degrees in the run named under Electrical characteristics, extracted core). The project's Start sequence record holds `make start-sequence` on the final core (commit c2ce3a0, extracted core): with iref settled 200 ns ahead of start the order held at 89.7 to 90.4 degrees, and with iref ramping over 200 ns under a high start at 89.8 to 90.1 degrees, at every corner and crossing, band 0 at vtune 0 and band 1 at vtune 1.2 V. The first cut of the start gate, whose tail switch turned on in 0.3 ns, had lost the order with iref settled 200 ns ahead at three ss corners; the tail switch's driver is weak, so that the tail follows start by some 10 ns (design note qvco_core: the start order depended on when iref arrived). At the ends of the reference current range (the Start sequence record at iref 80 and 120 uA, `make start-sequence` on commit 8faeaa5, extracted core, band 1 at vtune 1.2 V for 80 uA and band 0 at vtune 0 for 120 uA) the order held in 30 of its 32 runs; at ss 1.08 V -40 C with bcs passives and 80 uA no start was made, because the start gate's iref detector does not trip there. See Reference current.
 
@@ -201,7 +201,7 @@ The tuning curves are the fourteen points of the tuning bench, each from its own
 
 ## Quadrature
 
-The quadrature error is untrimmed. On the extracted core, in the run named above, it is at most 0.035 degrees at vtune 0.6 V and 0.25 degrees at the ends of the tuning range. Over the ten fixed mismatch seeds at tt on the schematic core, both bands, it reads at most 4.50 degrees (band 0, seed 2) against the 8 degree limit. With five mismatch seeds at ss_cold, band 1, vtune 1.2 V on the extracted core, read 300 ns after start, the lag of Q behind I lies between 83.78 and 93.56 degrees (rows startup_mismatch_*, held to 45 to 135 degrees and both tanks at 0.8 V); the specification's 4 degrees applies at vtune 0.6 V. The split of that spread between the cores and the buffers is recorded in the design note Quadrature under mismatch, split per block, on an earlier core.
+The quadrature error is untrimmed. On the extracted core, in the run named above, it is at most 0.035 degrees at vtune 0.6 V and 0.25 degrees at the ends of the tuning range. Over the ten fixed mismatch seeds at tt on the schematic core, both bands, it reads at most 4.50 degrees (band 0, seed 2) against the 8 degree limit. With five mismatch seeds at ss_cold, band 1, vtune 1.2 V on the extracted core, read 300 ns after start, the lag of Q behind I lies between 83.78 and 93.56 degrees (rows startup_mismatch_*, held to 45 to 135 degrees and both tanks at 0.8 V); the specification's 4 degrees applies at vtune 0.6 V. The split of that spread between the cores and the buffers is recorded in the design note Quadrature under mismatch, split per block, on an earlier core. These figures assume two identical tank inductors: a mismatch between them adds quadrature error, most at the top of the high band, about 1.1 degrees per 0.1% at tt and 1.9 at ss_cold by the model estimate in the review of the plan (made for a capacitance gradient, which detunes a tank as the same fraction of inductance does); no bench of the project measures it. Draw the two inductors as mirror images with identical surroundings.
 
 ![mismatch seeds](plots/mismatch.png)
 
