@@ -24,75 +24,88 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 The datasheet (doc/datasheet.md) is the reference manual of the IP: ports, operation and start sequence, the electrical table with limits and margins, the model, the FMCW chirp, the crossings and the misses, with its plots in doc/plots (`make plots`).
 
-The table below comes from the sign-off run of `.ci/run` on a clean clone of commit fba60b3 (2026-12-25, empty HOME, 8 cores, with a copy of the lock beside the clone). It printed 249 passed, 0 failed for make test, SIGNOFF PASS for signoff/core.toml (area 36388 um2, DRC, LVS and extraction passed, core_quadrature met, faults 1 of 1) and SIGNOFF OPEN for signoff/fagilequad.toml: spec 48 of 68 items passed, faults 2 of 2, and every item that failed or gave no value stood in signoff/pending, which .ci/run printed. .ci/run exited 0. The run took 1489 s of wall time and 183.0 CPU-minutes for make check. An earlier run of the session, on a clean clone of 16111fb with the same circuits, benches and rows, printed the same and took 1807 s and 220.0 CPU-minutes on the same machine; the two differ only in time. The circuits and the bench decks are those of the run of 406585d; the tuning and model benches now share their transistor points within a run (doc/notes/ci-time-shared-tuning-points.md). The table, generated from the run's spec/values.csv by scripts/results_table.tcl, came out line for line the same as the table of 406585d's run (compared with diff). Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). A row at the iref ends with no value at a corner reads 'not run' there.
+The table below comes from the sign-off run of `.ci/run` on a clean clone of commit bb05c6e (2026-12-26, empty HOME, 8 cores, with a copy of the lock beside the clone). It printed 249 passed, 0 failed for make test, SIGNOFF PASS for signoff/core.toml (area 41399 um2, DRC, LVS and extraction passed, core_quadrature met, faults 1 of 1) and SIGNOFF OPEN for signoff/fagilequad.toml: spec 68 of 73 items passed, faults 2 of 2, and every item that failed stood in signoff/pending, which .ci/run printed. .ci/run exited 0. The run took 1895 s of wall time and 224.7 CPU-minutes for make check. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). A row held at one corner reads 'not run' at the others.
 
 The From column gives the view that each bench ran on. signoff words a row 'on the schematic' whenever any cell of its bench is simulated from its schematic, and its spec-group note names those cells (sg13g2_inv_1, starter, lo_buffer). Every whole-circuit bench simulates the starter, the buffers and the pin inverters from their SPICE netlists, so the label is true and is no fault of the tool. The view of the core was read from each run folder's cells.spice: the runs of lo, startup, tuning, held, band_toggle, inphase, noise, model and tank_match hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. model_agreement compares the model with the extracted core.
 
 | Row | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| lo_swing_typical | % | 107.1 | not run | not run | extracted core |
-| lo_swing | % | 107.1 | 109.3 to 109.5 | 105.3 to 105.4 | extracted core |
-| startup_time | ns | 22.13 to 27.96 | 23.3 to 26.71 | 24.5 to 31.43 | extracted core |
-| startup_order | deg | 89.89 to 89.99 | 89.75 to 89.95 | 89.85 to 89.97 | extracted core |
-| quadrature | deg | 0.001733 to 0.006428 | 0.005591 to 0.03395 | 0.0263 to 0.03458 | extracted core |
-| quadrature_mismatch | deg | 0.3271 to 3.425 | not run | not run | schematic core |
-| power | mW | 10.35 to 10.59 | not run | not run | extracted core |
-| coverage_low | GHz | 2.269 | 2.247 | 2.296 | extracted core |
-| coverage_high | GHz | 2.76 | 2.799 | 2.727 | extracted core |
-| band_overlap | MHz | 200.9 | 217.7 | 177.8 | extracted core |
-| chirp_linearity |  | 1.394 | 1.372 | 1.496 | extracted core |
-| model_agreement | % | 0.2044 | 0.2615 | 0.1762 | model against extracted core |
-| phase_noise | dBc/Hz | -112.5 | not run | not run | extracted core |
-| tuning_held_point | % | 0.04509 | 0.0656 | 0.01067 | extracted core |
+| lo_swing_typical | % | 107.1 to 107.2 | not run | not run | extracted core |
+| lo_swing | % | 107.1 to 107.2 | 109.3 to 109.5 | 105.3 | extracted core |
+| startup_time | ns | 22.45 to 28.32 | 23.59 to 27.03 | 24.81 to 31.78 | extracted core |
+| startup_order | deg | 89.93 to 89.99 | 89.89 to 89.98 | 89.87 to 89.98 | extracted core |
+| quadrature | deg | 0.0002033 to 0.001598 | 0.01791 to 0.03055 | 0.0246 to 0.044 | extracted core |
+| quadrature_mismatch | deg | 0.2138 to 4.37 | not run | not run | schematic core |
+| power | mW | 10.25 to 10.48 | not run | not run | extracted core |
+| coverage_low | GHz | 2.275 | 2.254 | 2.301 | extracted core |
+| coverage_high | GHz | 2.763 | 2.804 | 2.728 | extracted core |
+| band_overlap | MHz | 202.1 | 219.8 | 178.3 | extracted core |
+| chirp_linearity |  | 1.43 | 1.386 | 1.552 | extracted core |
+| model_agreement | % | 0.1665 | 0.2153 | 0.171 | model against extracted core |
+| phase_noise | dBc/Hz | -112.4 | not run | not run | extracted core |
+| tuning_held_point | % | 0.04463 | 0.06426 | 0.009847 | extracted core |
 | starter_ring | GHz | 3.7 | 2.432 | 4.981 | starter alone, schematic |
 | starter_order |  | 1 | 1 | 1 | starter alone, schematic |
-| fixed_cap_oxide | V | 1.101 to 1.137 | 1.014 to 1.063 | 1.171 to 1.206 | extracted core |
-| varactor_oxide | V | 0.9384 to 1.051 | 0.8783 to 1.053 | 0.992 to 1.047 | extracted core |
-| pair_oxide | V | 1.577 to 1.631 | 1.44 to 1.508 | 1.7 to 1.754 | extracted core |
-| pair_gate_source | V | 0.9009 to 0.9817 | 0.9138 to 1.009 | 0.8826 to 0.9583 | extracted core |
-| pair_gate_drain | V | 0.7828 to 0.9245 | 0.7487 to 0.9478 | 0.7882 to 0.905 | extracted core |
-| quadrature_extremes | deg | 0.005973 to 0.1069 | 0.04563 to 0.2463 | 0.03329 to 0.1473 | extracted core |
-| band_toggle_order | deg | 89.99 to 90 | 89.97 to 89.99 | 89.96 to 89.98 | extracted core |
-| band_toggle_quadrature | deg | 0.003965 to 0.005209 | 0.005069 to 0.03279 | 0.02182 to 0.03614 | extracted core |
-| startup_order_slow_hot | deg | not run | 89.9 to 90 | not run | extracted core |
-| startup_order_iref_settled_top | deg | 89.9 | 89.87 | 89.86 | extracted core |
-| startup_order_iref_settled_bottom | deg | 89.99 | 89.91 | 89.96 | extracted core |
-| mode_unique_top | deg | 0.1041 | 0.1226 | 0.1799 | extracted core |
-| mode_unique_top_settled | deg | 0.0006574 | 0.0005337 | 0.01671 | extracted core |
-| mode_unique_top_swing_settled | % | 0.004475 | 0.0006793 | 0.0002115 | extracted core |
-| mode_unique_top_tank_swing | V | 1.848 | 1.894 | 1.81 | extracted core |
-| mode_unique_bottom | deg | 0.008708 | 0.2956 | 0.04218 | extracted core |
-| mode_unique_bottom_settled | deg | 0.001936 | 0.1266 | 9.97e-06 | extracted core |
-| mode_unique_bottom_swing_settled | % | 0.001732 | 0.08189 | 7.915e-05 | extracted core |
-| mode_unique_bottom_tank_swing | V | 1.565 | 1.488 | 1.576 | extracted core |
-| mode_unique_iref_high | deg | 89.83 | 0.2975 | 89.96 | extracted core |
-| mode_unique_iref_high_settled | deg | 0.0006477 | 0.001632 | 0.0002832 | extracted core |
-| mode_unique_iref_high_swing_settled | % | 0.001219 | 0.0033 | 0.003818 | extracted core |
-| mode_unique_iref_high_tank_swing | V | 2.065 | 2.075 | 2.068 | extracted core |
-| mode_unique_iref_low | deg | 1.304 | 43.72 | 0.01917 | extracted core |
-| mode_unique_iref_low_settled | deg | 0.4398 | 0.07877 | 0.003185 | extracted core |
-| mode_unique_iref_low_swing_settled | % | 0.5882 | 0.03374 | 0.001462 | extracted core |
-| mode_unique_iref_low_tank_swing | V | 1.242 | 0.2941 | 1.319 | extracted core |
-| startup_iref_high_order | deg | 89.8 | 89.7 | 96.51 | extracted core |
-| startup_iref_high_time | ns | 19.59 | 21.37 | 20.5 | extracted core |
-| startup_iref_high_quadrature | deg | 0.1952 | 0.302 | 6.511 | extracted core |
-| startup_iref_high_settled | deg | 0.3699 | 0.0426 | 6.836 | extracted core |
-| startup_iref_high_swing_settled | % | 0.07016 | 0.01109 | 0.1302 | extracted core |
-| startup_iref_high_tank_swing | V | 2.042 | 2.074 | 2.012 | extracted core |
-| pair_gate_source_iref_high | V | 1.068 | 1.086 | 1.053 | extracted core |
-| pair_gate_drain_iref_high | V | 1.022 | 1.039 | 1.007 | extracted core |
-| iref_step_up_quadrature | deg | 1.576 | 0.2919 | 9.911 | extracted core |
-| iref_step_up_settled | deg | 0.5154 | 0.003685 | 10.71 | extracted core |
-| iref_step_up_swing_settled | % | 0.03356 | 0.004288 | 0.2654 | extracted core |
-| iref_step_up_tank_swing | V | 2.042 | 2.074 | 2.012 | extracted core |
-| iref_step_down_quadrature | deg | 0.1034 | 151.2 | 0.01929 | extracted core |
-| iref_step_down_settled | deg | 0.02994 | 14.12 | 0.0001639 | extracted core |
-| iref_step_down_swing_settled | % | 0.04135 | 17.05 | 0.0002864 | extracted core |
-| iref_step_down_tank_swing | V | 1.266 | 0.3169 | 1.319 | extracted core |
-| power_iref_high | mW | 11.64 | not run | not run | extracted core |
-| tank_match | % | 0.002138 to 0.002175 | 0.002061 to 0.002092 | 0.0008934 to 0.002303 | extracted core |
+| fixed_cap_oxide | V | 1.092 to 1.134 | 1.004 to 1.059 | 1.164 to 1.203 | extracted core |
+| varactor_oxide | V | 0.9313 to 1.045 | 0.8702 to 1.046 | 0.9864 to 1.043 | extracted core |
+| pair_oxide | V | 1.564 to 1.626 | 1.424 to 1.502 | 1.689 to 1.75 | extracted core |
+| pair_gate_source | V | 0.8851 to 0.974 | 0.9003 to 1.001 | 0.8664 to 0.9507 | extracted core |
+| pair_gate_drain | V | 0.7652 to 0.9164 | 0.7285 to 0.9388 | 0.7721 to 0.897 | extracted core |
+| quadrature_extremes | deg | 0.00705 to 0.06978 | 0.01535 to 0.1141 | 0.01966 to 0.1275 | extracted core |
+| band_toggle_order | deg | 90 | 89.97 to 89.98 | 89.96 to 89.98 | extracted core |
+| band_toggle_quadrature | deg | 0.001118 to 0.004194 | 0.01719 to 0.03011 | 0.02233 to 0.04382 | extracted core |
+| startup_order_slow_hot | deg | not run | 89.93 to 89.98 | not run | extracted core |
+| startup_order_iref_settled_top | deg | 89.94 | 89.89 | 89.91 | extracted core |
+| startup_order_iref_settled_bottom | deg | 90 | 89.98 | 89.98 | extracted core |
+| mode_unique_top | deg | 0.07573 | 0.1142 | 0.08248 | extracted core |
+| mode_unique_top_settled | deg | 3.523e-05 | 0.002951 | 0.0009111 | extracted core |
+| mode_unique_top_swing_settled | % | 3.781e-06 | 0.0057 | 3.284e-05 | extracted core |
+| mode_unique_top_tank_swing | V | 1.832 | 1.876 | 1.794 | extracted core |
+| mode_unique_bottom | deg | 0.007245 | 0.01638 | 0.01894 | extracted core |
+| mode_unique_bottom_settled | deg | 0.009538 | 0.00235 | 0.002554 | extracted core |
+| mode_unique_bottom_swing_settled | % | 0.001817 | 0.008639 | 0.01414 | extracted core |
+| mode_unique_bottom_tank_swing | V | 1.53 | 1.455 | 1.543 | extracted core |
+| mode_unique_iref_high | deg | 89.87 | 0.189 | 89.97 | extracted core |
+| mode_unique_iref_high_settled | deg | 0.0004544 | 0.001317 | 0.0002177 | extracted core |
+| mode_unique_iref_high_swing_settled | % | 0.0021 | 0.001333 | 0.003054 | extracted core |
+| mode_unique_iref_high_tank_swing | V | 2.036 | 2.061 | 2.037 | extracted core |
+| mode_unique_iref_low | deg | 0.002098 | 0.0002526 | 0.01481 | extracted core |
+| mode_unique_iref_low_settled | deg | 0.00269 | 0.001293 | 0.004417 | extracted core |
+| mode_unique_iref_low_swing_settled | % | 0.0005492 | 0.002364 | 0.005133 | extracted core |
+| mode_unique_iref_low_tank_swing | V | 1.238 | 1.137 | 1.292 | extracted core |
+| startup_iref_high_order | deg | 89.78 | 89.83 | 89.15 | extracted core |
+| startup_iref_high_time | ns | 19.81 | 21.65 | 20.7 | extracted core |
+| startup_iref_high_quadrature | deg | 0.2232 | 0.1747 | 0.8485 | extracted core |
+| startup_iref_high_settled | deg | 0.06308 | 0.009151 | 0.3311 | extracted core |
+| startup_iref_high_swing_settled | % | 0.0108 | 0.005973 | 0.01001 | extracted core |
+| startup_iref_high_tank_swing | V | 2.027 | 2.06 | 1.996 | extracted core |
+| pair_gate_source_iref_high | V | 1.061 | 1.079 | 1.044 | extracted core |
+| pair_gate_drain_iref_high | V | 1.014 | 1.031 | 0.9988 | extracted core |
+| startup_iref_low_order | deg | 90 | 90 | 270 | extracted core |
+| startup_iref_low_time | ns | 37.11 | 33.34 | 45.74 | extracted core |
+| startup_iref_low_quadrature | deg | 0.00258 | 0.001041 | 180 | extracted core |
+| startup_iref_low_settled | deg | 0.00131 | 0.00128 | 0.1462 | extracted core |
+| startup_iref_low_swing_settled | % | 0.009757 | 0.01556 | 0.02768 | extracted core |
+| startup_iref_low_tank_swing | V | 1.238 | 1.137 | 1.291 | extracted core |
+| pair_gate_source_iref_low | V | 0.8052 | 0.8391 | 0.7767 | extracted core |
+| pair_gate_drain_iref_low | V | 0.6192 | 0.569 | 0.6474 | extracted core |
+| iref_step_up_quadrature | deg | 0.2596 | 0.175 | 2.25 | extracted core |
+| iref_step_up_settled | deg | 0.0175 | 0.0006654 | 0.6134 | extracted core |
+| iref_step_up_swing_settled | % | 0.01385 | 0.002557 | 0.02009 | extracted core |
+| iref_step_up_tank_swing | V | 2.027 | 2.06 | 1.997 | extracted core |
+| iref_step_down_quadrature | deg | 0.002771 | 0.001283 | 0.01711 | extracted core |
+| iref_step_down_settled | deg | 0.001547 | 0.0001131 | 0.001482 | extracted core |
+| iref_step_down_swing_settled | % | 0.0002683 | 0.002425 | 0.00161 | extracted core |
+| iref_step_down_tank_swing | V | 1.238 | 1.137 | 1.292 | extracted core |
+| power_iref_high | mW | 11.49 | not run | not run | extracted core |
+| tank_match | % | 0.00146 to 0.001732 | 0.0007132 to 0.001795 | 0.001464 to 0.002056 | extracted core |
+| startup_mismatch_order | deg | not run | 83.78 to 93.56 | not run | extracted core |
+| startup_mismatch_time | ns | not run | 20.69 to 21.73 | not run | extracted core |
+| startup_mismatch_tank_swing | V | not run | 1.416 to 1.47 | not run | extracted core |
+| startup_mismatch_settled | deg | not run | 8.065e-06 to 0.005307 | not run | extracted core |
+| startup_mismatch_swing_settled | % | not run | 0.0004285 to 0.009602 | not run | extracted core |
 
-Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows come from the specification except lo_swing_typical, lo_swing, startup_time, startup_order, quadrature, quadrature_mismatch, power, coverage_low, coverage_high, band_overlap, chirp_linearity, model_agreement and phase_noise, which are the specification's, and every other row is the project's own. Every row is met at iref 100 uA but pair_oxide, which carries out_of_reach with three recorded attempts (gate to bulk is vdd plus the swing); gate to source and gate to drain read at most 1.001 and 0.939 V at 100 uA and 1.079 and 1.031 V at 120 uA. The start-up under mismatch at ss_cold, band 1, vtune 1.2 V (startup_mismatch_*, five seeds) reads the lag between 83.78 and 93.56 degrees with both tanks at 1.416 V or more. Three rows at the ends of the reference current window are missed: at 120 uA the in-phase state holds at the top of the high band at tt and ff_hot (mode_unique_iref_high, 89.87 and 89.97 degrees from quadrature), a step from 100 to 120 uA leaves the lag moving 0.61 degrees over 20 ns at ff_hot (iref_step_up_settled, with 2.25 degrees of quadrature error), and at 80 uA a start at ff_hot in band 1 at vtune 1.2 V ends with Q leading (startup_iref_low_order and startup_iref_low_quadrature). They stand in signoff/pending. model_agreement is met at every corner, at most 0.22% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum: -112.40 dBc/Hz against the specification's -112 dBc/Hz, which leaves out the noise of the degeneration resistors. The planted faults were caught in the same run: starter_reversed by starter_order, qp_kick_cap_wide by tank_match, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml.
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows lo_swing_typical, lo_swing, startup_time, startup_order, quadrature, quadrature_mismatch, power, coverage_low, coverage_high, band_overlap, chirp_linearity, model_agreement and phase_noise are the specification's; every other row is the project's own. Every row is met at iref 100 uA but pair_oxide, which carries out_of_reach with three recorded attempts (gate to bulk is vdd plus the swing); gate to source and gate to drain read at most 1.001 and 0.939 V at 100 uA and 1.079 and 1.031 V at 120 uA. The start-up under mismatch at ss_cold, band 1, vtune 1.2 V (startup_mismatch_*, five seeds) reads the lag between 83.78 and 93.56 degrees with both tanks at 1.416 V or more. Three rows at the ends of the reference current window are missed: at 120 uA the in-phase state holds at the top of the high band at tt and ff_hot (mode_unique_iref_high, 89.87 and 89.97 degrees from quadrature), a step from 100 to 120 uA leaves the lag moving 0.61 degrees over 20 ns at ff_hot (iref_step_up_settled, with 2.25 degrees of quadrature error), and at 80 uA a start at ff_hot in band 1 at vtune 1.2 V ends with Q leading (startup_iref_low_order and startup_iref_low_quadrature). They stand in signoff/pending. model_agreement is met at every corner, at most 0.22% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum: -112.40 dBc/Hz against the specification's -112 dBc/Hz, which leaves out the noise of the degeneration resistors. The planted faults were caught in the same run: starter_reversed by starter_order, qp_kick_cap_wide by tank_match, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml.
 
 The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 53ed3be, the final core (extracted): at iref 100 uA every row was met there but pair_oxide (1.771 V at ss_high_cold), with coverage_low at 2.348 GHz at ss with bcs passives (1.4% inside 2.38 GHz), coverage_high at 2.663 GHz at ff with wcs passives and fixed_cap_oxide at most 1.247 V. At the ends of the reference current window the in-phase state held at 120 uA at ff_low_hot and ff_wcs, a start at 80 uA ended with Q leading at ff_low_hot, a step to 120 uA left the lag moving 0.80 degrees over 20 ns there, and at ss_bcs the core stayed off at 80 uA; signoff/pending lists them with their figures. The extraction views (`make views`, doc/views.md, commit 53ed3be) meet coverage in every view at tt and ff_hot, the least margin 1.60% at the band top at ff_hot in the merged view with pre_layout = 1; doc/notes/extraction-views.md says which view the project believes and why.
 
@@ -199,7 +212,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate: the noise at the nodes that move the frequency (the tail current, vga, vgb, vtune), taken from .noise at 1 MHz with flicker, times the frequency sensitivities measured by transients, plus the tank's own noise from its loaded Q (doc/notes/phase-noise-estimate.md). It is labelled so, and scripts/phasenoise.tcl prints what it leaves out.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 183.0 CPU-minutes and 1489 s of wall time on 8 cores in the run of fba60b3 named under Results, of which the spec group of signoff/fagilequad.toml took 1350 s; the run of 16111fb, with the same rows, took 220.0 CPU-minutes and 1807 s on the same machine (spec group 1623 s), so a run varies by some 20% in time. The run of 406585d, with the same rows, had taken 254.3 CPU-minutes and 2043 s: the tuning and model benches then each ran the fourteen tuning points on the transistors at every corner, and they now share them within a run (doc/notes/ci-time-shared-tuning-points.md). The rows added for the reference current window (in-phase seed at 150 ns, start-up at the iref ends and the iref steps) kept the run of 16111fb 7 s over the 30 minutes aimed at, and that of fba60b3 within them. The run of 6908dab, before those rows, had taken 1299 s and 159.4 CPU-minutes. It was not run on two cores since 8e1fb0a; 183.0 to 220.0 CPU-minutes on two cores would take some 90 to 110 minutes of simulation, close to the 120-minute limit of a CI run.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 224.7 CPU-minutes and 1895 s of wall time on 8 cores in the run of bb05c6e named under Results, of which the spec group of signoff/fagilequad.toml took 1723 s; the run was 95 s over the 30 minutes aimed at, and ci_time stands in signoff/pending. The landing CI of 62c0b64, with the same circuits, benches and rows, passed in 1703 s, so a run varies by some 10% in time. The run of fba60b3, before the degeneration and the rows startup_mismatch_* (five 300 ns runs at ss_cold, some 18 CPU-minutes by the file times of their run folders), had taken 183.0 CPU-minutes and 1489 s. The tuning and model benches share their transistor points within a run (doc/notes/ci-time-shared-tuning-points.md). It was not run on two cores since 8e1fb0a; 224.7 CPU-minutes on two cores would take some 115 minutes of simulation, close to the 120-minute limit of a CI run.
 
 ## Open items
 

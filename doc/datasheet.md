@@ -2,7 +2,7 @@
 
 fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers of a 2.4 GHz FMCW radar chip, delivered as hard IP in IHP SG13G2. Two NMOS cross-coupled LC cores are joined at their common-source nodes through a centre-tapped tail transformer tuned to twice the oscillation frequency, each core's sources through a resistor bypassed at that frequency, so that the cores keep equal shares of the tail current. The second harmonics of the cores lock in antiphase, so the fundamentals settle 90 degrees apart. A pin-enabled starter sets the sense of rotation so that I leads Q, and CMOS buffers with cross-coupled latches drive four rail-to-rail phases into the mixer loads. Two bands cover 2.25 to 2.80 GHz over vtune 0 to 1.2 V at the three sign-off corners (extracted core, the CI run named under Electrical characteristics). The quadrature error is untrimmed.
 
-The plots in doc/plots were drawn by `make fmcw plots` from the sign-off run of the CI run of fba60b3 (its build/signoff folder on the clean clone, 2026-12-25), with the FMCW record named under FMCW chirp made from the same run. Each PNG came out byte for byte the same as the one drawn from the CI runs of 16111fb and 6908dab before it (compared with cmp): the core, the starter, the buffers and the benches that the plots read did not change between those commits.
+The plots in doc/plots were drawn by `make fmcw plots` from the sign-off run of the CI run of bb05c6e (its build/signoff folder on the clean clone, 2026-12-26), with the FMCW record named under FMCW chirp made from the same run.
 
 ## Ports
 
@@ -46,148 +46,166 @@ Supply power at tt, 1.2 V, 27 C, band 0, vtune 0.6 V, starter off: 9.45 mW at 80
 
 ## Electrical characteristics
 
-The tables of this section come from the sign-off run of `.ci/run` on a clean clone of commit fba60b3, 2026-12-25, with an empty HOME on an 8-core machine (1489 s of wall time, 183.0 CPU-minutes for make check; 249 tests passed; SIGNOFF OPEN for signoff/fagilequad.toml, spec 48 of 68 items passed, every item that failed or gave no value standing in signoff/pending). Both tables were generated from that run by scripts/datasheet_table.tcl and scripts/results_table.tcl and came out line for line the same as from the runs of 16111fb and 406585d (compared with diff). The core is simulated from its extracted layout with its floating metal folded into the capacitance around it, and the starter, buffers and pin inverters from their schematics; the mismatch row is held on the schematic core, and the starter rows on the starter alone. signoff labels every row 'on the schematic', so the view was read from each run folder's cells.spice. model_agreement compares the model with the extracted core.
+The tables of this section come from the sign-off run of `.ci/run` on a clean clone of commit bb05c6e, 2026-12-26, with an empty HOME on an 8-core machine (1895 s of wall time, 224.7 CPU-minutes for make check; 249 tests passed; SIGNOFF PASS for signoff/core.toml; SIGNOFF OPEN for signoff/fagilequad.toml, spec 68 of 73 items passed, every item that failed standing in signoff/pending). Both tables were generated from that run by scripts/datasheet_table.tcl and scripts/results_table.tcl. The core is simulated from its extracted layout with its floating metal folded into the capacitance around it, and the starter, buffers and pin inverters from their schematics; the mismatch row is held on the schematic core, and the starter rows on the starter alone. signoff labels every row 'on the schematic', so the view was read from each run folder's cells.spice. model_agreement compares the model with the extracted core.
 
 The first table gives each row's limit, its worst value over the three corners (tt; ss_cold at ss, 1.08 V, -40 C with wcs passives; ff_hot at ff, 1.32 V, 85 C with bcs passives) and its margin. A negative margin is a miss.
 
 | Row | Limit | Worst | At | Margin | Verdict | From |
 |---|---|---|---|---|---|---|
-| lo_swing_typical | at least 90 % | 107.1 % | tt band=0 vtune=0.6 | 17.1 % | pass | extracted core |
-| lo_swing | at least 90 % | 105.3 % | ff_hot band=1 vtune=0.6 | 15.3 % | pass | extracted core |
-| startup_time | at most 60 ns | 31.43 ns | ff_hot band=1 vtune=1.2 | 28.6 ns | pass | extracted core |
-| startup_order | at least 45, at most 135 deg | 89.75 deg | ss_cold band=1 vtune=1.2 | 44.8 deg | pass | extracted core |
-| quadrature | at most 4 deg | 0.03458 deg | ff_hot band=0 vtune=0.6 | 3.97 deg | pass | extracted core |
-| quadrature_mismatch | at most 8 deg | 3.425 deg | tt band=0 vtune=0.6 sample 8 | 4.58 deg | pass | schematic core |
-| power | at most 18 mW | 10.59 mW | tt band=0 vtune=0.6 | 7.41 mW | pass | extracted core |
-| coverage_low | at most 2.38 GHz | 2.296 GHz | ff_hot | 0.0839 GHz | pass | extracted core |
-| coverage_high | at least 2.52 GHz | 2.727 GHz | ff_hot | 0.207 GHz | pass | extracted core |
-| band_overlap | at least 20 MHz | 177.8 MHz | ff_hot | 158 MHz | pass | extracted core |
-| chirp_linearity | at most 1.8 | 1.496 | ff_hot | 0.304 | pass | extracted core |
-| model_agreement | at most 1 % | 0.2615 % | ss_cold | 0.738 % | pass | model against extracted core |
-| tuning_held_point | at most 0.1 % | 0.0656 % | ss_cold | 0.0344 % | pass | extracted core |
+| lo_swing_typical | at least 90 % | 107.1 % | tt band=1 vtune=0.6 | 17.1 % | pass | extracted core |
+| lo_swing | at least 90 % | 105.3 % | ff_hot band=0 vtune=0.6 | 15.3 % | pass | extracted core |
+| startup_time | at most 60 ns | 31.78 ns | ff_hot band=1 vtune=1.2 | 28.2 ns | pass | extracted core |
+| startup_order | at least 45, at most 135 deg | 89.87 deg | ff_hot band=0 vtune=0 | 44.9 deg | pass | extracted core |
+| quadrature | at most 4 deg | 0.044 deg | ff_hot band=1 vtune=0.6 | 3.96 deg | pass | extracted core |
+| quadrature_mismatch | at most 8 deg | 4.37 deg | tt band=0 vtune=0.6 sample 2 | 3.63 deg | pass | schematic core |
+| power | at most 18 mW | 10.48 mW | tt band=0 vtune=0.6 | 7.52 mW | pass | extracted core |
+| coverage_low | at most 2.38 GHz | 2.301 GHz | ff_hot | 0.0794 GHz | pass | extracted core |
+| coverage_high | at least 2.52 GHz | 2.728 GHz | ff_hot | 0.208 GHz | pass | extracted core |
+| band_overlap | at least 20 MHz | 178.3 MHz | ff_hot | 158 MHz | pass | extracted core |
+| chirp_linearity | at most 1.8 | 1.552 | ff_hot | 0.248 | pass | extracted core |
+| model_agreement | at most 1 % | 0.2153 % | ss_cold | 0.785 % | pass | model against extracted core |
+| tuning_held_point | at most 0.1 % | 0.06426 % | ss_cold | 0.0357 % | pass | extracted core |
 | starter_ring | at least 1.31 GHz | 2.432 GHz | ss_cold | 1.12 GHz | pass | starter alone, schematic |
 | starter_order | at least 1 | 1 | tt | 0 | pass | starter alone, schematic |
-| fixed_cap_oxide | at most 1.32 V | 1.206 V | ff_hot band=0 vtune=0 | 0.114 V | pass | extracted core |
-| varactor_oxide | at most 1.32 V | 1.053 V | ss_cold band=0 vtune=1.2 | 0.267 V | pass | extracted core |
-| pair_oxide | at most 1.32 V | 1.754 V | ff_hot band=0 vtune=0 | -0.434 V | fail | extracted core |
-| pair_gate_source | at most 1.32 V | 1.009 V | ss_cold band=0 vtune=0 | 0.311 V | pass | extracted core |
-| pair_gate_drain | at most 1.32 V | 0.9478 V | ss_cold band=0 vtune=0 | 0.372 V | pass | extracted core |
-| quadrature_extremes | at most 4 deg | 0.2463 deg | ss_cold band=1 vtune=1.2 | 3.75 deg | pass | extracted core |
-| band_toggle_order | at least 45, at most 135 deg | 89.96 deg | ff_hot band=1 vtune=0.6 | 45 deg | pass | extracted core |
-| band_toggle_quadrature | at most 4 deg | 0.03614 deg | ff_hot band=1 vtune=0.6 | 3.96 deg | pass | extracted core |
-| startup_order_slow_hot | at least 45, at most 135 deg | 89.9 deg | ss_cold band=0 temp=85 vtune=0 | 44.9 deg | pass | extracted core |
-| startup_order_iref_settled_top | at least 45, at most 135 deg | 89.86 deg | ff_hot band=0 iref_rest=0.0001 vtune=0 | 44.9 deg | pass | extracted core |
-| startup_order_iref_settled_bottom | at least 45, at most 135 deg | 89.91 deg | ss_cold band=1 iref_rest=0.0001 vtune=1.2 | 44.9 deg | pass | extracted core |
-| mode_unique_top | at most 4 deg | 0.1799 deg | ff_hot band=0 vtune=0 | 3.82 deg | pass | extracted core |
-| mode_unique_top_settled | at most 0.5 deg | 0.01671 deg | ff_hot band=0 vtune=0 | 0.483 deg | pass | extracted core |
-| mode_unique_top_swing_settled | at most 2 % | 0.004475 % | tt band=0 vtune=0 | 2 % | pass | extracted core |
-| mode_unique_top_tank_swing | at least 0.8 V | 1.81 V | ff_hot band=0 vtune=0 | 1.01 V | pass | extracted core |
-| mode_unique_bottom | at most 4 deg | 0.2956 deg | ss_cold band=1 vtune=1.2 | 3.7 deg | pass | extracted core |
-| mode_unique_bottom_settled | at most 0.5 deg | 0.1266 deg | ss_cold band=1 vtune=1.2 | 0.373 deg | pass | extracted core |
-| mode_unique_bottom_swing_settled | at most 2 % | 0.08189 % | ss_cold band=1 vtune=1.2 | 1.92 % | pass | extracted core |
-| mode_unique_bottom_tank_swing | at least 0.8 V | 1.488 V | ss_cold band=1 vtune=1.2 | 0.688 V | pass | extracted core |
-| mode_unique_iref_high | at most 4 deg | 89.96 deg | ff_hot band=0 iref_rest=0.00012 vtune=0 | -86 deg | fail | extracted core |
-| mode_unique_iref_high_settled | at most 0.5 deg | 0.001632 deg | ss_cold band=0 iref_rest=0.00012 vtune=0 | 0.498 deg | pass | extracted core |
-| mode_unique_iref_high_swing_settled | at most 2 % | 0.003818 % | ff_hot band=0 iref_rest=0.00012 vtune=0 | 2 % | pass | extracted core |
-| mode_unique_iref_high_tank_swing | at least 0.8 V | 2.065 V | tt band=0 iref_rest=0.00012 vtune=0 | 1.27 V | pass | extracted core |
-| mode_unique_iref_low | at most 4 deg | 43.72 deg | ss_cold band=1 iref_rest=8e-05 vtune=1.2 | -39.7 deg | fail | extracted core |
-| mode_unique_iref_low_settled | at most 0.5 deg | 0.4398 deg | tt band=1 iref_rest=8e-05 vtune=1.2 | 0.0602 deg | pass | extracted core |
-| mode_unique_iref_low_swing_settled | at most 2 % | 0.5882 % | tt band=1 iref_rest=8e-05 vtune=1.2 | 1.41 % | pass | extracted core |
-| mode_unique_iref_low_tank_swing | at least 0.8 V | 0.2941 V | ss_cold band=1 iref_rest=8e-05 vtune=1.2 | -0.506 V | fail | extracted core |
-| startup_iref_high_order | at least 45, at most 135 deg | 96.51 deg | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 38.5 deg | pass | extracted core |
-| startup_iref_high_time | at most 60 ns | 21.37 ns | ss_cold band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 38.6 ns | pass | extracted core |
-| startup_iref_high_quadrature | at most 4 deg | 6.511 deg | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | -2.51 deg | fail | extracted core |
-| startup_iref_high_settled | at most 0.5 deg | 6.836 deg | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | -6.34 deg | fail | extracted core |
-| startup_iref_high_swing_settled | at most 2 % | 0.1302 % | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 1.87 % | pass | extracted core |
-| startup_iref_high_tank_swing | at least 0.8 V | 2.012 V | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 1.21 V | pass | extracted core |
-| pair_gate_source_iref_high | at most 1.32 V | 1.086 V | ss_cold band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 0.234 V | pass | extracted core |
-| pair_gate_drain_iref_high | at most 1.32 V | 1.039 V | ss_cold band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 0.281 V | pass | extracted core |
-| startup_iref_low_order | | not measured | | | error | extracted core |
-| startup_iref_low_time | | not measured | | | error | extracted core |
-| startup_iref_low_quadrature | | not measured | | | error | extracted core |
-| startup_iref_low_settled | | not measured | | | error | extracted core |
-| startup_iref_low_swing_settled | | not measured | | | error | extracted core |
-| startup_iref_low_tank_swing | | not measured | | | error | extracted core |
-| pair_gate_source_iref_low | | not measured | | | error | extracted core |
-| pair_gate_drain_iref_low | | not measured | | | error | extracted core |
-| iref_step_up_quadrature | at most 4 deg | 9.911 deg | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | -5.91 deg | fail | extracted core |
-| iref_step_up_settled | at most 0.5 deg | 10.71 deg | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | -10.2 deg | fail | extracted core |
-| iref_step_up_swing_settled | at most 2 % | 0.2654 % | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | 1.73 % | pass | extracted core |
-| iref_step_up_tank_swing | at least 0.8 V | 2.012 V | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | 1.21 V | pass | extracted core |
-| iref_step_down_quadrature | at most 4 deg | 151.2 deg | ss_cold band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | -147 deg | fail | extracted core |
-| iref_step_down_settled | at most 0.5 deg | 14.12 deg | ss_cold band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | -13.6 deg | fail | extracted core |
-| iref_step_down_swing_settled | at most 2 % | 17.05 % | ss_cold band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | -15.1 % | fail | extracted core |
-| iref_step_down_tank_swing | at least 0.8 V | 0.3169 V | ss_cold band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | -0.483 V | fail | extracted core |
-| power_iref_high | at most 18 mW | 11.64 mW | tt band=0 iref_on=0.00012 vtune=0.6 | 6.36 mW | pass | extracted core |
-| tank_match | at most 0.1 % | 0.002303 % | ff_hot band=0 vtune=0.6 | 0.0977 % | pass | extracted core |
+| fixed_cap_oxide | at most 1.32 V | 1.203 V | ff_hot band=0 vtune=0 | 0.117 V | pass | extracted core |
+| varactor_oxide | at most 1.32 V | 1.046 V | ss_cold band=0 vtune=1.2 | 0.274 V | pass | extracted core |
+| pair_oxide | at most 1.32 V | 1.75 V | ff_hot band=0 vtune=0 | -0.43 V | fail | extracted core |
+| pair_gate_source | at most 1.32 V | 1.001 V | ss_cold band=0 vtune=0 | 0.319 V | pass | extracted core |
+| pair_gate_drain | at most 1.32 V | 0.9388 V | ss_cold band=0 vtune=0 | 0.381 V | pass | extracted core |
+| quadrature_extremes | at most 4 deg | 0.1275 deg | ff_hot band=0 vtune=0 | 3.87 deg | pass | extracted core |
+| band_toggle_order | at least 45, at most 135 deg | 89.96 deg | ff_hot band=0 vtune=0.6 | 45 deg | pass | extracted core |
+| band_toggle_quadrature | at most 4 deg | 0.04382 deg | ff_hot band=0 vtune=0.6 | 3.96 deg | pass | extracted core |
+| startup_order_slow_hot | at least 45, at most 135 deg | 89.93 deg | ss_cold band=0 temp=85 vtune=0 | 44.9 deg | pass | extracted core |
+| startup_order_iref_settled_top | at least 45, at most 135 deg | 89.89 deg | ss_cold band=0 iref_rest=0.0001 vtune=0 | 44.9 deg | pass | extracted core |
+| startup_order_iref_settled_bottom | at least 45, at most 135 deg | 89.98 deg | ff_hot band=1 iref_rest=0.0001 vtune=1.2 | 45 deg | pass | extracted core |
+| mode_unique_top | at most 4 deg | 0.1142 deg | ss_cold band=0 vtune=0 | 3.89 deg | pass | extracted core |
+| mode_unique_top_settled | at most 0.5 deg | 0.002951 deg | ss_cold band=0 vtune=0 | 0.497 deg | pass | extracted core |
+| mode_unique_top_swing_settled | at most 2 % | 0.0057 % | ss_cold band=0 vtune=0 | 1.99 % | pass | extracted core |
+| mode_unique_top_tank_swing | at least 0.8 V | 1.794 V | ff_hot band=0 vtune=0 | 0.994 V | pass | extracted core |
+| mode_unique_bottom | at most 4 deg | 0.01894 deg | ff_hot band=1 vtune=1.2 | 3.98 deg | pass | extracted core |
+| mode_unique_bottom_settled | at most 0.5 deg | 0.009538 deg | tt band=1 vtune=1.2 | 0.49 deg | pass | extracted core |
+| mode_unique_bottom_swing_settled | at most 2 % | 0.01414 % | ff_hot band=1 vtune=1.2 | 1.99 % | pass | extracted core |
+| mode_unique_bottom_tank_swing | at least 0.8 V | 1.455 V | ss_cold band=1 vtune=1.2 | 0.655 V | pass | extracted core |
+| mode_unique_iref_high | at most 4 deg | 89.97 deg | ff_hot band=0 iref_rest=0.00012 vtune=0 | -86 deg | fail | extracted core |
+| mode_unique_iref_high_settled | at most 0.5 deg | 0.001317 deg | ss_cold band=0 iref_rest=0.00012 vtune=0 | 0.499 deg | pass | extracted core |
+| mode_unique_iref_high_swing_settled | at most 2 % | 0.003054 % | ff_hot band=0 iref_rest=0.00012 vtune=0 | 2 % | pass | extracted core |
+| mode_unique_iref_high_tank_swing | at least 0.8 V | 2.036 V | tt band=0 iref_rest=0.00012 vtune=0 | 1.24 V | pass | extracted core |
+| mode_unique_iref_low | at most 4 deg | 0.01481 deg | ff_hot band=1 iref_rest=8e-05 vtune=1.2 | 3.99 deg | pass | extracted core |
+| mode_unique_iref_low_settled | at most 0.5 deg | 0.004417 deg | ff_hot band=1 iref_rest=8e-05 vtune=1.2 | 0.496 deg | pass | extracted core |
+| mode_unique_iref_low_swing_settled | at most 2 % | 0.005133 % | ff_hot band=1 iref_rest=8e-05 vtune=1.2 | 1.99 % | pass | extracted core |
+| mode_unique_iref_low_tank_swing | at least 0.8 V | 1.137 V | ss_cold band=1 iref_rest=8e-05 vtune=1.2 | 0.337 V | pass | extracted core |
+| startup_iref_high_order | at least 45, at most 135 deg | 89.15 deg | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 44.2 deg | pass | extracted core |
+| startup_iref_high_time | at most 60 ns | 21.65 ns | ss_cold band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 38.4 ns | pass | extracted core |
+| startup_iref_high_quadrature | at most 4 deg | 0.8485 deg | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 3.15 deg | pass | extracted core |
+| startup_iref_high_settled | at most 0.5 deg | 0.3311 deg | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 0.169 deg | pass | extracted core |
+| startup_iref_high_swing_settled | at most 2 % | 0.0108 % | tt band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 1.99 % | pass | extracted core |
+| startup_iref_high_tank_swing | at least 0.8 V | 1.996 V | ff_hot band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 1.2 V | pass | extracted core |
+| pair_gate_source_iref_high | at most 1.32 V | 1.079 V | ss_cold band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 0.241 V | pass | extracted core |
+| pair_gate_drain_iref_high | at most 1.32 V | 1.031 V | ss_cold band=0 iref_on=0.00012 t_stop=9e-08 vtune=0 | 0.289 V | pass | extracted core |
+| startup_iref_low_order | at least 45, at most 135 deg | 270 deg | ff_hot band=1 iref_on=8e-05 t_stop=9e-08 vtune=1.2 | -135 deg | fail | extracted core |
+| startup_iref_low_time | at most 60 ns | 45.74 ns | ff_hot band=1 iref_on=8e-05 t_stop=9e-08 vtune=1.2 | 14.3 ns | pass | extracted core |
+| startup_iref_low_quadrature | at most 4 deg | 180 deg | ff_hot band=1 iref_on=8e-05 t_stop=9e-08 vtune=1.2 | -176 deg | fail | extracted core |
+| startup_iref_low_settled | at most 0.5 deg | 0.1462 deg | ff_hot band=1 iref_on=8e-05 t_stop=9e-08 vtune=1.2 | 0.354 deg | pass | extracted core |
+| startup_iref_low_swing_settled | at most 2 % | 0.02768 % | ff_hot band=1 iref_on=8e-05 t_stop=9e-08 vtune=1.2 | 1.97 % | pass | extracted core |
+| startup_iref_low_tank_swing | at least 0.8 V | 1.137 V | ss_cold band=1 iref_on=8e-05 t_stop=9e-08 vtune=1.2 | 0.337 V | pass | extracted core |
+| pair_gate_source_iref_low | at most 1.32 V | 0.8391 V | ss_cold band=1 iref_on=8e-05 t_stop=9e-08 vtune=1.2 | 0.481 V | pass | extracted core |
+| pair_gate_drain_iref_low | at most 1.32 V | 0.6474 V | ff_hot band=1 iref_on=8e-05 t_stop=9e-08 vtune=1.2 | 0.673 V | pass | extracted core |
+| iref_step_up_quadrature | at most 4 deg | 2.25 deg | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | 1.75 deg | pass | extracted core |
+| iref_step_up_settled | at most 0.5 deg | 0.6134 deg | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | -0.113 deg | fail | extracted core |
+| iref_step_up_swing_settled | at most 2 % | 0.02009 % | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | 1.98 % | pass | extracted core |
+| iref_step_up_tank_swing | at least 0.8 V | 1.997 V | ff_hot band=0 iref_step=2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=0 | 1.2 V | pass | extracted core |
+| iref_step_down_quadrature | at most 4 deg | 0.01711 deg | ff_hot band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | 3.98 deg | pass | extracted core |
+| iref_step_down_settled | at most 0.5 deg | 0.001547 deg | tt band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | 0.498 deg | pass | extracted core |
+| iref_step_down_swing_settled | at most 2 % | 0.002425 % | ss_cold band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | 2 % | pass | extracted core |
+| iref_step_down_tank_swing | at least 0.8 V | 1.137 V | ss_cold band=1 iref_step=-2e-05 t_iref_step=4.5e-08 t_stop=1.1e-07 vtune=1.2 | 0.337 V | pass | extracted core |
+| power_iref_high | at most 18 mW | 11.49 mW | tt band=0 iref_on=0.00012 vtune=0.6 | 6.51 mW | pass | extracted core |
+| tank_match | at most 0.1 % | 0.002056 % | ff_hot band=0 vtune=0.6 | 0.0979 % | pass | extracted core |
+| startup_mismatch_order | at least 45, at most 135 deg | 83.78 deg | ss_cold band=1 iref_rest=0.0001 t_stop=3e-07 vtune=1.2 sample 2 | 38.8 deg | pass | extracted core |
+| startup_mismatch_time | at most 60 ns | 21.73 ns | ss_cold band=1 iref_rest=0.0001 t_stop=3e-07 vtune=1.2 sample 3 | 38.3 ns | pass | extracted core |
+| startup_mismatch_tank_swing | at least 0.8 V | 1.416 V | ss_cold band=1 iref_rest=0.0001 t_stop=3e-07 vtune=1.2 sample 3 | 0.616 V | pass | extracted core |
+| startup_mismatch_settled | at most 0.5 deg | 0.005307 deg | ss_cold band=1 iref_rest=0.0001 t_stop=3e-07 vtune=1.2 sample 5 | 0.495 deg | pass | extracted core |
+| startup_mismatch_swing_settled | at most 2 % | 0.009602 % | ss_cold band=1 iref_rest=0.0001 t_stop=3e-07 vtune=1.2 sample 5 | 1.99 % | pass | extracted core |
 
 The second table gives the least and greatest value at each corner over the row's points (both bands, and vtune 0 and 1.2 V where the row has them).
 
 | Row | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| lo_swing_typical | % | 107.1 | not run | not run | extracted core |
-| lo_swing | % | 107.1 | 109.3 to 109.5 | 105.3 to 105.4 | extracted core |
-| startup_time | ns | 22.13 to 27.96 | 23.3 to 26.71 | 24.5 to 31.43 | extracted core |
-| startup_order | deg | 89.89 to 89.99 | 89.75 to 89.95 | 89.85 to 89.97 | extracted core |
-| quadrature | deg | 0.001733 to 0.006428 | 0.005591 to 0.03395 | 0.0263 to 0.03458 | extracted core |
-| quadrature_mismatch | deg | 0.3271 to 3.425 | not run | not run | schematic core |
-| power | mW | 10.35 to 10.59 | not run | not run | extracted core |
-| coverage_low | GHz | 2.269 | 2.247 | 2.296 | extracted core |
-| coverage_high | GHz | 2.76 | 2.799 | 2.727 | extracted core |
-| band_overlap | MHz | 200.9 | 217.7 | 177.8 | extracted core |
-| chirp_linearity |  | 1.394 | 1.372 | 1.496 | extracted core |
-| model_agreement | % | 0.2044 | 0.2615 | 0.1762 | model against extracted core |
-| phase_noise | dBc/Hz | -112.5 | not run | not run | extracted core |
-| tuning_held_point | % | 0.04509 | 0.0656 | 0.01067 | extracted core |
+| lo_swing_typical | % | 107.1 to 107.2 | not run | not run | extracted core |
+| lo_swing | % | 107.1 to 107.2 | 109.3 to 109.5 | 105.3 | extracted core |
+| startup_time | ns | 22.45 to 28.32 | 23.59 to 27.03 | 24.81 to 31.78 | extracted core |
+| startup_order | deg | 89.93 to 89.99 | 89.89 to 89.98 | 89.87 to 89.98 | extracted core |
+| quadrature | deg | 0.0002033 to 0.001598 | 0.01791 to 0.03055 | 0.0246 to 0.044 | extracted core |
+| quadrature_mismatch | deg | 0.2138 to 4.37 | not run | not run | schematic core |
+| power | mW | 10.25 to 10.48 | not run | not run | extracted core |
+| coverage_low | GHz | 2.275 | 2.254 | 2.301 | extracted core |
+| coverage_high | GHz | 2.763 | 2.804 | 2.728 | extracted core |
+| band_overlap | MHz | 202.1 | 219.8 | 178.3 | extracted core |
+| chirp_linearity |  | 1.43 | 1.386 | 1.552 | extracted core |
+| model_agreement | % | 0.1665 | 0.2153 | 0.171 | model against extracted core |
+| phase_noise | dBc/Hz | -112.4 | not run | not run | extracted core |
+| tuning_held_point | % | 0.04463 | 0.06426 | 0.009847 | extracted core |
 | starter_ring | GHz | 3.7 | 2.432 | 4.981 | starter alone, schematic |
 | starter_order |  | 1 | 1 | 1 | starter alone, schematic |
-| fixed_cap_oxide | V | 1.101 to 1.137 | 1.014 to 1.063 | 1.171 to 1.206 | extracted core |
-| varactor_oxide | V | 0.9384 to 1.051 | 0.8783 to 1.053 | 0.992 to 1.047 | extracted core |
-| pair_oxide | V | 1.577 to 1.631 | 1.44 to 1.508 | 1.7 to 1.754 | extracted core |
-| pair_gate_source | V | 0.9009 to 0.9817 | 0.9138 to 1.009 | 0.8826 to 0.9583 | extracted core |
-| pair_gate_drain | V | 0.7828 to 0.9245 | 0.7487 to 0.9478 | 0.7882 to 0.905 | extracted core |
-| quadrature_extremes | deg | 0.005973 to 0.1069 | 0.04563 to 0.2463 | 0.03329 to 0.1473 | extracted core |
-| band_toggle_order | deg | 89.99 to 90 | 89.97 to 89.99 | 89.96 to 89.98 | extracted core |
-| band_toggle_quadrature | deg | 0.003965 to 0.005209 | 0.005069 to 0.03279 | 0.02182 to 0.03614 | extracted core |
-| startup_order_slow_hot | deg | not run | 89.9 to 90 | not run | extracted core |
-| startup_order_iref_settled_top | deg | 89.9 | 89.87 | 89.86 | extracted core |
-| startup_order_iref_settled_bottom | deg | 89.99 | 89.91 | 89.96 | extracted core |
-| mode_unique_top | deg | 0.1041 | 0.1226 | 0.1799 | extracted core |
-| mode_unique_top_settled | deg | 0.0006574 | 0.0005337 | 0.01671 | extracted core |
-| mode_unique_top_swing_settled | % | 0.004475 | 0.0006793 | 0.0002115 | extracted core |
-| mode_unique_top_tank_swing | V | 1.848 | 1.894 | 1.81 | extracted core |
-| mode_unique_bottom | deg | 0.008708 | 0.2956 | 0.04218 | extracted core |
-| mode_unique_bottom_settled | deg | 0.001936 | 0.1266 | 9.97e-06 | extracted core |
-| mode_unique_bottom_swing_settled | % | 0.001732 | 0.08189 | 7.915e-05 | extracted core |
-| mode_unique_bottom_tank_swing | V | 1.565 | 1.488 | 1.576 | extracted core |
-| mode_unique_iref_high | deg | 89.83 | 0.2975 | 89.96 | extracted core |
-| mode_unique_iref_high_settled | deg | 0.0006477 | 0.001632 | 0.0002832 | extracted core |
-| mode_unique_iref_high_swing_settled | % | 0.001219 | 0.0033 | 0.003818 | extracted core |
-| mode_unique_iref_high_tank_swing | V | 2.065 | 2.075 | 2.068 | extracted core |
-| mode_unique_iref_low | deg | 1.304 | 43.72 | 0.01917 | extracted core |
-| mode_unique_iref_low_settled | deg | 0.4398 | 0.07877 | 0.003185 | extracted core |
-| mode_unique_iref_low_swing_settled | % | 0.5882 | 0.03374 | 0.001462 | extracted core |
-| mode_unique_iref_low_tank_swing | V | 1.242 | 0.2941 | 1.319 | extracted core |
-| startup_iref_high_order | deg | 89.8 | 89.7 | 96.51 | extracted core |
-| startup_iref_high_time | ns | 19.59 | 21.37 | 20.5 | extracted core |
-| startup_iref_high_quadrature | deg | 0.1952 | 0.302 | 6.511 | extracted core |
-| startup_iref_high_settled | deg | 0.3699 | 0.0426 | 6.836 | extracted core |
-| startup_iref_high_swing_settled | % | 0.07016 | 0.01109 | 0.1302 | extracted core |
-| startup_iref_high_tank_swing | V | 2.042 | 2.074 | 2.012 | extracted core |
-| pair_gate_source_iref_high | V | 1.068 | 1.086 | 1.053 | extracted core |
-| pair_gate_drain_iref_high | V | 1.022 | 1.039 | 1.007 | extracted core |
-| iref_step_up_quadrature | deg | 1.576 | 0.2919 | 9.911 | extracted core |
-| iref_step_up_settled | deg | 0.5154 | 0.003685 | 10.71 | extracted core |
-| iref_step_up_swing_settled | % | 0.03356 | 0.004288 | 0.2654 | extracted core |
-| iref_step_up_tank_swing | V | 2.042 | 2.074 | 2.012 | extracted core |
-| iref_step_down_quadrature | deg | 0.1034 | 151.2 | 0.01929 | extracted core |
-| iref_step_down_settled | deg | 0.02994 | 14.12 | 0.0001639 | extracted core |
-| iref_step_down_swing_settled | % | 0.04135 | 17.05 | 0.0002864 | extracted core |
-| iref_step_down_tank_swing | V | 1.266 | 0.3169 | 1.319 | extracted core |
-| power_iref_high | mW | 11.64 | not run | not run | extracted core |
-| tank_match | % | 0.002138 to 0.002175 | 0.002061 to 0.002092 | 0.0008934 to 0.002303 | extracted core |
+| fixed_cap_oxide | V | 1.092 to 1.134 | 1.004 to 1.059 | 1.164 to 1.203 | extracted core |
+| varactor_oxide | V | 0.9313 to 1.045 | 0.8702 to 1.046 | 0.9864 to 1.043 | extracted core |
+| pair_oxide | V | 1.564 to 1.626 | 1.424 to 1.502 | 1.689 to 1.75 | extracted core |
+| pair_gate_source | V | 0.8851 to 0.974 | 0.9003 to 1.001 | 0.8664 to 0.9507 | extracted core |
+| pair_gate_drain | V | 0.7652 to 0.9164 | 0.7285 to 0.9388 | 0.7721 to 0.897 | extracted core |
+| quadrature_extremes | deg | 0.00705 to 0.06978 | 0.01535 to 0.1141 | 0.01966 to 0.1275 | extracted core |
+| band_toggle_order | deg | 90 | 89.97 to 89.98 | 89.96 to 89.98 | extracted core |
+| band_toggle_quadrature | deg | 0.001118 to 0.004194 | 0.01719 to 0.03011 | 0.02233 to 0.04382 | extracted core |
+| startup_order_slow_hot | deg | not run | 89.93 to 89.98 | not run | extracted core |
+| startup_order_iref_settled_top | deg | 89.94 | 89.89 | 89.91 | extracted core |
+| startup_order_iref_settled_bottom | deg | 90 | 89.98 | 89.98 | extracted core |
+| mode_unique_top | deg | 0.07573 | 0.1142 | 0.08248 | extracted core |
+| mode_unique_top_settled | deg | 3.523e-05 | 0.002951 | 0.0009111 | extracted core |
+| mode_unique_top_swing_settled | % | 3.781e-06 | 0.0057 | 3.284e-05 | extracted core |
+| mode_unique_top_tank_swing | V | 1.832 | 1.876 | 1.794 | extracted core |
+| mode_unique_bottom | deg | 0.007245 | 0.01638 | 0.01894 | extracted core |
+| mode_unique_bottom_settled | deg | 0.009538 | 0.00235 | 0.002554 | extracted core |
+| mode_unique_bottom_swing_settled | % | 0.001817 | 0.008639 | 0.01414 | extracted core |
+| mode_unique_bottom_tank_swing | V | 1.53 | 1.455 | 1.543 | extracted core |
+| mode_unique_iref_high | deg | 89.87 | 0.189 | 89.97 | extracted core |
+| mode_unique_iref_high_settled | deg | 0.0004544 | 0.001317 | 0.0002177 | extracted core |
+| mode_unique_iref_high_swing_settled | % | 0.0021 | 0.001333 | 0.003054 | extracted core |
+| mode_unique_iref_high_tank_swing | V | 2.036 | 2.061 | 2.037 | extracted core |
+| mode_unique_iref_low | deg | 0.002098 | 0.0002526 | 0.01481 | extracted core |
+| mode_unique_iref_low_settled | deg | 0.00269 | 0.001293 | 0.004417 | extracted core |
+| mode_unique_iref_low_swing_settled | % | 0.0005492 | 0.002364 | 0.005133 | extracted core |
+| mode_unique_iref_low_tank_swing | V | 1.238 | 1.137 | 1.292 | extracted core |
+| startup_iref_high_order | deg | 89.78 | 89.83 | 89.15 | extracted core |
+| startup_iref_high_time | ns | 19.81 | 21.65 | 20.7 | extracted core |
+| startup_iref_high_quadrature | deg | 0.2232 | 0.1747 | 0.8485 | extracted core |
+| startup_iref_high_settled | deg | 0.06308 | 0.009151 | 0.3311 | extracted core |
+| startup_iref_high_swing_settled | % | 0.0108 | 0.005973 | 0.01001 | extracted core |
+| startup_iref_high_tank_swing | V | 2.027 | 2.06 | 1.996 | extracted core |
+| pair_gate_source_iref_high | V | 1.061 | 1.079 | 1.044 | extracted core |
+| pair_gate_drain_iref_high | V | 1.014 | 1.031 | 0.9988 | extracted core |
+| startup_iref_low_order | deg | 90 | 90 | 270 | extracted core |
+| startup_iref_low_time | ns | 37.11 | 33.34 | 45.74 | extracted core |
+| startup_iref_low_quadrature | deg | 0.00258 | 0.001041 | 180 | extracted core |
+| startup_iref_low_settled | deg | 0.00131 | 0.00128 | 0.1462 | extracted core |
+| startup_iref_low_swing_settled | % | 0.009757 | 0.01556 | 0.02768 | extracted core |
+| startup_iref_low_tank_swing | V | 1.238 | 1.137 | 1.291 | extracted core |
+| pair_gate_source_iref_low | V | 0.8052 | 0.8391 | 0.7767 | extracted core |
+| pair_gate_drain_iref_low | V | 0.6192 | 0.569 | 0.6474 | extracted core |
+| iref_step_up_quadrature | deg | 0.2596 | 0.175 | 2.25 | extracted core |
+| iref_step_up_settled | deg | 0.0175 | 0.0006654 | 0.6134 | extracted core |
+| iref_step_up_swing_settled | % | 0.01385 | 0.002557 | 0.02009 | extracted core |
+| iref_step_up_tank_swing | V | 2.027 | 2.06 | 1.997 | extracted core |
+| iref_step_down_quadrature | deg | 0.002771 | 0.001283 | 0.01711 | extracted core |
+| iref_step_down_settled | deg | 0.001547 | 0.0001131 | 0.001482 | extracted core |
+| iref_step_down_swing_settled | % | 0.0002683 | 0.002425 | 0.00161 | extracted core |
+| iref_step_down_tank_swing | V | 1.238 | 1.137 | 1.292 | extracted core |
+| power_iref_high | mW | 11.49 | not run | not run | extracted core |
+| tank_match | % | 0.00146 to 0.001732 | 0.0007132 to 0.001795 | 0.001464 to 0.002056 | extracted core |
+| startup_mismatch_order | deg | not run | 83.78 to 93.56 | not run | extracted core |
+| startup_mismatch_time | ns | not run | 20.69 to 21.73 | not run | extracted core |
+| startup_mismatch_tank_swing | V | not run | 1.416 to 1.47 | not run | extracted core |
+| startup_mismatch_settled | deg | not run | 8.065e-06 to 0.005307 | not run | extracted core |
+| startup_mismatch_swing_settled | % | not run | 0.0004285 to 0.009602 | not run | extracted core |
 
-Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. Power is the supply power with the buffers and loads, the starter off. The rows come from the specification except tuning_held_point, starter_ring, starter_order, fixed_cap_oxide, varactor_oxide, pair_oxide, quadrature_extremes, band_toggle_order, band_toggle_quadrature, startup_order_slow_hot, startup_order_iref_settled_top, startup_order_iref_settled_bottom, mode_unique_top, mode_unique_bottom and tank_match, which are the project's own.
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. Power is the supply power with the buffers and loads, the starter off. The rows lo_swing_typical, lo_swing, startup_time, startup_order, quadrature, quadrature_mismatch, power, coverage_low, coverage_high, band_overlap, chirp_linearity, model_agreement and phase_noise are the specification's; every other row is the project's own.
 
 The phase noise is an estimate, not a simulation: ngspice has no periodic noise analysis, so the figure of -112.40 dBc/Hz at 1 MHz (tt, band 1, vtune 0.6 V, the run named above) comes from .noise at 1 MHz with flicker, frequency sensitivities measured by short transients, and the tank's loaded Q (design note Phase-noise estimate at 1 MHz). It is a stretch row and gates nothing.
 
@@ -201,7 +219,7 @@ The tuning curves are the fourteen points of the tuning bench, each from its own
 
 ## Quadrature
 
-The quadrature error is untrimmed. On the extracted core, in the run named above, it is at most 0.035 degrees at vtune 0.6 V and 0.25 degrees at the ends of the tuning range. Over the ten fixed mismatch seeds at tt on the schematic core, both bands, it reads at most 4.50 degrees (band 0, seed 2) against the 8 degree limit. With five mismatch seeds at ss_cold, band 1, vtune 1.2 V on the extracted core, read 300 ns after start, the lag of Q behind I lies between 83.78 and 93.56 degrees (rows startup_mismatch_*, held to 45 to 135 degrees and both tanks at 0.8 V); the specification's 4 degrees applies at vtune 0.6 V. The split of that spread between the cores and the buffers is recorded in the design note Quadrature under mismatch, split per block, on an earlier core. These figures assume two identical tank inductors: a mismatch between them adds quadrature error, most at the top of the high band, about 1.1 degrees per 0.1% at tt and 1.9 at ss_cold by the model estimate in the review of the plan (made for a capacitance gradient, which detunes a tank as the same fraction of inductance does); no bench of the project measures it. Draw the two inductors as mirror images with identical surroundings.
+The quadrature error is untrimmed. On the extracted core, in the run named above, it is at most 0.044 degrees at vtune 0.6 V and 0.13 degrees at the ends of the tuning range. Over the ten fixed mismatch seeds at tt on the schematic core, both bands, it reads at most 4.37 degrees (band 0, seed 2) against the 8 degree limit. With five mismatch seeds at ss_cold, band 1, vtune 1.2 V on the extracted core, read 300 ns after start, the lag of Q behind I lies between 83.78 and 93.56 degrees (rows startup_mismatch_*, held to 45 to 135 degrees and both tanks at 0.8 V); the specification's 4 degrees applies at vtune 0.6 V. The split of that spread between the cores and the buffers is recorded in the design note Quadrature under mismatch, split per block, on an earlier core. These figures assume two identical tank inductors: a mismatch between them adds quadrature error, most at the top of the high band, about 1.1 degrees per 0.1% at tt and 1.9 at ss_cold by the model estimate in the review of the plan (made for a capacitance gradient, which detunes a tank as the same fraction of inductance does); no bench of the project measures it. Draw the two inductors as mirror images with identical surroundings.
 
 ![mismatch seeds](plots/mismatch.png)
 
@@ -227,16 +245,16 @@ The model's frequency is within 0.22% of the extracted transistors at every poin
 
 ## FMCW chirp
 
-`make fmcw` ran a 10 us chirp on the model, vtune from 0.2 to 1.0 V, in each band at each corner, with the model cards fitted in the CI run of fba60b3 on a clean clone (its build/signoff folder); the record is FMCW chirp on the model, generated with scripts/fmcw.tcl at fba60b3, and the plot below was drawn from the same run. The same command on the model cards of the CI runs of b0d1767, 6908dab and 16111fb had printed the same table to the last digit. These figures come from the model. The residual is the frequency's distance from the least-squares straight line over the ramp; it is the curvature of the tuning curve, which a radar's chirp linearisation must take out.
+`make fmcw` ran a 10 us chirp on the model, vtune from 0.2 to 1.0 V, in each band at each corner, with the model cards fitted in the CI run of bb05c6e on a clean clone (its build/signoff folder); the record is FMCW chirp on the model, generated with scripts/fmcw.tcl at bb05c6e, and the plot below was drawn from the same run. These figures come from the model. The residual is the frequency's distance from the least-squares straight line over the ramp; it is the curvature of the tuning curve, which a radar's chirp linearisation must take out.
 
 | Corner | Band | Span (MHz) | Slope (MHz/us) | Worst residual (MHz) | RMS residual (MHz) | Worst, share of span (%) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 289.5 | -30.86 | 8.52 | 2.85 | 2.942 |
-| tt | 1 | 255.6 | -27.08 | 9.41 | 3.38 | 3.683 |
-| ss_cold | 0 | 320.1 | -33.96 | 18.01 | 5.36 | 5.626 |
-| ss_cold | 1 | 284.7 | -30.34 | 14.69 | 4.05 | 5.158 |
-| ff_hot | 0 | 241.4 | -25.28 | 12.47 | 5.27 | 5.165 |
-| ff_hot | 1 | 211.5 | -21.99 | 12.37 | 5.63 | 5.848 |
+| tt | 0 | 292.2 | -31.17 | 7.81 | 3.05 | 2.674 |
+| tt | 1 | 257.2 | -27.27 | 10.55 | 3.86 | 4.102 |
+| ss_cold | 0 | 323.1 | -34.33 | 18.54 | 5.47 | 5.738 |
+| ss_cold | 1 | 286.6 | -30.59 | 14.51 | 3.95 | 5.061 |
+| ff_hot | 0 | 241.6 | -25.33 | 13.51 | 5.86 | 5.592 |
+| ff_hot | 1 | 212.0 | -22.02 | 13.22 | 6.13 | 6.237 |
 
 ![FMCW residual](plots/fmcw.png)
 

@@ -36,6 +36,6 @@ The spec group of `signoff run signoff/fagilequad.toml` on the netlists of 53ed3
 
 - The rows under mismatch met at every seed: the lag read 93.56, 83.78, 88.63, 88.84 and 85.65 degrees for seeds 1 to 5, start-up to 0.8 V within 21.73 ns, the smaller tank at least 1.416 V, the lag and the swings moving at most 0.005 degrees and 0.01% over the last 20 ns.
 - With seed 2 the transformer halves carried 2.247 and 2.268 mA over 270 to 300 ns, against 1.435 and 3.066 mA on the core of 5beaf97 (ngspice on each run's own deck with the two currents measured).
-- Every row met before at iref 100 uA is still met at every corner; pair_oxide reads 1.750 V (out of reach). The in-phase seed at the top of the range ended 0.08 degrees from quadrature at ff_hot (0.18 before), the worst mismatch seed at tt read 4.50 degrees against the limit of 8 (3.43 before), power at tt 10.48 mW (10.59), chirp_linearity at most 1.552 (1.496), and the phase-noise estimate -112.40 dBc/Hz (-112.52).
+- Every row met before at iref 100 uA is still met at every corner; pair_oxide reads 1.750 V (out of reach). The in-phase seed at the top of the range ended 0.08 degrees from quadrature at ff_hot (0.18 before), the worst mismatch seed at tt read 4.50 degrees against the limit of 8 (3.43 before; 4.37 in the CI run of bb05c6e, with the same circuits, a difference whose cause was not traced), power at tt 10.48 mW (10.59), chirp_linearity at most 1.552 (1.496), and the phase-noise estimate -112.40 dBc/Hz (-112.52).
 - The rows at iref 80 uA at ss_cold, the start-up at 120 uA at ff_hot and the step from 100 to 80 uA now hold: the same loop had stopped a core there at 80 uA. The in-phase state at 120 uA at the top of the high band (tt and ff_hot), Q leading after a start at 80 uA at ff_hot, and the lag still moving 0.61 degrees after a step to 120 uA at ff_hot remain, listed in signoff/pending.
 - signoff run of signoff/core.toml: DRC and LVS clean, core_quadrature at most 0.030 degrees, the planted spine fault caught, area 41399 um2.
