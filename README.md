@@ -174,7 +174,7 @@ The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone th
 
 ## Operation
 
-With vdd present, the capacitor biases (fixed MOS capacitor gates, the vgb level, band plate bias) are fed from vdd and settle at rest. iref may be applied at any time before start and left on: the core's detector sees it, but the tail switch at the foot of the tail mirror stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. In either order, start is held high for at least 60 ns after the latch sets, that is after iref arrives where iref comes after start. When start falls the starter stops and draws no current, while the latch keeps the tail on. To stop the cores, remove iref: after it is removed the latch resets and the tail turns off. The schematic estimates that delay at 50 to 100 ns; the estimate is exceeded at ss_cold, and no bench of the project measures the delay. The self-biased input inverters of both LO buffers stay biased without iref and keep drawing supply current. The next start needs iref again and then a new start pulse. The latch is sized to come up reset when vdd rises with start low, and the operating point of the start-up benches lands there; the in-phase and noise benches hold it set.
+With vdd present, the capacitor biases (fixed MOS capacitor gates, the vgb level, band plate bias) are fed from vdd and settle at rest. iref may be applied at any time before start and left on: the core's detector sees it, but the tail switch at the foot of the tail mirror stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. In either order, start is held high for at least 60 ns after the latch sets, that is after iref arrives where iref comes after start. When start falls the starter stops and draws no current, while the latch keeps the tail on. To stop the cores, remove iref: after it is removed the latch resets and the tail turns off. The schematic estimates that delay at 50 to 100 ns; a run outside the project's benches exceeded it at ss_cold, and no bench of the project measures the delay. The self-biased input inverters of both LO buffers stay biased without iref and keep drawing supply current. The next start needs iref again and then a new start pulse. The latch is sized to come up reset when vdd rises with start low, and the operating point of the start-up benches lands there; the in-phase and noise benches hold it set.
 
 The rows startup_order_iref_settled_top and startup_order_iref_settled_bottom hold the order with iref at its value from time 0 at every CI corner, and the tuning, held and noise benches now settle iref before start. `make start-sequence` (doc/start-sequence.md, commit c2ce3a0, extracted core) held the order at every corner and crossing in both bands, band 0 at vtune 0 and band 1 at vtune 1.2 V: 89.7 to 90.4 degrees with iref settled 200 ns ahead of start, and 89.8 to 90.1 degrees with iref ramping over 200 ns under a high start. The first cut of the start gate (dd537ba), whose tail switch turned on in 0.3 ns, had lost the order with iref 200 ns ahead at three ss corners; the tail switch's driver was then made weak, so that the tail follows start by some 10 ns (doc/notes/qvco_core-start-gate.md). At the ends of the reference current range (doc/start-sequence-iref-ends.md, commit 8faeaa5) the order held in every run but at ss_bcs at 80 uA, where no start is made because the start gate's iref detector does not trip. The in-phase state, in which both cores run with no quadrature, is made unstable by the tail choke and the 1:46 mirror (doc/notes/qvco_core-in-phase-state.md): the rows mode_unique_top and mode_unique_bottom seed both tanks 5 degrees from in phase with the starter off and require the lag to end within 4 degrees of 90 or 270 degrees after 150 ns, settled and with both tanks swinging. A seed 20 degrees off, as the bench first used, lay outside the basin of a weakly stable in-phase state.
 
@@ -212,7 +212,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate: the noise at the nodes that move the frequency (the tail current, vga, vgb, vtune), taken from .noise at 1 MHz with flicker, times the frequency sensitivities measured by transients, plus the tank's own noise from its loaded Q (doc/notes/phase-noise-estimate.md). It is labelled so, and scripts/phasenoise.tcl prints what it leaves out.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 224.7 CPU-minutes and 1895 s of wall time on 8 cores in the run of bb05c6e named under Results, of which the spec group of signoff/fagilequad.toml took 1723 s; the run was 95 s over the 30 minutes aimed at, and ci_time stands in signoff/pending. The landing CI of 62c0b64, with the same circuits, benches and rows, passed in 1703 s, so a run varies by some 10% in time. The run of fba60b3, before the degeneration and the rows startup_mismatch_* (five 300 ns runs at ss_cold, some 18 CPU-minutes by the file times of their run folders), had taken 183.0 CPU-minutes and 1489 s. The tuning and model benches share their transistor points within a run (doc/notes/ci-time-shared-tuning-points.md). It was not run on two cores since 8e1fb0a; 224.7 CPU-minutes on two cores would take some 115 minutes of simulation, close to the 120-minute limit of a CI run.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 224.7 CPU-minutes and 1895 s of wall time on 8 cores in the run of bb05c6e named under Results, of which the spec group of signoff/fagilequad.toml took 1723 s; the run was 95 s over the 30 minutes aimed at, and ci_time stands in signoff/pending. The landing CI of 62c0b64, with the same circuits, benches and rows, passed in 1703 s, so a run varies by some 10% in time. The run of fba60b3, before the degeneration and the rows startup_mismatch_* (five 300 ns runs at ss_cold, at most about 18 CPU-minutes, judged by the file times of their run folders), had taken 183.0 CPU-minutes and 1489 s. The tuning and model benches share their transistor points within a run (doc/notes/ci-time-shared-tuning-points.md). It was not run on two cores since 8e1fb0a; 224.7 CPU-minutes on two cores would take some 115 minutes of simulation, close to the 120-minute limit of a CI run.
 
 ## Open items
 

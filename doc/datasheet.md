@@ -21,7 +21,7 @@ The drawn core (qvco_core: both pairs with their source degeneration, the varact
 
 ## Operation
 
-With vdd present, the capacitor biases settle at rest. iref may be applied at any time before start and left on: the core detects it, but its tail switch stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. In either order, start is held high for at least 60 ns after the latch sets, that is after iref arrives where iref comes after start. When start falls the starter stops and draws no current, while the latch keeps the tail on. To stop the cores, remove iref: after it is removed the latch resets and the tail turns off. The schematic estimates that delay at 50 to 100 ns; the estimate is exceeded at ss_cold, and no bench of the project measures the delay. The self-biased input inverters of both LO buffers stay biased without iref and keep drawing supply current. The next start needs iref and a new start pulse. band and vtune may change while the circuit oscillates, which is how the chirp is made.
+With vdd present, the capacitor biases settle at rest. iref may be applied at any time before start and left on: the core detects it, but its tail switch stays open and the cores stay unbiased until start rises. A rising start with iref present sets the core's run latch, which closes the tail switch, and the starter seeds the I-leads-Q mode. If start rises before iref, the latch sets as soon as iref reaches about half its value while start is still high. In either order, start is held high for at least 60 ns after the latch sets, that is after iref arrives where iref comes after start. When start falls the starter stops and draws no current, while the latch keeps the tail on. To stop the cores, remove iref: after it is removed the latch resets and the tail turns off. The schematic estimates that delay at 50 to 100 ns; a run outside the project's benches exceeded it at ss_cold, and no bench of the project measures the delay. The self-biased input inverters of both LO buffers stay biased without iref and keep drawing supply current. The next start needs iref and a new start pulse. band and vtune may change while the circuit oscillates, which is how the chirp is made.
 
 With iref at its value from time 0, the order holds at every sign-off corner in both bands (rows startup_order_iref_settled_top and startup_order_iref_settled_bottom: 89.89 to 90.00 degrees in the run named under Electrical characteristics, extracted core). The project's Start sequence record holds `make start-sequence` on the final core (commit c2ce3a0, extracted core): with iref settled 200 ns ahead of start the order held at 89.7 to 90.4 degrees, and with iref ramping over 200 ns under a high start at 89.8 to 90.1 degrees, at every corner and crossing, band 0 at vtune 0 and band 1 at vtune 1.2 V. The first cut of the start gate, whose tail switch turned on in 0.3 ns, had lost the order with iref settled 200 ns ahead at three ss corners; the tail switch's driver is weak, so that the tail follows start by some 10 ns (design note qvco_core: the start order depended on when iref arrived). At the ends of the reference current range (the Start sequence record at iref 80 and 120 uA, `make start-sequence` on commit 8faeaa5, extracted core, band 1 at vtune 1.2 V for 80 uA and band 0 at vtune 0 for 120 uA) the order held in 30 of its 32 runs; at ss 1.08 V -40 C with bcs passives and 80 uA no start was made, because the start gate's iref detector does not trip there. See Reference current.
 
