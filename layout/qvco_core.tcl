@@ -456,7 +456,11 @@ proc band_section {parent top outer} {
     global band
     dict with band {}
     set plate [expr {$cap + 1.2}]
-    set xb [expr {-0.6 - $plate / 2.0}]
+    # 0.6 um off the fixed capacitor's plate: both metal5 plates are wider
+    # than 10 um and face each other over more than 10 um (rule M5.f), so
+    # the band plate stands 0.38 um nearer the axis than the varactor plates
+    set fixedEdge [expr {[dict get $outer xc] + [dict get $outer plate_w] / 2.0}]
+    set xb [expr {$fixedEdge + 0.6 + $plate / 2.0}]
     set yb [expr {$top - $plate / 2.0}]
     load $parent
     place [mim $cap] band_c $xb $yb
