@@ -529,3 +529,12 @@ the findings and their repairs; each row names the run behind its figures.
      - medium
      - Worded in both documents.
      - No bench; documents only.
+   * - 46
+     - Each band capacitor's metal5 plate stood 0.22 um off the fixed
+       capacitor's plate, where rules M5.e and M5.f ask 0.24 and 0.6 um;
+       neither signoff's DRC nor the kit's KLayout deck reported it.
+     - medium
+     - The band plate is placed 0.6 um off the fixed plate (note
+       qvco_core-layout-generator-traps).
+     - No check of the project; a KLayout script run by hand finds no
+       metal2 to metal5 space under either rule. CI run of d92da70.

@@ -24,90 +24,90 @@ fagilequad is a super-harmonic coupled quadrature LC VCO for the receive mixers 
 
 The datasheet (doc/datasheet.md) is the reference manual of the IP: ports, operation and start sequence, the electrical table with limits and margins, the model, the FMCW chirp, the crossings and the misses, with its plots in doc/plots (`make plots`).
 
-The table below comes from the sign-off run of `.ci/run` on a clean clone of commit bb05c6e (2026-12-26, empty HOME, 8 cores, with a copy of the lock beside the clone). It printed 249 passed, 0 failed for make test, SIGNOFF PASS for signoff/core.toml (area 41399 um2, DRC, LVS and extraction passed, core_quadrature met, faults 1 of 1) and SIGNOFF OPEN for signoff/fagilequad.toml: spec 68 of 73 items passed, faults 2 of 2, and every item that failed stood in signoff/pending, which .ci/run printed. .ci/run exited 0. The run took 1895 s of wall time and 224.7 CPU-minutes for make check. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). A row held at one corner reads 'not run' at the others.
+The table below comes from the sign-off run of `.ci/run` on a clean clone of commit d92da70 (2026-12-26, empty HOME, 8 cores, with a copy of the lock beside the clone). It printed 249 passed, 0 failed for make test, SIGNOFF PASS for signoff/core.toml (area 41399 um2, DRC, LVS and extraction passed, core_quadrature met, faults 1 of 1) and SIGNOFF OPEN for signoff/fagilequad.toml: spec 68 of 73 items passed, faults 2 of 2, and every item that failed stood in signoff/pending, which .ci/run printed. .ci/run exited 0. The run took 2443 s of wall time and 290.1 CPU-minutes for make check. The table was generated from the run's spec/values.csv by scripts/results_table.tcl. Each cell gives the least and greatest value over the row's points at that corner (both bands, and vtune 0 and 1.2 V where the row has them). A row held at one corner reads 'not run' at the others.
 
 The From column gives the view that each bench ran on. signoff words a row 'on the schematic' whenever any cell of its bench is simulated from its schematic, and its spec-group note names those cells (sg13g2_inv_1, starter, lo_buffer). Every whole-circuit bench simulates the starter, the buffers and the pin inverters from their SPICE netlists, so the label is true and is no fault of the tool. The view of the core was read from each run folder's cells.spice: the runs of lo, startup, tuning, held, band_toggle, inphase, noise, model and tank_match hold the core marked as extracted by the project, the 20 mismatch runs hold qvco_core_schematic, and starter_alone holds no core. model_agreement compares the model with the extracted core.
 
 | Row | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| lo_swing_typical | % | 107.1 to 107.2 | not run | not run | extracted core |
-| lo_swing | % | 107.1 to 107.2 | 109.3 to 109.5 | 105.3 | extracted core |
-| startup_time | ns | 22.45 to 28.32 | 23.59 to 27.03 | 24.81 to 31.78 | extracted core |
-| startup_order | deg | 89.93 to 89.99 | 89.89 to 89.98 | 89.87 to 89.98 | extracted core |
-| quadrature | deg | 0.0002033 to 0.001598 | 0.01791 to 0.03055 | 0.0246 to 0.044 | extracted core |
+| lo_swing_typical | % | 107.2 | not run | not run | extracted core |
+| lo_swing | % | 107.2 | 109.3 to 109.5 | 105.3 | extracted core |
+| startup_time | ns | 22.45 to 28.32 | 23.59 to 27.03 | 24.81 to 31.77 | extracted core |
+| startup_order | deg | 89.94 to 89.99 | 89.89 to 89.98 | 89.87 to 89.98 | extracted core |
+| quadrature | deg | 0.003793 to 0.01444 | 0.01711 to 0.03029 | 0.01262 to 0.0252 | extracted core |
 | quadrature_mismatch | deg | 0.2138 to 4.37 | not run | not run | schematic core |
 | power | mW | 10.25 to 10.48 | not run | not run | extracted core |
 | coverage_low | GHz | 2.275 | 2.254 | 2.301 | extracted core |
-| coverage_high | GHz | 2.763 | 2.804 | 2.728 | extracted core |
-| band_overlap | MHz | 202.1 | 219.8 | 178.3 | extracted core |
-| chirp_linearity |  | 1.43 | 1.386 | 1.552 | extracted core |
-| model_agreement | % | 0.1665 | 0.2153 | 0.171 | model against extracted core |
+| coverage_high | GHz | 2.763 | 2.803 | 2.728 | extracted core |
+| band_overlap | MHz | 202.6 | 220.5 | 178.7 | extracted core |
+| chirp_linearity |  | 1.429 | 1.386 | 1.552 | extracted core |
+| model_agreement | % | 0.1666 | 0.215 | 0.171 | model against extracted core |
 | phase_noise | dBc/Hz | -112.4 | not run | not run | extracted core |
-| tuning_held_point | % | 0.04463 | 0.06426 | 0.009847 | extracted core |
+| tuning_held_point | % | 0.04453 | 0.06465 | 0.009842 | extracted core |
 | starter_ring | GHz | 3.7 | 2.432 | 4.981 | starter alone, schematic |
 | starter_order |  | 1 | 1 | 1 | starter alone, schematic |
 | fixed_cap_oxide | V | 1.092 to 1.134 | 1.004 to 1.059 | 1.164 to 1.203 | extracted core |
-| varactor_oxide | V | 0.9313 to 1.045 | 0.8702 to 1.046 | 0.9864 to 1.043 | extracted core |
-| pair_oxide | V | 1.564 to 1.626 | 1.424 to 1.502 | 1.689 to 1.75 | extracted core |
-| pair_gate_source | V | 0.8851 to 0.974 | 0.9003 to 1.001 | 0.8664 to 0.9507 | extracted core |
-| pair_gate_drain | V | 0.7652 to 0.9164 | 0.7285 to 0.9388 | 0.7721 to 0.897 | extracted core |
-| quadrature_extremes | deg | 0.00705 to 0.06978 | 0.01535 to 0.1141 | 0.01966 to 0.1275 | extracted core |
-| band_toggle_order | deg | 90 | 89.97 to 89.98 | 89.96 to 89.98 | extracted core |
-| band_toggle_quadrature | deg | 0.001118 to 0.004194 | 0.01719 to 0.03011 | 0.02233 to 0.04382 | extracted core |
-| startup_order_slow_hot | deg | not run | 89.93 to 89.98 | not run | extracted core |
+| varactor_oxide | V | 0.9316 to 1.045 | 0.8705 to 1.046 | 0.9866 to 1.043 | extracted core |
+| pair_oxide | V | 1.564 to 1.626 | 1.424 to 1.501 | 1.69 to 1.75 | extracted core |
+| pair_gate_source | V | 0.8854 to 0.974 | 0.9005 to 1.001 | 0.8667 to 0.9507 | extracted core |
+| pair_gate_drain | V | 0.7657 to 0.9164 | 0.7291 to 0.9388 | 0.7724 to 0.8969 | extracted core |
+| quadrature_extremes | deg | 0.008214 to 0.06278 | 0.01597 to 0.1145 | 0.02023 to 0.127 | extracted core |
+| band_toggle_order | deg | 89.99 to 90.01 | 89.97 to 89.98 | 89.97 to 89.99 | extracted core |
+| band_toggle_quadrature | deg | 0.00563 to 0.0111 | 0.01737 to 0.03013 | 0.01217 to 0.02499 | extracted core |
+| startup_order_slow_hot | deg | not run | 89.93 to 89.99 | not run | extracted core |
 | startup_order_iref_settled_top | deg | 89.94 | 89.89 | 89.91 | extracted core |
 | startup_order_iref_settled_bottom | deg | 90 | 89.98 | 89.98 | extracted core |
-| mode_unique_top | deg | 0.07573 | 0.1142 | 0.08248 | extracted core |
-| mode_unique_top_settled | deg | 3.523e-05 | 0.002951 | 0.0009111 | extracted core |
-| mode_unique_top_swing_settled | % | 3.781e-06 | 0.0057 | 3.284e-05 | extracted core |
-| mode_unique_top_tank_swing | V | 1.832 | 1.876 | 1.794 | extracted core |
-| mode_unique_bottom | deg | 0.007245 | 0.01638 | 0.01894 | extracted core |
-| mode_unique_bottom_settled | deg | 0.009538 | 0.00235 | 0.002554 | extracted core |
-| mode_unique_bottom_swing_settled | % | 0.001817 | 0.008639 | 0.01414 | extracted core |
-| mode_unique_bottom_tank_swing | V | 1.53 | 1.455 | 1.543 | extracted core |
-| mode_unique_iref_high | deg | 89.87 | 0.189 | 89.97 | extracted core |
-| mode_unique_iref_high_settled | deg | 0.0004544 | 0.001317 | 0.0002177 | extracted core |
-| mode_unique_iref_high_swing_settled | % | 0.0021 | 0.001333 | 0.003054 | extracted core |
-| mode_unique_iref_high_tank_swing | V | 2.036 | 2.061 | 2.037 | extracted core |
-| mode_unique_iref_low | deg | 0.002098 | 0.0002526 | 0.01481 | extracted core |
-| mode_unique_iref_low_settled | deg | 0.00269 | 0.001293 | 0.004417 | extracted core |
-| mode_unique_iref_low_swing_settled | % | 0.0005492 | 0.002364 | 0.005133 | extracted core |
-| mode_unique_iref_low_tank_swing | V | 1.238 | 1.137 | 1.292 | extracted core |
-| startup_iref_high_order | deg | 89.78 | 89.83 | 89.15 | extracted core |
-| startup_iref_high_time | ns | 19.81 | 21.65 | 20.7 | extracted core |
-| startup_iref_high_quadrature | deg | 0.2232 | 0.1747 | 0.8485 | extracted core |
-| startup_iref_high_settled | deg | 0.06308 | 0.009151 | 0.3311 | extracted core |
-| startup_iref_high_swing_settled | % | 0.0108 | 0.005973 | 0.01001 | extracted core |
+| mode_unique_top | deg | 0.07576 | 0.1138 | 0.08287 | extracted core |
+| mode_unique_top_settled | deg | 3.592e-05 | 0.003843 | 0.0007916 | extracted core |
+| mode_unique_top_swing_settled | % | 3.734e-06 | 0.007274 | 3.461e-05 | extracted core |
+| mode_unique_top_tank_swing | V | 1.832 | 1.876 | 1.793 | extracted core |
+| mode_unique_bottom | deg | 0.009875 | 0.01581 | 0.01866 | extracted core |
+| mode_unique_bottom_settled | deg | 0.01255 | 0.00108 | 0.001163 | extracted core |
+| mode_unique_bottom_swing_settled | % | 0.0009406 | 0.003808 | 0.01138 | extracted core |
+| mode_unique_bottom_tank_swing | V | 1.531 | 1.457 | 1.544 | extracted core |
+| mode_unique_iref_high | deg | 89.87 | 0.1921 | 89.97 | extracted core |
+| mode_unique_iref_high_settled | deg | 0.0001246 | 0.0004038 | 0.0003484 | extracted core |
+| mode_unique_iref_high_swing_settled | % | 0.001673 | 0.004431 | 0.002413 | extracted core |
+| mode_unique_iref_high_tank_swing | V | 2.035 | 2.06 | 2.037 | extracted core |
+| mode_unique_iref_low | deg | 0.00273 | 0.0009869 | 0.01135 | extracted core |
+| mode_unique_iref_low_settled | deg | 0.0009401 | 6.456e-05 | 4.572e-05 | extracted core |
+| mode_unique_iref_low_swing_settled | % | 0.001074 | 0.001591 | 0.0001577 | extracted core |
+| mode_unique_iref_low_tank_swing | V | 1.239 | 1.138 | 1.292 | extracted core |
+| startup_iref_high_order | deg | 89.77 | 89.83 | 89.2 | extracted core |
+| startup_iref_high_time | ns | 19.82 | 21.65 | 20.7 | extracted core |
+| startup_iref_high_quadrature | deg | 0.2254 | 0.1746 | 0.8042 | extracted core |
+| startup_iref_high_settled | deg | 0.07417 | 0.009093 | 0.3383 | extracted core |
+| startup_iref_high_swing_settled | % | 0.006795 | 0.005842 | 0.008252 | extracted core |
 | startup_iref_high_tank_swing | V | 2.027 | 2.06 | 1.996 | extracted core |
 | pair_gate_source_iref_high | V | 1.061 | 1.079 | 1.044 | extracted core |
 | pair_gate_drain_iref_high | V | 1.014 | 1.031 | 0.9988 | extracted core |
 | startup_iref_low_order | deg | 90 | 90 | 270 | extracted core |
 | startup_iref_low_time | ns | 37.11 | 33.34 | 45.74 | extracted core |
-| startup_iref_low_quadrature | deg | 0.00258 | 0.001041 | 180 | extracted core |
-| startup_iref_low_settled | deg | 0.00131 | 0.00128 | 0.1462 | extracted core |
-| startup_iref_low_swing_settled | % | 0.009757 | 0.01556 | 0.02768 | extracted core |
-| startup_iref_low_tank_swing | V | 1.238 | 1.137 | 1.291 | extracted core |
-| pair_gate_source_iref_low | V | 0.8052 | 0.8391 | 0.7767 | extracted core |
-| pair_gate_drain_iref_low | V | 0.6192 | 0.569 | 0.6474 | extracted core |
-| iref_step_up_quadrature | deg | 0.2596 | 0.175 | 2.25 | extracted core |
-| iref_step_up_settled | deg | 0.0175 | 0.0006654 | 0.6134 | extracted core |
-| iref_step_up_swing_settled | % | 0.01385 | 0.002557 | 0.02009 | extracted core |
-| iref_step_up_tank_swing | V | 2.027 | 2.06 | 1.997 | extracted core |
-| iref_step_down_quadrature | deg | 0.002771 | 0.001283 | 0.01711 | extracted core |
-| iref_step_down_settled | deg | 0.001547 | 0.0001131 | 0.001482 | extracted core |
-| iref_step_down_swing_settled | % | 0.0002683 | 0.002425 | 0.00161 | extracted core |
-| iref_step_down_tank_swing | V | 1.238 | 1.137 | 1.292 | extracted core |
+| startup_iref_low_quadrature | deg | 0.002376 | 0.0006134 | 180 | extracted core |
+| startup_iref_low_settled | deg | 0.001582 | 0.001988 | 0.1569 | extracted core |
+| startup_iref_low_swing_settled | % | 0.009837 | 0.01774 | 0.02533 | extracted core |
+| startup_iref_low_tank_swing | V | 1.239 | 1.138 | 1.292 | extracted core |
+| pair_gate_source_iref_low | V | 0.8053 | 0.8392 | 0.7769 | extracted core |
+| pair_gate_drain_iref_low | V | 0.6197 | 0.5696 | 0.6478 | extracted core |
+| iref_step_up_quadrature | deg | 0.2638 | 0.175 | 2.236 | extracted core |
+| iref_step_up_settled | deg | 0.02886 | 0.0006013 | 0.6229 | extracted core |
+| iref_step_up_swing_settled | % | 0.01282 | 0.002572 | 0.01918 | extracted core |
+| iref_step_up_tank_swing | V | 2.027 | 2.06 | 1.996 | extracted core |
+| iref_step_down_quadrature | deg | 0.002403 | 0.0007394 | 0.01934 | extracted core |
+| iref_step_down_settled | deg | 0.001676 | 0.0001783 | 0.005088 | extracted core |
+| iref_step_down_swing_settled | % | 0.0007154 | 0.003699 | 0.001038 | extracted core |
+| iref_step_down_tank_swing | V | 1.239 | 1.138 | 1.292 | extracted core |
 | power_iref_high | mW | 11.49 | not run | not run | extracted core |
-| tank_match | % | 0.00146 to 0.001732 | 0.0007132 to 0.001795 | 0.001464 to 0.002056 | extracted core |
-| startup_mismatch_order | deg | not run | 83.78 to 93.56 | not run | extracted core |
-| startup_mismatch_time | ns | not run | 20.69 to 21.73 | not run | extracted core |
-| startup_mismatch_tank_swing | V | not run | 1.416 to 1.47 | not run | extracted core |
-| startup_mismatch_settled | deg | not run | 8.065e-06 to 0.005307 | not run | extracted core |
-| startup_mismatch_swing_settled | % | not run | 0.0004285 to 0.009602 | not run | extracted core |
+| tank_match | % | 0.001501 to 0.00178 | 0.0006684 to 0.00159 | 0.001456 to 0.002059 | extracted core |
+| startup_mismatch_order | deg | not run | 84.92 to 95.18 | not run | extracted core |
+| startup_mismatch_time | ns | not run | 20.66 to 21 | not run | extracted core |
+| startup_mismatch_tank_swing | V | not run | 1.44 to 1.477 | not run | extracted core |
+| startup_mismatch_settled | deg | not run | 0.0001307 to 0.003174 | not run | extracted core |
+| startup_mismatch_swing_settled | % | not run | 0.0005383 to 0.01038 | not run | extracted core |
 
-Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows lo_swing_typical, lo_swing, startup_time, startup_order, quadrature, quadrature_mismatch, power, coverage_low, coverage_high, band_overlap, chirp_linearity, model_agreement and phase_noise are the specification's; every other row is the project's own. Every row is met at iref 100 uA but pair_oxide, which carries out_of_reach with three recorded attempts (gate to bulk is vdd plus the swing); gate to source and gate to drain read at most 1.001 and 0.939 V at 100 uA and 1.079 and 1.031 V at 120 uA. The start-up under mismatch at ss_cold, band 1, vtune 1.2 V (startup_mismatch_*, five seeds) reads the lag between 83.78 and 93.56 degrees with both tanks at 1.416 V or more. Three rows at the ends of the reference current window are missed: at 120 uA the in-phase state holds at the top of the high band at tt and ff_hot (mode_unique_iref_high, 89.87 and 89.97 degrees from quadrature), a step from 100 to 120 uA leaves the lag moving 0.61 degrees over 20 ns at ff_hot (iref_step_up_settled, with 2.25 degrees of quadrature error), and at 80 uA a start at ff_hot in band 1 at vtune 1.2 V ends with Q leading (startup_iref_low_order and startup_iref_low_quadrature). They stand in signoff/pending. model_agreement is met at every corner, at most 0.22% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum: -112.40 dBc/Hz against the specification's -112 dBc/Hz, which leaves out the noise of the degeneration resistors. The planted faults were caught in the same run: starter_reversed by starter_order, qp_kick_cap_wide by tank_match, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml.
+Swing is the smallest peak-to-peak voltage at a load over the read window, overshoot included, so it can exceed 100% of vdd. The rows lo_swing_typical, lo_swing, startup_time, startup_order, quadrature, quadrature_mismatch, power, coverage_low, coverage_high, band_overlap, chirp_linearity, model_agreement and phase_noise are the specification's; every other row is the project's own. Every row is met at iref 100 uA but pair_oxide, which carries out_of_reach with three recorded attempts (gate to bulk is vdd plus the swing); gate to source and gate to drain read at most 1.001 and 0.939 V at 100 uA and 1.079 and 1.031 V at 120 uA. The start-up under mismatch at ss_cold, band 1, vtune 1.2 V (startup_mismatch_*, five seeds) reads the lag between 84.92 and 95.18 degrees with both tanks at 1.440 V or more. Three rows at the ends of the reference current window are missed: at 120 uA the in-phase state holds at the top of the high band at tt and ff_hot (mode_unique_iref_high, 89.87 and 89.97 degrees from quadrature), a step from 100 to 120 uA leaves the lag moving 0.62 degrees over 20 ns at ff_hot (iref_step_up_settled, with 2.24 degrees of quadrature error), and at 80 uA a start at ff_hot in band 1 at vtune 1.2 V ends with Q leading (startup_iref_low_order and startup_iref_low_quadrature). They stand in signoff/pending. model_agreement is met at every corner, at most 0.22% (ss_cold). phase_noise is a stretch row and an estimate (doc/notes/phase-noise-estimate.md), not a simulated spectrum: -112.40 dBc/Hz against the specification's -112 dBc/Hz, which leaves out the noise of the degeneration resistors. The planted faults were caught in the same run: starter_reversed by starter_order, qp_kick_cap_wide by tank_match, and qp_spine_low_metal by core_quadrature in the run of signoff/core.toml.
 
-The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 53ed3be, the final core (extracted): at iref 100 uA every row was met there but pair_oxide (1.771 V at ss_high_cold), with coverage_low at 2.348 GHz at ss with bcs passives (1.4% inside 2.38 GHz), coverage_high at 2.663 GHz at ff with wcs passives and fixed_cap_oxide at most 1.247 V. At the ends of the reference current window the in-phase state held at 120 uA at ff_low_hot and ff_wcs, a start at 80 uA ended with Q leading at ff_low_hot, a step to 120 uA left the lag moving 0.80 degrees over 20 ns there, and at ss_bcs the core stayed off at 80 uA; signoff/pending lists them with their figures. The extraction views (`make views`, doc/views.md, commit 53ed3be) meet coverage in every view at tt and ff_hot, the least margin 1.60% at the band top at ff_hot in the merged view with pre_layout = 1; doc/notes/extraction-views.md says which view the project believes and why.
+The crossings (ss and ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives, ss at 1.32 V and -40 C) are recorded in doc/crossings.md from `make crossings` on commit 53ed3be (extracted core, before the band plates moved 0.38 um in d92da70): at iref 100 uA every row was met there but pair_oxide (1.771 V at ss_high_cold), with coverage_low at 2.348 GHz at ss with bcs passives (1.4% inside 2.38 GHz), coverage_high at 2.663 GHz at ff with wcs passives and fixed_cap_oxide at most 1.247 V. At the ends of the reference current window the in-phase state held at 120 uA at ff_low_hot and ff_wcs, a start at 80 uA ended with Q leading at ff_low_hot, a step to 120 uA left the lag moving 0.80 degrees over 20 ns there, and at ss_bcs the core stayed off at 80 uA; signoff/pending lists them with their figures. The extraction views (`make views`, doc/views.md, commit 53ed3be) meet coverage in every view at tt and ff_hot, the least margin 1.60% at the band top at ff_hot in the merged view with pre_layout = 1; doc/notes/extraction-views.md says which view the project believes and why.
 
 ## Setting up and running
 
@@ -168,7 +168,7 @@ make sim            # the lo bench at tt, the main job while designing
 
 The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv devices and the kit's resistors and capacitors are used inside the IP. The inductors have no kit model and stay lumped outside the core. The quadrature figures assume two identical tank inductors: a mismatch between them adds quadrature error, most at the top of the high band, about 1.1 degrees per 0.1% at tt and 1.9 at ss_cold by the model estimate in the review of the plan (made for a capacitance gradient, which detunes a tank as the same fraction of inductance does); no bench of the project measures it. Draw the two inductors as mirror images with identical surroundings.
 
-The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror, the bias and the start gate (tail switch on the left of the centre, detector and latch on the right) on that axis; each pair is interdigitated in common centroid with dummies, its degeneration rsil lies above it and a MIM unit of the bypass on either side, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 41399 um2 (the figure qvco_core.area_um2 of signoff/core.toml in the CI run named under Results); the degeneration added 16 um at the top edge, 5011 um2. doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md.
+The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror, the bias and the start gate (tail switch on the left of the centre, detector and latch on the right) on that axis; each pair is interdigitated in common centroid with dummies, its degeneration rsil lies above it and a MIM unit of the bypass on either side, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 41399 um2 (the figure qvco_core.area_um2 of signoff/core.toml in the CI run named under Results); the degeneration added 16 um at the top edge, 5011 um2. doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md. Each band capacitor's metal5 plate is placed 0.6 um off the fixed capacitor's plate beside it, as rule M5.f asks of two plates wider than 10 um, which neither signoff's DRC nor the kit's KLayout deck reports; no check of the project reads that rule. The records made outside CI (crossings, extraction views, start sequence, reference current window, starter margin) come from commits before d92da70, which moved each band plate 0.38 um towards its tank axis for that rule, and were not run again.
 
 ![qvco_core layout](doc/qvco_core_layout.png)
 
@@ -212,7 +212,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate: the noise at the nodes that move the frequency (the tail current, vga, vgb, vtune), taken from .noise at 1 MHz with flicker, times the frequency sensitivities measured by transients, plus the tank's own noise from its loaded Q (doc/notes/phase-noise-estimate.md). It is labelled so, and scripts/phasenoise.tcl prints what it leaves out.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 224.7 CPU-minutes and 1895 s of wall time on 8 cores in the run of bb05c6e named under Results, of which the spec group of signoff/fagilequad.toml took 1723 s; the run was 95 s over the 30 minutes aimed at, and ci_time stands in signoff/pending. The landing CI of 62c0b64, with the same circuits, benches and rows, passed in 1703 s, so a run varies by some 10% in time. The run of fba60b3, before the degeneration and the rows startup_mismatch_* (five 300 ns runs at ss_cold, at most about 18 CPU-minutes, judged by the file times of their run folders), had taken 183.0 CPU-minutes and 1489 s. The tuning and model benches share their transistor points within a run (doc/notes/ci-time-shared-tuning-points.md). It was not run on two cores since 8e1fb0a; 224.7 CPU-minutes on two cores would take some 115 minutes of simulation, close to the 120-minute limit of a CI run.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 290.1 CPU-minutes and 2443 s of wall time on 8 cores in the run of d92da70 named under Results, of which the spec group of signoff/fagilequad.toml took 2234 s; the run was 643 s over the 30 minutes aimed at, and ci_time stands in signoff/pending. The CI run of bb05c6e, whose layout differs only in the place of the band plates, took 224.7 CPU-minutes and 1895 s, and the landing CI of 62c0b64 passed in 1703 s. The five startup_mismatch runs took some 280 s each in the run of d92da70 against at most about 216 s in that of bb05c6e (file times of their run folders), about as much more as the whole. `signoff sim signoff/fagilequad.toml lo --corner tt` run on both layouts side by side on one machine took 6.3 CPU-minutes on the layout of 0b49b19 and 5.8 on that of d92da70, so the rise is not traced to the layout; its cause was not found. The run of fba60b3, before the degeneration and the rows startup_mismatch_* (five 300 ns runs at ss_cold, at most about 18 CPU-minutes, judged by the file times of their run folders), had taken 183.0 CPU-minutes and 1489 s. The tuning and model benches share their transistor points within a run (doc/notes/ci-time-shared-tuning-points.md). It was not run on two cores since 8e1fb0a; 290.1 CPU-minutes on two cores would take some 145 minutes of simulation, over the 120-minute limit of a CI run.
 
 ## Open items
 
