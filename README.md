@@ -168,7 +168,7 @@ make sim            # the lo bench at tt, the main job while designing
 
 The schematics are netlisted by `make netlists` into build/netlist. Only sg13_lv devices and the kit's resistors and capacitors are used inside the IP. The inductors have no kit model and stay lumped outside the core. The quadrature figures assume two identical tank inductors: a mismatch between them adds quadrature error, most at the top of the high band, about 1.1 degrees per 0.1% at tt and 1.9 at ss_cold by the model estimate in the review of the plan (made for a capacitance gradient, which detunes a tank as the same fraction of inductance does); no bench of the project measures it. Draw the two inductors as mirror images with identical surroundings.
 
-The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror, the bias and the start gate (tail switch on the left of the centre, detector and latch on the right) on that axis; each pair is interdigitated in common centroid with dummies, its degeneration rsil lies above it and a MIM unit of the bypass on either side, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 41399 um2 (the figure qvco_core.area_um2 of signoff/core.toml in the CI run named under Results); the degeneration added 16 um at the top edge, 5011 um2. doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md. Each band capacitor's metal5 plate is placed 0.6 um off the fixed capacitor's plate beside it, as rule M5.f asks of two plates wider than 10 um, which neither signoff's DRC nor the kit's KLayout deck reports; no check of the project reads that rule. The records made outside CI (crossings, extraction views, start sequence, reference current window, starter margin) come from commits before d92da70, which moved each band plate 0.38 um towards its tank axis for that rule, and were not run again.
+The core is drawn by layout/qvco_core.tcl, a Magic script for this cell alone that places the kit's device generators. The I and Q halves mirror each other about the vertical axis, with the tail mirror, the bias and the start gate (tail switch on the left of the centre, detector and latch on the right) on that axis; each pair is interdigitated in common centroid with dummies, its degeneration rsil lies above it and a MIM unit of the bypass on either side, and tank, common-source and tail nets leave on the top edge in mirror-equal pairs. The core measures 41399 um2 (the figure qvco_core.area_um2 of signoff/core.toml in the CI run named under Results); the degeneration added 16 um at the top edge, 5011 um2. doc/qvco_core_layout.png is drawn from the GDS by scripts/layout_png.py. DRC, LVS and the capacitance-only extraction are signoff's own checks in signoff/core.toml, and the traps met on the way are in doc/notes/qvco_core-layout-*.md. Each band capacitor's metal5 plate is placed 0.6 um off the fixed capacitor's plate beside it, as rule M5.f asks of two plates wider than 10 um; neither signoff's DRC nor the kit's KLayout deck reported that space when it was 0.22 um, and no check of the project reads the rule. The records made outside CI (crossings, extraction views, start sequence, reference current window, starter margin) come from commits before d92da70, which moved each band plate 0.38 um towards its tank axis for that rule, and were not run again.
 
 ![qvco_core layout](doc/qvco_core_layout.png)
 

@@ -15,7 +15,7 @@ The plots in doc/plots were drawn by `make fmcw plots` from the sign-off run of 
 | start | input | 1 runs the starter and, with iref present, turns the tail current on; 0 stops the starter and removes its current, and the tail stays on |
 | lo_ip, lo_in, lo_qp, lo_qn | output | Rail-to-rail LO at 0, 180, 90 and 270 degrees (Q lags I), each into 100 fF |
 
-The drawn core (qvco_core: both pairs with their source degeneration, the varactors, band switches, fixed capacitors, tail capacitor, tail mirror with its tail switch, the iref detector and start latch, and the bias) measures 41399 um2 (figure qvco_core.area_um2 of the signoff/core.toml run in the CI run named under Electrical characteristics). The two tank inductors (3.9 nH), the tail transformer (1.5 nH) and the tail choke (4 nH, from the transformer's centre tap to the tail mirror) are lumped models with a Q of 10, outside the drawn core. The starter and the buffers are schematics. Each band capacitor's metal5 plate keeps 0.6 um from the fixed capacitor's plate beside it, as rule M5.f asks of two plates wider than 10 um; neither signoff's DRC nor the kit's KLayout deck reports that rule, and no check of the project reads it. The records made outside CI that this datasheet quotes (Start sequence, Reference current window, Crossings) come from commits before d92da70, which moved each band plate 0.38 um towards its tank axis for that rule, and were not run again.
+The drawn core (qvco_core: both pairs with their source degeneration, the varactors, band switches, fixed capacitors, tail capacitor, tail mirror with its tail switch, the iref detector and start latch, and the bias) measures 41399 um2 (figure qvco_core.area_um2 of the signoff/core.toml run in the CI run named under Electrical characteristics). The two tank inductors (3.9 nH), the tail transformer (1.5 nH) and the tail choke (4 nH, from the transformer's centre tap to the tail mirror) are lumped models with a Q of 10, outside the drawn core. The starter and the buffers are schematics. Each band capacitor's metal5 plate keeps 0.6 um from the fixed capacitor's plate beside it, as rule M5.f asks of two plates wider than 10 um; neither signoff's DRC nor the kit's KLayout deck reported that space when it was 0.22 um, and no check of the project reads the rule. The records made outside CI that this datasheet quotes (Start sequence, Reference current window, Crossings) come from commits before d92da70, which moved each band plate 0.38 um towards its tank axis for that rule, and were not run again.
 
 ![qvco_core layout](qvco_core_layout.png)
 
