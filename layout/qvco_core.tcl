@@ -458,7 +458,7 @@ proc band_section {parent top outer} {
     set plate [expr {$cap + 1.2}]
     # 0.6 um off the fixed capacitor's plate: both metal5 plates are wider
     # than 10 um and face each other over more than 10 um (rule M5.f), so
-    # the band plate stands 0.38 um nearer the axis than the varactor plates
+    # the band plate may stand nearer the axis than the varactor plates
     set fixedEdge [expr {[dict get $outer xc] + [dict get $outer plate_w] / 2.0}]
     set xb [expr {$fixedEdge + 0.6 + $plate / 2.0}]
     set yb [expr {$top - $plate / 2.0}]

@@ -212,7 +212,7 @@ Phase is taken between rising zero crossings of differential I and Q at the load
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase-noise figure is an estimate: the noise at the nodes that move the frequency (the tail current, vga, vgb, vtune), taken from .noise at 1 MHz with flicker, times the frequency sensitivities measured by transients, plus the tank's own noise from its loaded Q (doc/notes/phase-noise-estimate.md). It is labelled so, and scripts/phasenoise.tcl prints what it leaves out.
 
-A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 290.1 CPU-minutes and 2443 s of wall time on 8 cores in the run of d92da70 named under Results, of which the spec group of signoff/fagilequad.toml took 2234 s; the run was 643 s over the 30 minutes aimed at, and ci_time stands in signoff/pending. The CI run of bb05c6e, whose layout differs only in the place of the band plates, took 224.7 CPU-minutes and 1895 s, and the landing CI of 62c0b64 passed in 1703 s. The five startup_mismatch runs took some 280 s each in the run of d92da70 against at most about 216 s in that of bb05c6e (file times of their run folders), about as much more as the whole. `signoff sim signoff/fagilequad.toml lo --corner tt` run on both layouts side by side on one machine took 6.3 CPU-minutes on the layout of 0b49b19 and 5.8 on that of d92da70, so the rise is not traced to the layout; its cause was not found. The run of fba60b3, before the degeneration and the rows startup_mismatch_* (five 300 ns runs at ss_cold, at most about 18 CPU-minutes, judged by the file times of their run folders), had taken 183.0 CPU-minutes and 1489 s. The tuning and model benches share their transistor points within a run (doc/notes/ci-time-shared-tuning-points.md). It was not run on two cores since 8e1fb0a; 290.1 CPU-minutes on two cores would take some 145 minutes of simulation, over the 120-minute limit of a CI run.
+A whole-circuit transient costs 1.31 CPU-minutes per 100 ns simulated at tt on the schematic core, measured by `make cpu` at commit 4110bb8 on the lo bench with gear integration; it was not measured again. Since 61fc7cc every bench runs with trapezoidal integration, which read one tuning point within 0.04% of the finest step in 23% less time than gear (doc/notes/time-step-check.md). The whole of make check used 290.1 CPU-minutes and 2443 s of wall time on 8 cores in the run of d92da70 named under Results, of which the spec group of signoff/fagilequad.toml took 2234 s; the run was 643 s over the 30 minutes aimed at, and ci_time stands in signoff/pending. The CI run of bb05c6e, whose layout differs only in the place of the band plates, took 224.7 CPU-minutes and 1895 s, and the landing CI of 62c0b64 passed in 1703 s. The five startup_mismatch runs took some 280 s each in the run of d92da70 against at most about 216 s in that of bb05c6e (file times of their run folders). `signoff sim signoff/fagilequad.toml lo --corner tt` run on both layouts side by side on one machine took 6.3 CPU-minutes of user time on the layout of 0b49b19 and 5.8 on that of d92da70, so the rise is not traced to the layout; its cause was not found. The run of fba60b3, before the degeneration and the rows startup_mismatch_* (five 300 ns runs at ss_cold, at most about 18 CPU-minutes, judged by the file times of their run folders), had taken 183.0 CPU-minutes and 1489 s. The tuning and model benches share their transistor points within a run (doc/notes/ci-time-shared-tuning-points.md). It was not run on two cores since 8e1fb0a; 290.1 CPU-minutes on two cores would take some 145 minutes of simulation, over the 120-minute limit of a CI run.
 
 ## Open items
 

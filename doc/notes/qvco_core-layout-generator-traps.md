@@ -16,4 +16,4 @@ The ring of a generated row is tied to the bulk bus by a metal2 strap 0.08 um in
 
 A vss trunk via with a 0.8 um pad sits next to the vdd trunk, 0.2 um away (M3.b), once the vdd trunk runs past it. It is drawn as two 0.2 um vias instead, with the metal4 under them carried 0.2 um beyond the trunk so that the two pads leave no notch (M4.b).
 
-The metal5 bottom plates of the band capacitor (14.58 um a side) and of the fixed capacitor (39.0 um wide) face each other over 15.68 um, so they must keep 0.6 um apart (M5.f: a line wider than 10 um over a run of more than 10 um; M5.e asks 0.24 um beside a line wider than 0.39 um). Placed in line with the varactor plates above it, the band plate stood 0.22 um off the fixed plate, on both sides of both cores. Neither signoff's DRC nor the kit's KLayout deck reported it at 0b49b19 (run_drc.py with every table but density in deep mode, and its metal table also in flat mode). The band plate is now placed from the fixed plate's edge, 0.6 um off it and 0.38 um nearer the tank axis than the varactor plates, with its switch row and bias resistors. A KLayout script run by hand on the GDS, not part of the project, finds no pair of metal2 to metal5 shapes closer than either rule allows; no check of the project reads these two rules.
+The metal5 bottom plates of the band capacitor (14.58 um a side) and of the fixed capacitor (39.0 um wide) face each other over 15.68 um, so they must keep 0.6 um apart (M5.f: a line wider than 10 um over a run of more than 10 um; M5.e asks 0.24 um beside a line wider than 0.39 um). Placed in line with the varactor plates above it, the band plate stood 0.22 um off the fixed plate, on both sides of both cores. Neither signoff's DRC nor the kit's KLayout deck reported it at 0b49b19 (run_drc.py with every table but density in deep mode, and its metal table also in flat mode). The band plate is now placed from the fixed plate's edge, 0.6 um off it and 0.38 um nearer the tank axis than the varactor plates, with its switch row and bias resistors. A KLayout script run by hand on the GDS of d92da70, not part of the project, finds no pair of metal2 to metal5 shapes closer than either rule allows; no check of the project reads these two rules.
